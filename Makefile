@@ -1,0 +1,38 @@
+PYTHON ?= python3
+VENV := .venv
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+LAYOUT_SOURCES := $(wildcard abelock/layout/*.py)
+RING_CELLS := nfet_pring pfet_nring nfet_dnwring
+
+.PHONY: all install layouts check-layout test clean
+
+all: install layouts
+
+install: $(VENV)/.installed
+
+# no dependency on pyproject.toml: a fault's copy of the project shares this venv and must not reinstall into it
+$(VENV)/.installed:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# every test cell's GDS and schematic netlist
+layouts: build/.layouts
+
+build/.layouts: $(LAYOUT_SOURCES) $(VENV)/.installed
+	$(PY) -m abelock.layout.build --out build
+	touch $@
+
+check-layout: build/.layouts
+	$(PY) -m abelock.checks.guard_ring $(RING_CELLS:%=build/gds/%.gds)
+
+# the pending list comes first so that the verdict stays the last line
+test: all
+	$(PY) -m pytest -q tests
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+	signoff run signoff/window.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+"""sky130 layers and the design-rule values that the primitives draw to, in um."""
+
+import math
+
+GRID = 0.005
+
+# layers (GDS number, datatype)
+NWELL = (64, 20)
+DNWELL = (64, 18)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+HVI = (75, 20)
+HVNTM = (125, 20)
+BOUNDARY = (235, 4)
+
+# diffusion and tap
+DIFF_WIDTH_HV = 0.29          # difftap.14
+DIFF_SPACE_HV = 0.30          # difftap.15a
+DIFF_TAP_SPACE_HV = 0.37      # difftap.15b, n+ diffusion to p+ tap and p+ diffusion to n+ tap
+NTAP_PTAP_SPACE_HV = 0.76     # difftap.20, n+ tap or p+ diffusion in n-well to p+ tap
+TAP_WIDTH = 0.15              # difftap.1
+NWELL_DIFF_ENCLOSURE_HV = 0.33  # difftap.17 (p+ diffusion), difftap.19 (n+ tap)
+NWELL_NDIFF_SPACE_HV = 0.34   # difftap.9
+NWELL_PTAP_SPACE = 0.13       # difftap.11
+
+# poly
+POLY_WIDTH = 0.15             # poly.1a
+POLY_SPACE = 0.21             # poly.2
+POLY_DIFF_SPACE = 0.075       # poly.4
+GATE_LENGTH_HV = 0.50         # model minimum of the g5v0d10v5 devices
+GATE_WIDTH_HV = 0.42          # model minimum of the g5v0d10v5 devices
+DIFF_GATE_EXTENSION = 0.25    # poly.7
+POLY_GATE_EXTENSION = 0.13    # poly.8
+
+# licon
+LICON_SIZE = 0.17             # licon.1
+LICON_SPACE = 0.17            # licon.2
+LICON_GATE_SPACE_HV = 0.055   # licon.11, diffusion contact to a thick-oxide gate
+LICON_DIFF_ENCLOSURE = 0.04   # licon.5a
+LICON_DIFF_ENCLOSURE_ONE = 0.06  # licon.5c, on two opposite sides
+LICON_TAP_ENCLOSURE_ONE = 0.12   # licon.7, on two opposite sides
+LICON_POLY_ENCLOSURE = 0.05   # licon.8
+LICON_POLY_ENCLOSURE_ONE = 0.08  # licon.8a, on two opposite sides
+POLY_LICON_DIFF_SPACE = 0.19  # licon.14
+POLY_LICON_PDIFF_SPACE = 0.235  # licon.9 with psd.5a
+NPC_LICON_ENCLOSURE = 0.10    # licon.15
+NPC_DIFF_LICON_SPACE = 0.09   # licon.4
+NPC_WIDTH = 0.27              # npc.1
+
+# local interconnect
+LI_WIDTH = 0.17               # li.1
+LI_SPACE = 0.17               # li.3
+LI_LICON_ENCLOSURE_ONE = 0.08  # li.5, on two opposite sides
+LI_AREA = 0.0561              # li.6
+
+# mcon and metal 1
+MCON_SIZE = 0.17              # ct.1
+MCON_SPACE = 0.19             # ct.2
+MET1_WIDTH = 0.14             # m1.1
+MET1_SPACE = 0.14             # m1.2
+MET1_MCON_ENCLOSURE = 0.03    # m1.4
+MET1_MCON_ENCLOSURE_ONE = 0.06  # m1.5, on two adjacent sides
+MET1_AREA = 0.083             # m1.6
+
+# implants
+IMPLANT_ENCLOSURE = 0.125     # nsd.5a, psd.5a
+IMPLANT_WIDTH = 0.38          # nsd.1, psd.1
+IMPLANT_SPACE = 0.38          # nsd.2, psd.2
+
+# thick oxide
+HVI_ENCLOSURE = 0.185         # hvi.4 is 0.18; Magic's generator keeps 0.185
+HVI_WIDTH = 0.60              # hvi.1
+HVI_SPACE = 0.70              # hvi.2a
+HVNTM_ENCLOSURE = 0.185       # hvntm.3
+HVNTM_WIDTH = 0.70            # hvntm.1
+
+# wells
+NWELL_WIDTH = 0.84            # nwell.1
+NWELL_SPACE = 1.27            # nwell.2a
+DNWELL_WIDTH = 3.0            # dnwell.2
+NWELL_DNWELL_OUTSIDE = 0.40   # nwell.5a, n-well ring past the deep n-well edge
+NWELL_DNWELL_INSIDE = 1.03    # nwell.7, n-well ring inside the deep n-well edge
+
+# the project's own guard-ring rule: contacts along a ring side at most this far apart
+RING_CONTACT_GAP = 0.60
+
+
+def snap(value):
+    """The nearest point of the manufacturing grid."""
+    return round(round(value / GRID) * GRID, 6)
+
+
+def snap_up(value):
+    """The grid point at or above value."""
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 6)

@@ -1,0 +1,143 @@
+"""Write guard-ring test cases, good and faulty, as GDS files into a folder (default tests/cases/rings)."""
+
+import argparse
+import pathlib
+import random
+
+import gdstk
+
+from abelock.layout import rules
+from abelock.layout.draw import rect
+from abelock.layout.rings import guard_ring
+
+WIDTH, HEIGHT = 3.0, 2.0
+JUST_OVER = rules.snap(rules.RING_CONTACT_GAP + rules.GRID)
+JUST_UNDER = rules.snap(rules.RING_CONTACT_GAP - rules.GRID)
+
+
+def on_layer(cell, layer):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def on_side(polygon, side):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    x, y = (x0 + x1) / 2, (y0 + y1) / 2
+    return {"bottom": y < 0, "top": y > HEIGHT, "left": x < 0, "right": x > WIDTH}[side]
+
+
+def remove_contacts(cell, layer, side):
+    """Take away the contacts of one side; return their centres across the side."""
+    removed = [polygon for polygon in on_layer(cell, layer) if on_side(polygon, side)]
+    cell.remove(*removed)
+    axis = 1 if side in ("bottom", "top") else 0
+    return sorted({rules.snap(sum(polygon.bounding_box()[n][axis] for n in (0, 1)) / 2) for polygon in removed})
+
+
+def replace_contacts(cell, layer, side, gap):
+    """Put the contacts of one side back so that the longest stretch without one is gap."""
+    size = rules.LICON_SIZE if layer == rules.LICON else rules.MCON_SIZE
+    across = remove_contacts(cell, layer, side)
+    end = WIDTH if side in ("bottom", "top") else HEIGHT
+    starts = []
+    low = gap
+    while low + size <= end + 1e-9:
+        starts.append(low)
+        low = rules.snap(low + size + gap)
+    if end - (starts[-1] + size) > gap:
+        starts.append(rules.snap(end - size))
+    for low in starts:
+        for centre in across:
+            if side in ("bottom", "top"):
+                rect(cell, layer, low, centre - size / 2, low + size, centre + size / 2)
+            else:
+                rect(cell, layer, centre - size / 2, low, centre + size / 2, low + size)
+
+
+def cut(cell, layer, x0, y0, x1, y1):
+    """Cut a window out of a layer of the cell."""
+    shapes = on_layer(cell, layer)
+    cell.remove(*shapes)
+    cell.add(*gdstk.boolean(shapes, gdstk.rectangle((x0, y0), (x1, y1)), "not", layer=layer[0], datatype=layer[1]))
+
+
+def ring():
+    return guard_ring("p", WIDTH, HEIGHT).cell
+
+
+def worse_on(bad, good):
+    cell = ring()
+    replace_contacts(cell, rules.LICON, bad, JUST_OVER)
+    replace_contacts(cell, rules.LICON, good, JUST_UNDER)
+    return cell
+
+
+def gapped(side, gap):
+    cell = ring()
+    replace_contacts(cell, rules.LICON, side, gap)
+    return cell
+
+
+def stripped(layer, side):
+    cell = ring()
+    remove_contacts(cell, layer, side)
+    return cell
+
+
+def opened(layer, x0, y0, x1, y1):
+    cell = ring()
+    cut(cell, layer, x0, y0, x1, y1)
+    return cell
+
+
+def no_ring():
+    cell = gdstk.Cell("tapbar_only")
+    rect(cell, rules.TAP, 0, 0, WIDTH, 0.29)
+    return cell
+
+
+CASES = {
+    "ring_ok": ring,
+    "no_licon_top": lambda: stripped(rules.LICON, "top"),
+    "no_mcon_left": lambda: stripped(rules.MCON, "left"),
+    "tap_open": lambda: opened(rules.TAP, WIDTH - 0.05, HEIGHT / 2 - 0.1, WIDTH + 0.5, HEIGHT / 2 + 0.1),
+    "li_open": lambda: opened(rules.LI, -0.5, HEIGHT / 2 - 0.1, 0.05, HEIGHT / 2 + 0.1),
+    "gap_over": lambda: gapped("left", JUST_OVER),
+    "gap_under": lambda: gapped("left", JUST_UNDER),
+    "worse_left": lambda: worse_on("left", "right"),
+    "worse_right": lambda: worse_on("right", "left"),
+    "no_ring": no_ring,
+}
+
+
+def write_cases(folder):
+    """Write every case as folder/NAME.gds, plus garbled.gds and truncated.gds; return the paths by name."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for name, make in CASES.items():
+        child = make()
+        top = gdstk.Cell(f"case_{name}")
+        top.add(gdstk.Reference(child))
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top, child)
+        paths[name] = folder / f"{name}.gds"
+        library.write_gds(paths[name])
+
+    paths["garbled"] = folder / "garbled.gds"
+    paths["garbled"].write_bytes(random.Random(130).randbytes(2048))
+    whole = paths["ring_ok"].read_bytes()
+    paths["truncated"] = folder / "truncated.gds"
+    paths["truncated"].write_bytes(whole[: len(whole) // 2])
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write guard-ring test cases")
+    parser.add_argument("folder", nargs="?", default=pathlib.Path(__file__).parent / "rings", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    for path in write_cases(args.folder).values():
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,29 @@
+# Working on abelock
+
+## Locked specification
+
+signoff/window.limits.toml is an exact copy of the locked specification. Renew it with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and never edit it. `signoff run` compares it with the locked file whenever ../shared is present, so CI does not name
+../shared.
+
+## Open items
+
+signoff/pending holds one row for each figure, cell, check, fault or view that is not built or not met yet. Rows of
+the specification use signoff's keys (window:spec:ROW). Everything else uses project keys (abelock:KIND:NAME). A row
+goes only when its item is built and passes. A failing test case stays in and gets a row. A fault in `signoff`
+itself gets a row whose reason starts with 'tool:' and says what was seen.
+
+## Faults
+
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff/window.toml
+lists it as a `[[fault]]`, and `signoff run` plants it in a copy of the project. The copy shares .venv, so the
+Makefile never reinstalls into an existing venv. Remove .venv after changing pyproject.toml.
+
+## Adding a primitive or cell
+
+Rule values go in abelock/layout/rules.py beside their rule names. A test cell is added to `TEST_CELLS` in
+abelock/layout/cells.py and as a `[[cell]]` in signoff/window.toml. A cell that holds a guard ring is added to
+`RING_CELLS` in the Makefile, so that `make check-layout` judges its rings.

@@ -1,0 +1,36 @@
+# abelock
+
+abelock is a library of layout primitives for the 5 V thick-oxide devices of the SkyWater 130 nm process
+(sky130A), drawn with gdstk, and the window comparator of an audio AGC loop built from them. The primitives are
+nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, and a deep n-well ring. Each returns its cell,
+its port positions and its netlist lines, and each is signed off through a set of test cells.
+
+The comparator, its threshold ladder, level shifters and benches are planned in the architecture and are not built
+yet. signoff/pending lists everything that is still open.
+
+## Set-up
+
+    make          # creates .venv, installs abelock, builds every layout and netlist
+    make test     # runs the tests, prints signoff/pending and runs the sign-off
+
+`make check-layout` runs the project's own layout checks on the built GDS. CI runs `.ci/run`, which does all three
+on a fresh build.
+
+## Tools
+
+The project needs these tools on PATH: `signoff`, Magic, Netgen, KLayout and ngspice, with the sky130A PDK in
+`$PDK_ROOT`. Python packages (gdstk, numpy, scipy, klayout, pytest) come from PyPI into `.venv`.
+
+`signoff` is the project's sign-off. `make test` ends with `signoff run signoff/window.toml`, whose last line is the
+verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which is not a sign-off.
+
+## Built files
+
+| path | contents |
+|---|---|
+| build/gds/CELL.gds | layout of each test cell, with its primitives as subcells |
+| build/netlist/CELL.spice | schematic netlist of each test cell, written by the same generator |
+| build/signoff/window/ | sign-off reports (report.json), extracted netlists and each tool's log |
+
+GDS, extraction output and waveforms are never committed.
