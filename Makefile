@@ -24,8 +24,10 @@ build/.layouts: $(LAYOUT_SOURCES) $(VENV)/.installed
 	$(PY) -m abelock.layout.build --out build
 	touch $@
 
+# guard rings, then the kit's full deck with its thick-oxide rules, which the sign-off's deck lacks
 check-layout: build/.layouts
 	$(PY) -m abelock.checks.guard_ring $(RING_CELLS:%=build/gds/%.gds)
+	$(PY) -m abelock.checks.kit_deck build/gds/*.gds
 
 # the pending list comes first so that the verdict stays the last line
 test: all

@@ -121,7 +121,7 @@ def deep_nwell_clearance(rows=1):
     """The least distance from the hole's edge of a deep n-well ring to a p+ tap inside it."""
     well_width = r.NWELL_DNWELL_OUTSIDE + r.NWELL_DNWELL_INSIDE
     inner_edge = well_width - tap_width(rows) - r.NWELL_DIFF_ENCLOSURE_HV
-    return r.snap_up(max(r.NTAP_PTAP_SPACE_HV, inner_edge + r.NWELL_PTAP_SPACE))
+    return r.snap_up(max(r.NTAP_PTAP_SPACE_HV, inner_edge + r.NWELL_PTAP_SPACE_HV))
 
 
 def _implant_and_wells(cell, kind, x0, y0, x1, y1, well, width=None):

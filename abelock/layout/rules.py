@@ -29,11 +29,11 @@ BOUNDARY = (235, 4)
 DIFF_WIDTH_HV = 0.29          # difftap.14
 DIFF_SPACE_HV = 0.30          # difftap.15a
 DIFF_TAP_SPACE_HV = 0.37      # difftap.15b, n+ diffusion to p+ tap and p+ diffusion to n+ tap
-NTAP_PTAP_SPACE_HV = 0.76     # difftap.20, n+ tap or p+ diffusion in n-well to p+ tap
+NWELL_PTAP_SPACE_HV = 0.43    # difftap.20, thick-oxide n-well to p+ tap
+NTAP_PTAP_SPACE_HV = 0.76     # difftap.20 with difftap.19, as Magic checks it from the n+ tap
 TAP_WIDTH = 0.15              # difftap.1
 NWELL_DIFF_ENCLOSURE_HV = 0.33  # difftap.17 (p+ diffusion), difftap.19 (n+ tap)
 NWELL_NDIFF_SPACE_HV = 0.34   # difftap.9
-NWELL_PTAP_SPACE = 0.13       # difftap.11
 
 # poly
 POLY_WIDTH = 0.15             # poly.1a
@@ -80,7 +80,7 @@ IMPLANT_WIDTH = 0.38          # nsd.1, psd.1
 IMPLANT_SPACE = 0.38          # nsd.2, psd.2
 
 # thick oxide
-HVI_ENCLOSURE = 0.185         # hvi.4 is 0.18; Magic's generator keeps 0.185
+HVI_ENCLOSURE = 0.185         # as Magic's device generator draws it
 HVI_WIDTH = 0.60              # hvi.1
 HVI_SPACE = 0.70              # hvi.2a
 HVNTM_ENCLOSURE = 0.185       # hvntm.3
