@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan of the window comparator was reviewed once before any design work (findings R1 to R8), and a second reading
+of the plan and the specification added three cases (C1 to C3). This page records each finding, the fix that the
+project carries, and the test or run that covers it. A finding whose part is not built yet names its row in
+signoff/pending, and stays open until that row goes.
+
+Severity is high where the finding would let the block pass sign-off while it fails in use, and medium where it
+would stop a check from running or from catching its fault.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The counter aggressor is idle at every trip point and has no path into the block, so the threshold rows
+       measure no coupling.
+     - high
+     - The bench drives the counter between codes 31 and 32, so all six bits toggle on every falling CLK edge, and
+       every window bench has 0.5 Ohm of package resistance in VDDA, VCCD and VSS. A separate loop bench checks the
+       end stops.
+     - not built yet: window:spec:offset_upper_corners, window:spec:ripple_shift, abelock:bench:loop
+   * - R2
+     - A static .noise case cannot give the input-referred noise. It reads the compare phase through a 49 MHz
+       high-pass and leaves out the kT/C noise frozen when the switch opens.
+     - medium
+     - Two static cases (the auto-zero network over all frequencies, referred by C_sum / C_in, and the preamp with
+       1 TOhm on each summing node), each sizing a trnoise source that is checked against .noise.
+     - not built yet: abelock:stretch:input_noise
+   * - R3
+     - The latch was reset in both CLK phases and had only the non-overlap gap to regenerate, so a slow decision is
+       cut off and the flag keeps its old value.
+     - high
+     - A 200 ns latch phase after the rising edge, made by a delay cell, with the preamp and capacitors held. The SR
+       latch is set as soon as the latch resolves.
+     - not built yet: window:spec:decision_time
+   * - R4
+     - Without mismatch the two halves of a comparator are alike, so cutting the offset capacitors to one eighth
+       moves only common mode, and the fault is not caught on the corner rows.
+     - medium
+     - The fault targets offset_upper_mc, where the latch offset referred to VPK grows from about 0.65 to 1.4 mV
+       sigma. The peer model shows this before the fault is listed.
+     - not built yet: abelock:fault:az_cap_eighth, abelock:peer:azmodel
+   * - R5
+     - The supply-current row ran at 1 MHz, and a weak-inversion bias on xhigh_po carries 1.7 to 2.9 times its
+       typical current at 125 C.
+     - high
+     - The locked row runs at 100 kHz and 3.3 V. Static current is budgeted at 6 uA at tt and 14 uA at 125 C with
+       res low, and ff and fs at 125 C with res low join the crossing runs.
+     - not built yet: window:spec:supply_current, abelock:study:crossings
+   * - R6
+     - A latch-tail fault at one twentieth of the width asks for a device the kit does not model, so ngspice stops
+       and the fault check fails instead of catching it.
+     - medium
+     - The fault raises the tail length tenfold in the sizing script and the generator together. The primitives
+       refuse any nfet_g5v0d10v5 or pfet_g5v0d10v5 under 0.42 um wide or 0.5 um long.
+     - not built yet: abelock:fault:latch_tail. The size limits are tested in tests/test_layout.py.
+   * - R7
+     - With PD held low from power-up the wake-up count never loads, so both flags can be high while the bias
+       starts and before the first auto-zero.
+     - high
+     - A power-on detector loads the wake-up count as PD does, the PD up-shifter reads as stopped without VCCD, and
+       each flag is gated by the other's complement. The locked row flag_integrity holds this.
+     - not built yet: window:spec:flag_integrity
+   * - R8
+     - Coarse ramps across both thresholds made one sample at least 357 periods, and CI would take near 3 hours.
+     - medium
+     - A bisection of a held VPK and a 1 mV ramp at 0.05 mV a period find each trip point in about 60 periods for
+       both comparators. The CI budget is a table of runs times measured seconds on two cores.
+     - not built yet: abelock:study:ci_budget
+
+Second review
+-------------
+
+The three cases were found by reading the plan. Each was worked through by hand against the plan's own figures and
+holds for the plan. None was simulated, because the counter, the loop bench, the ripple bench and the block are not
+built yet. The rule each one sets is written here for the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - rule for the part
+     - covered by
+   * - C1
+     - The falling CLK edge that steps the counter also ends the sample of VPK, so the next decision still sees the
+       old gain and every correction is two steps. With a 1.3 dB window, 0.7 dB steps and VPK 0.05 dB above the
+       upper threshold, two steps down land 0.05 dB under the lower threshold, and the loop hunts. The plan's claim
+       that a window wider than one step cannot hunt does not hold.
+     - high
+     - The counter steps at most once for each renewed detector sample and ignores the flags until VPK reflects the
+       last step. The loop bench makes VPK follow the code through the detector's delay, at steps of 0.625 and
+       0.7 dB, and counts reversals.
+     - not built yet: abelock:case:loop_hunting, abelock:bench:loop
+   * - C2
+     - PD forces UP low at once, with no timing to CLK. If it rises inside the counter's setup window at the step
+       from 31 to 32, the six flip-flops can disagree and the counter holds any code through power-down.
+     - high
+     - PD may rise only while CLK is low and clear of the falling edge, and the pin table states it. The loop bench
+       checks the held code with PD rising at both ends of that interval.
+     - not built yet: abelock:case:pd_clock_timing
+   * - C3
+     - A 1 MHz square ripple at four phases of a 1 MHz clock has only two edge timings (on the CLK edges and 250 ns
+       from them). An edge 50 ns before sampling or the strobe, where about 37 % of a 50 ns transient remains, is
+       never simulated.
+     - medium
+     - The ripple bench sweeps the ripple edge in steps of 25 ns or less through the 150 ns before sampling and
+       before the strobe, in both polarities, and the row is judged at the worst phase for each corner.
+     - not built yet: abelock:case:ripple_phases
+
+Found while building the primitives
+-----------------------------------
+
+The sign-off's KLayout deck (sky130A_mr.drc) and Magic's full rules both passed a deep n-well cell whose p+ ring lay
+0.13 um from the 1.43 um n-well ring. The kit's sky130A.lydrc, with its front-end rules on, reports this as
+hvdifftap.20 (0.43 um). The ring generator now keeps 1.24 um from the hole's edge, ``make check-layout`` runs that
+deck on every built GDS, and tests/test_kit_deck.py holds a case 0.005 um inside the rule that must fail. The sign-off
+gap stays in signoff/pending as abelock:tool:hvdifftap.

@@ -1,0 +1,203 @@
+Primitives
+==========
+
+Every primitive is a gdstk function that returns a ``Primitive``: the cell, its ports (name, layer and position on
+metal 1) and the netlist lines of its devices. Shapes are snapped to the 0.005 um grid, and the rule values come from
+``abelock.layout.rules``, where each stands beside its rule name. Every device is thick oxide (hvi over all of it),
+and NMOS diffusion is covered by hvntm.
+
+Thick-oxide fingers
+-------------------
+
+``fet(kind, w, l, fingers=1, gate="top", name=None, nets=None, prefix="M")`` draws ``fingers`` gates side by side on
+one diffusion. Source and drain regions alternate from the left, starting with a source, and each is shared by the two
+fingers beside it. Metal-1 straps join the sources in a bus below the diffusion and the drains in a bus above it.
+Poly bars join the gates at the top, the bottom or both, with one or more contacts over every finger, and a metal-1
+pad at the left carries the gate. With contacts at both ends, a metal-1 rail joins the two pads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - kind
+     - ``"n"`` for sky130_fd_pr__nfet_g5v0d10v5, ``"p"`` for sky130_fd_pr__pfet_g5v0d10v5
+   * - w, l
+     - width and length of one finger in um, at least 0.42 and 0.5 (the models' least sizes)
+   * - fingers
+     - number of gates on the diffusion
+   * - gate
+     - ``"top"``, ``"bottom"`` or ``"both"``, where the gate contacts are placed
+   * - nets
+     - net names for D, G, S and B in the netlist lines
+   * - prefix
+     - instance prefix; the fingers are numbered from 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - place
+   * - D
+     - middle of the drain bus
+   * - S
+     - middle of the source bus
+   * - G
+     - gate pad left of the diffusion
+
+The netlist has one ``X`` line for each finger, all with the same drain, gate, source and body. A PFET carries its
+own n-well with the difftap.17 enclosure, and its body tap is placed by the cell that uses it.
+
+The drawn values are the following. The diffusion contact lies 0.06 um from the gate (licon.11 asks 0.055 um), so the
+finger pitch is l + 0.29 um and the diffusion ends 0.29 um past the outer gates (poly.7). Gate contacts keep licon.14
+(0.19 um) from n+ diffusion and licon.9 with psd.5a (0.235 um) from p+ diffusion, and npc encloses them by 0.1 um.
+
+Tap bars and guard rings
+------------------------
+
+``tap_bar(kind, length, rows=1)`` draws a straight p+ or n+ tap with its contacts, li1 and metal 1, and for n+ its
+n-well. The test cells use it as the body tap of a lone device.
+
+``guard_ring(kind, inner_width, inner_height, rows=1, well="filled")`` draws a tap ring around a hole whose lower left
+corner is the cell's origin. Tap, li1 and metal 1 each form one closed loop, with a row of licons and a row of mcons
+along every side. The rows along the bottom and top run from one inner corner of the hole to the other. The columns on
+the left and right start 0.12 um (licon) and 0.13 um (mcon) above and below them, so that licon.2 and ct.2 hold
+across the corner. An n+ ring lies in an n-well that fills the hole (``well="filled"``, for PMOS) or follows the ring
+(``well="ring"``).
+
+``deep_nwell_ring(inner_width, inner_height, rows=1)`` is an n+ ring in an n-well ring that overlaps the edge of a
+deep n-well, reaching 0.4 um outside it (nwell.5a) and 1.03 um inside (nwell.7). The p-well in its hole is isolated
+and needs a p+ ring of its own. ``deep_nwell_clearance()`` gives the least distance from the hole's edge to that
+ring. It is set by difftap.20, which asks 0.43 um from the thick-oxide n-well to a p+ tap. Because the n-well ring
+reaches 0.81 um into the hole, the clearance is 1.24 um, well above the 0.76 um from the n+ tap that Magic checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - kind
+     - ``"p"`` or ``"n"``
+   * - inner_width, inner_height
+     - size of the hole in um
+   * - rows
+     - licon rows across the ring; the tap is 0.29 um wide for one row and 0.63 um for two
+   * - well
+     - n-well of an n+ ring, ``"filled"`` or ``"ring"``
+
+Every ring cell is named ``guardring_KIND_WxH_ROWS``. The guard-ring check finds rings by that prefix.
+
+Guard-ring check
+----------------
+
+``python -m abelock.checks.guard_ring FILE...`` (``make check-layout``) passes a ring when its tap, li1 and metal-1
+each merge to one polygon with one hole around the ring's hole, and when along every side, between the two inner
+corners, no stretch longer than 0.6 um lacks a licon (inside tap and li1) or an mcon (inside li1 and metal 1). It
+prints one line for each ring and fails a file that is missing, unreadable or holds no ring.
+
+``python -m abelock.checks.kit_deck FILE...``, also run by ``make check-layout`` on every built GDS, runs the kit's
+sky130A.lydrc with its front-end rules switched on. The sign-off's KLayout deck (sky130A_mr.drc) and Magic's rules lack
+the thick-oxide rule hvdifftap.20 in its full form, so this deck stands in for it. The gap is listed in
+signoff/pending as a 'tool:' row.
+
+Rules used
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value (um)
+     - where
+   * - difftap.15b
+     - 0.37
+     - n+ diffusion to p+ tap, p+ diffusion to n+ tap
+   * - difftap.17, difftap.19
+     - 0.33
+     - n-well enclosure of p+ diffusion and of n+ tap
+   * - difftap.20
+     - 0.43
+     - thick-oxide n-well to a p+ tap (Magic checks 0.76 from the n+ tap)
+   * - poly.7, poly.8
+     - 0.25, 0.13
+     - diffusion and poly past the gate
+   * - poly.4
+     - 0.075
+     - poly to a tap
+   * - licon.1, licon.2
+     - 0.17, 0.17
+     - contact size and spacing
+   * - licon.5c, licon.7, licon.8a
+     - 0.06, 0.12, 0.08
+     - diffusion, tap and poly enclosure of a contact in one direction
+   * - licon.11
+     - 0.055
+     - diffusion contact to gate
+   * - licon.14, licon.9 with psd.5a
+     - 0.19, 0.235
+     - poly contact to n+ and p+ diffusion
+   * - licon.15, licon.4
+     - 0.1, 0.09
+     - npc enclosure of a poly contact, npc to a diffusion contact
+   * - li.1, li.3, li.5, li.6
+     - 0.17, 0.17, 0.08, 0.0561 um2
+     - li1 width, spacing, enclosure of licon, area
+   * - ct.1, ct.2
+     - 0.17, 0.19
+     - mcon size and spacing
+   * - m1.1, m1.2, m1.4, m1.5, m1.6
+     - 0.14, 0.14, 0.03, 0.06, 0.083 um2
+     - metal-1 width, spacing, enclosure of mcon, area
+   * - nsd.5a, psd.5a
+     - 0.125
+     - implant enclosure of diffusion and tap
+   * - hvntm.3
+     - 0.185
+     - hvntm over n+ diffusion; hvi is drawn with the same margin
+   * - nwell.5a, nwell.7
+     - 0.4, 1.03
+     - n-well ring outside and inside the deep n-well edge
+
+Test cells
+----------
+
+Each test cell is a signoff cell with its own taps and every port labelled on metal 1. A lone device has a tap bar
+under its source bus, which is its body. The ring cells use the ring as the body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - area (um2)
+   * - nfet_min
+     - NFET, w 0.42, l 0.5, one finger, gate contact at the top
+     - 4.264
+   * - nfet_fingers
+     - NFET, w 1, l 0.5, four fingers, gate contacts at both ends
+     - 12.243
+   * - nfet_long
+     - NFET, w 1, l 4, one finger, gate contact at the bottom
+     - 15.187
+   * - pfet_min
+     - PFET, w 0.42, l 0.5, one finger, gate contact at the top
+     - 5.292
+   * - pfet_fingers
+     - PFET, w 1, l 0.5, four fingers, gate contacts at both ends
+     - 13.723
+   * - pfet_long
+     - PFET, w 1, l 4, one finger, gate contact at the bottom
+     - 16.830
+   * - nfet_pring
+     - NFET, w 1, l 0.5, two fingers, in a p+ ring of one contact row
+     - 11.803
+   * - pfet_nring
+     - PFET, w 1, l 0.5, two fingers, in an n+ ring of two contact rows in n-well
+     - 19.427
+   * - nfet_dnwring
+     - NFET, w 1, l 0.5, two fingers, in a p+ ring inside a deep n-well ring
+     - 46.107
+
+The ports are D, G, S and B, and nfet_dnwring adds W for the deep n-well ring. Every cell passed drc (Magic's full
+rules and the KLayout deck), lvs and pex, and the areas are signoff's ``CELL.area_um2`` figures, in the run of
+``signoff run signoff/window.toml``, run by ``bash .ci/run`` on a clean clone of commit ac9501e.
