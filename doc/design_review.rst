@@ -81,8 +81,8 @@ First review
 Second review
 -------------
 
-The three cases were found by reading the plan. Each was worked through by hand against the plan's own figures and
-holds for the plan. None was simulated, because the counter, the loop bench, the ripple bench and the block are not
+The three cases were found by reading the plan. The arithmetic of each was redone from the plan's own figures, and
+each holds for the plan. None was simulated, because the counter, the loop bench, the ripple bench and the block are not
 built yet. The rule each one sets is written here for the part that will carry it.
 
 .. list-table::
