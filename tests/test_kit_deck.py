@@ -1,6 +1,8 @@
+import xml.etree.ElementTree as ElementTree
+
 import gdstk
-import klayout.db as db
 import pytest
+from shapes import region
 
 from abelock.checks import kit_deck
 from abelock.layout import rules
@@ -18,10 +20,7 @@ def tap_inside_deep_nwell(path, gap):
     top = gdstk.Cell("tap_in_dnw")
     ring = deep_nwell_ring(6.0, 5.0)
     place(top, ring, 0, 0)
-    well = db.Region()
-    for polygon in ring.cell.get_polygons(layer=rules.NWELL[0], datatype=rules.NWELL[1]):
-        well.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
-    inner = well.merged().holes().bbox()
+    inner = region(ring.cell, rules.NWELL).merged().holes().bbox()
     place(top, tap_bar("p", 2.0), inner.left / 1000 + gap, 2.4)
     library = gdstk.Library()
     library.add(top, *top.dependencies(True))
@@ -53,5 +52,5 @@ def test_report_items_are_counted(tmp_path):
     with pytest.raises(RuntimeError):
         kit_deck.violations(report)
     report.write_text("<report-database><items>")
-    with pytest.raises(Exception):
+    with pytest.raises(ElementTree.ParseError):
         kit_deck.violations(report)

@@ -1,21 +1,14 @@
 import itertools
 
-import gdstk
 import klayout.db as db
 import pytest
+from shapes import region
 
 from abelock.layout import rules
 from abelock.layout.cells import TEST_CELLS
 from abelock.layout.draw import row
 from abelock.layout.fet import fet
 from abelock.layout.rings import deep_nwell_ring, guard_ring
-
-
-def region(cell, layer):
-    found = db.Region()
-    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
-        found.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
-    return found
 
 
 def on_grid(cell):
