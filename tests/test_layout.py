@@ -21,11 +21,12 @@ def on_grid(cell):
 def test_cell_is_on_grid_and_labelled(name):
     top, netlist = TEST_CELLS[name](name)
     assert on_grid(top)
-    labels = {label.text for label in top.labels if (label.layer, label.texttype) == rules.MET1_LABEL}
+    drawn = {rules.MET1_LABEL: rules.MET1, rules.MET2_LABEL: rules.MET2}
+    labels = [label for label in top.labels if (label.layer, label.texttype) in drawn]
     ports = netlist.split(".subckt ")[1].split("\n")[0].split()[1:]
-    assert labels == set(ports)
-    metal = region(top, rules.MET1)
-    for label in top.labels:
+    assert sorted(label.text for label in labels) == sorted(ports)
+    for label in labels:
+        metal = region(top, drawn[(label.layer, label.texttype)])
         assert metal.interacting(db.Region(db.Box(round(label.origin[0] * 1000), round(label.origin[1] * 1000),
                                                   round(label.origin[0] * 1000) + 1, round(label.origin[1] * 1000) + 1))).count()
 

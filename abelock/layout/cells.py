@@ -5,6 +5,7 @@ import gdstk
 from . import rules as r
 from .draw import bounds, label, place, rect
 from .fet import fet
+from .matched import cascoded_mirror, common_centroid_pair
 from .rings import deep_nwell_clearance, deep_nwell_ring, guard_ring, tap_bar
 
 # least distance from a device's shapes to the edge of a tap that faces it
@@ -16,6 +17,7 @@ CLEARANCE = {
     r.HVNTM: r.HVNTM_ENCLOSURE,
 }
 OPPOSITE_IMPLANT = {"n": r.PSDM, "p": r.NSDM}
+LABELS = {r.MET1: r.MET1_LABEL, r.MET2: r.MET2_LABEL}
 
 
 def reach(cell, kind):
@@ -34,7 +36,7 @@ def reach(cell, kind):
 def finish(top, ports, nets, netlist, name):
     """Labels, one thick-oxide marker and a boundary over the whole cell, and the schematic."""
     for port, net in nets.items():
-        label(top, net, r.MET1_LABEL, ports[port].x, ports[port].y)
+        label(top, net, LABELS[ports[port].layer], ports[port].x, ports[port].y)
     (x0, y0), (x1, y1) = top.bounding_box()
     rect(top, r.HVI, x0, y0, x1, y1)
     rect(top, r.BOUNDARY, x0, y0, x1, y1)
@@ -86,6 +88,13 @@ def device_in_deep_nwell(name, w, l, fingers, gate):
     return finish(top, ports, {"D": "D", "G": "G", "S": "S", "B": "B", "W": "W"}, device.netlist, name)
 
 
+def matched_cell(name, primitive):
+    """A pair or mirror alone; its guard ring is its own tap."""
+    top = gdstk.Cell(name)
+    ports = place(top, primitive, 0, 0)
+    return finish(top, ports, {port: port for port in ports}, primitive.netlist, name)
+
+
 TEST_CELLS = {
     "nfet_min": lambda name: device_with_bar(name, "n", 0.42, 0.5, 1, "top"),
     "nfet_fingers": lambda name: device_with_bar(name, "n", 1.0, 0.5, 4, "both"),
@@ -96,4 +105,9 @@ TEST_CELLS = {
     "nfet_pring": lambda name: device_in_ring(name, "n", 1.0, 0.5, 2, "top"),
     "pfet_nring": lambda name: device_in_ring(name, "p", 1.0, 0.5, 2, "top", rows=2),
     "nfet_dnwring": lambda name: device_in_deep_nwell(name, 1.0, 0.5, 2, "top"),
+    "pair_n1": lambda name: matched_cell(name, common_centroid_pair("n", 1.0, 0.5, 1, "ABBA")),
+    "pair_n4": lambda name: matched_cell(name, common_centroid_pair("n", 2.0, 1.0, 4, "ABBA")),
+    "pair_p4": lambda name: matched_cell(name, common_centroid_pair("p", 2.0, 1.0, 4, "ABAB", 2)),
+    "mirror_n1to1": lambda name: matched_cell(name, cascoded_mirror("n", 1.0, 2.0, 1.0, (1,), 2)),
+    "mirror_n1to4": lambda name: matched_cell(name, cascoded_mirror("n", 1.0, 2.0, 1.0, (4,), 1)),
 }

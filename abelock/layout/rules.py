@@ -18,6 +18,9 @@ MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -73,6 +76,25 @@ MET1_SPACE = 0.14             # m1.2
 MET1_MCON_ENCLOSURE = 0.03    # m1.4
 MET1_MCON_ENCLOSURE_ONE = 0.06  # m1.5, on two adjacent sides
 MET1_AREA = 0.083             # m1.6
+
+# via1 and metal 2
+VIA1_SIZE = 0.15              # via.1a
+VIA1_SPACE = 0.17             # via.2
+MET1_VIA1_ENCLOSURE = 0.055   # via.4a
+MET1_VIA1_ENCLOSURE_ONE = 0.085  # via.5a, on two adjacent sides
+MET2_WIDTH = 0.14             # m2.1
+MET2_SPACE = 0.14             # m2.2
+MET2_VIA1_ENCLOSURE = 0.055   # m2.4
+MET2_VIA1_ENCLOSURE_ONE = 0.085  # m2.5, on two adjacent sides
+
+# via2 and metal 3
+VIA2_SIZE = 0.20              # via2.1a
+VIA2_SPACE = 0.20             # via2.2
+MET2_VIA2_ENCLOSURE = 0.04    # via2.4
+MET2_VIA2_ENCLOSURE_ONE = 0.085  # via2.5, on two adjacent sides
+MET3_VIA2_ENCLOSURE = 0.065   # m3.4
+MET3_WIDTH = 0.30             # m3.1
+MET3_SPACE = 0.30             # m3.2
 
 # implants
 IMPLANT_ENCLOSURE = 0.125     # nsd.5a, psd.5a
