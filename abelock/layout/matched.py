@@ -369,8 +369,9 @@ def pair_pattern(fingers, style):
 def common_centroid_pair(kind, w, l, fingers, style="ABBA", dummies=1, nets=None, name=None, prefix="M"):
     """Two equal devices A and B with a common source, interleaved about one centre, with dummies, in a guard ring.
 
-    Gates of A are contacted above each row and gates of B below it, and each drain has its own track on the side
-    of its gate, so that both devices see the same wiring. Dummy gates and their outer regions are tied to the ring.
+    Gates of A are contacted above each row and gates of B below it, and each drain has its track on the side of its
+    gate. Mirrored top to bottom with A and B exchanged, the wiring maps onto itself, so neither device carries more
+    of it. Dummy gates and their outer regions are tied to the ring.
     """
     nets = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "B"} | (nets or {})
     name = name or f"{PAIR_PREFIX}{kind}_w{w:g}_l{l:g}_f{fingers}_{style}_{dummies}".replace(".", "p")
@@ -378,16 +379,13 @@ def common_centroid_pair(kind, w, l, fingers, style="ABBA", dummies=1, nets=None
         raise ValueError(f"a pair's cell name starts with {PAIR_PREFIX}")
     cell = gdstk.Cell(name)
     rows = []
-    for index, pattern in enumerate(pair_pattern(fingers, style)):
-        flip = index % 2 == 1
-        a_side, b_side = ("bottom", "top") if flip else ("top", "bottom")
-        devices = {"A": Device(nets["DA"], nets["GA"], nets["S"], a_side),
-                   "B": Device(nets["DB"], nets["GB"], nets["S"], b_side)}
+    devices = {"A": Device(nets["DA"], nets["GA"], nets["S"], "top"),
+               "B": Device(nets["DB"], nets["GB"], nets["S"], "bottom")}
+    for pattern in pair_pattern(fingers, style):
         balance = drain_balance(pattern, devices, ("A", "B"))
         if balance["A"] != balance["B"]:
             raise ValueError(f"pattern {''.join(pattern)} gives the drains unequal regions: {balance}")
-        sides = {a_side: [nets["S"], nets["DA"]], b_side: [nets["S"], nets["DB"]]}
-        rows.append(Row(w, l, pattern, devices, sides["top"], sides["bottom"], dummies))
+        rows.append(Row(w, l, pattern, devices, [nets["S"], nets["DA"]], [nets["S"], nets["DB"]], dummies))
     builder = Builder(cell, kind, nets["B"], prefix)
     builder.body = nets["B"]
     builder.draw(rows)
