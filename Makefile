@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 LAYOUT_SOURCES := $(wildcard abelock/layout/*.py)
-RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 mirror_n1to1 mirror_n1to4
+RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 mirror_n1to1 mirror_n1to4 mirror_p1to4
 
 .PHONY: all install layouts check-layout test clean
 

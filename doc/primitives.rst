@@ -2,7 +2,7 @@ Primitives
 ==========
 
 Every primitive is a gdstk function that returns a ``Primitive``: the cell, its ports (name, layer and position on
-metal 1) and the netlist lines of its devices. Shapes are snapped to the 0.005 um grid, and the rule values come from
+metal 1 or metal 2) and the netlist lines of its devices. Shapes are snapped to the 0.005 um grid, and the rule values come from
 ``abelock.layout.rules``, where each stands beside its rule name. Every device is thick oxide (hvi over all of it),
 and NMOS diffusion is covered by hvntm.
 
@@ -87,6 +87,107 @@ reaches 0.81 um into the hole, the clearance is 1.24 um, well above the 0.76 um 
 
 Every ring cell is named ``guardring_KIND_WxH_ROWS``. The guard-ring check finds rings by that prefix.
 
+Common-centroid pair
+--------------------
+
+``common_centroid_pair(kind, w, l, fingers, style="ABBA", dummies=1, nets=None)`` draws two equal devices, A and
+B, with a common source. Every finger of a row sits on one diffusion, and each drain region is shared by two fingers
+of the same device, so the sources lie between the devices. The style sets the order of the fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - style
+     - fingers per device
+     - rows
+   * - ABBA
+     - 1
+     - AB (the smallest pair, with no common centroid)
+   * - ABBA
+     - 4, 8, 12 ...
+     - A\ :sup:`n/2` B\ :sup:`n` A\ :sup:`n/2` in one row (AABBBBAA for four)
+   * - ABAB
+     - 2
+     - AB over BA
+   * - ABAB
+     - 4, 8, 12 ...
+     - AABB... over BBAA...
+
+Other counts are refused, because with shared drains they leave A and B with unequal drain regions. ``drain_balance``
+gives the finger counts of each device's drain regions, and the pair refuses a row where they differ.
+
+Each end of every row carries ``dummies`` dummy fingers on the same diffusion (at least one). Their gates are
+contacted at both ends and joined on metal 1 to the outer regions, which are bridged to the guard ring, so every
+dummy gate sits on the rail. The innermost dummy's other region is the neighbouring active region, and the netlist
+lists it as a device from that region to the rail, which is off.
+
+Gates of A are contacted above the row and gates of B below it, one contact on each finger, each with its own
+mcon, metal-1 pad and via1 to a metal-2 gate track. Above the row run the tracks of S and DA, below it those of S and
+DB. Mirrored top to bottom with A and B exchanged, the wiring maps onto itself, and every track spans the same length.
+Where a net has more than one track (S always, and every net of a two-row pair), metal-3 columns join the tracks at
+both ends. The test ``test_both_devices_of_a_pair_carry_the_same_wiring`` extracts the nets of every pair test cell
+with KLayout and requires equal areas of poly, contacts, li1, metal 1 to 3 and vias on DA and DB and on GA and GB.
+
+The whole pair lies in a guard ring, p+ for NMOS and n+ in an n-well that fills the hole for PMOS. The ring is the
+body and the rail (port B). The pair's cell is named ``ccpair_...``, which the dummy-finger check looks for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - net
+   * - DA, DB
+     - metal 2
+     - drains
+   * - GA, GB
+     - metal 2
+     - gates
+   * - S
+     - metal 2
+     - common source
+   * - B
+     - metal 1
+     - ring, body and dummy rail
+
+Cascoded mirror
+---------------
+
+``cascoded_mirror(kind, w, l, lc, outputs=(1,), reference=1, wc=None, dummies=1, nets=None)`` draws a reference
+branch of ``reference`` units and one output branch for each ratio in ``outputs``, with ``reference * ratio`` units.
+A unit is two fingers that share a drain. The mirror row (length l) holds all units on one diffusion with their
+sources on the rail. Above it, the cascode row (length lc, width wc, by default w) repeats the same order, broken
+into one diffusion for each run of a branch, because the cascode sources differ from branch to branch.
+
+``mirror_pattern`` places the units about the centre: each branch puts half its units on either side, in turn, and
+the one branch with an odd count sits in the middle. A 1:4 mirror with one reference unit is O O R O O (in units),
+a 1:1 mirror with two reference units is R O O R. Two branches with odd counts are refused.
+
+The reference's cascode drain is the input (IN) and is joined to the mirror gates by metal-3 columns, which makes the
+low-voltage cascode: the mirror devices keep equal drain voltages as long as VC holds the cascodes in saturation.
+The cascode gates have their own track (VC). Mirror gates are contacted below the mirror row and cascode gates above
+the cascode row. The rail is a metal-1 bus under the mirror row, tied to the guard ring, which is the body. Every row
+has ``dummies`` dummy fingers at each end, tied as in the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - net
+   * - IN
+     - metal 2
+     - reference input, mirror gates
+   * - VC
+     - metal 2
+     - cascode gates
+   * - OUT1, OUT2 ...
+     - metal 2
+     - outputs
+   * - B
+     - metal 1
+     - rail, ring and body
+
 Guard-ring check
 ----------------
 
@@ -148,6 +249,18 @@ Rules used
    * - m1.1, m1.2, m1.4, m1.5, m1.6
      - 0.14, 0.14, 0.03, 0.06, 0.083 um2
      - metal-1 width, spacing, enclosure of mcon, area
+   * - via.1a, via.2, via.4a, via.5a
+     - 0.15, 0.17, 0.055, 0.085
+     - via1 size and spacing, metal-1 enclosure all round and on two adjacent sides
+   * - m2.1, m2.2, m2.4, m2.5
+     - 0.14, 0.14, 0.055, 0.085
+     - metal-2 width and spacing, enclosure of via1
+   * - via2.1a, via2.2, via2.4, via2.5, m3.4
+     - 0.2, 0.2, 0.04, 0.085, 0.065
+     - via2 size and spacing, metal-2 and metal-3 enclosure
+   * - m3.1, m3.2
+     - 0.3, 0.3
+     - metal-3 width and spacing
    * - nsd.5a, psd.5a
      - 0.125
      - implant enclosure of diffusion and tap

@@ -110,4 +110,5 @@ TEST_CELLS = {
     "pair_p4": lambda name: matched_cell(name, common_centroid_pair("p", 2.0, 1.0, 4, "ABAB", 2)),
     "mirror_n1to1": lambda name: matched_cell(name, cascoded_mirror("n", 1.0, 2.0, 1.0, (1,), 2)),
     "mirror_n1to4": lambda name: matched_cell(name, cascoded_mirror("n", 1.0, 2.0, 1.0, (4,), 1)),
+    "mirror_p1to4": lambda name: matched_cell(name, cascoded_mirror("p", 2.0, 2.0, 1.0, (4,), 1)),
 }
