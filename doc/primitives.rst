@@ -100,6 +100,23 @@ sky130A.lydrc with its front-end rules switched on. The sign-off's KLayout deck 
 the thick-oxide rule hvdifftap.20 in its full form, so this deck stands in for it. The gap is listed in
 signoff/pending as a 'tool:' row.
 
+Dummy-finger check
+------------------
+
+``python -m abelock.checks.dummy_fingers FILE...`` (``make check-layout``) checks each cell whose name starts with
+``ccpair_``. The pair's rail is the net of the tap of the guard-ring cell (``guardring_*``) inside it. Nets are traced
+through poly, licon, li1, mcon, metal 1 to metal 3 and the tap, and not through diffusion. Each diffusion polygon that
+carries gates is a row, and rows are numbered from the bottom. From each end of a row, the fingers whose gates are on
+the rail are counted inward. A pair passes when each end holds at least one such dummy and all ends of all its rows
+hold the same number. The layout does not record the ``dummies`` parameter, so one dummy at each end is enough, but a
+pair drawn with two that keeps only one at some end fails.
+
+When the outer finger of an end is not a dummy, the report names the row and the end and says whether the gate floats
+(it reaches no tap, source or drain region, other gate or metal 2) or lies on another net. A gate that shares its net
+with other gates belongs to an active device at the end of the row, which means that the dummy is missing. A pair
+without a guard ring, a ring without a tap or with its tap on more than one net, a file without a pair cell, and a
+missing or unreadable file fail.
+
 Rules used
 ----------
 
