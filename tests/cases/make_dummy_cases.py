@@ -7,7 +7,7 @@ import random
 import gdstk
 
 from abelock.layout import rules
-from abelock.layout.draw import rect, square
+from abelock.layout.draw import square
 from abelock.layout.fet import fet
 from abelock.layout.matched import common_centroid_pair
 from abelock.layout.rings import RING_PREFIX, guard_ring
