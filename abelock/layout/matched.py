@@ -227,7 +227,7 @@ class Builder:
                 for side in ("top", "bottom"):
                     if side == "top" and not top or side == "bottom" and not bottom:
                         continue
-                    self.gate_head(centre, y0, w, side, heads[side], label == DUMMY)
+                    self.gate_head(centre, y0, w, side, heads[side])
                     if label == DUMMY:
                         for neighbour, net in ((centres[n], nets[n]), (centres[n + 1], nets[n + 1])):
                             if net == self.rail:
@@ -256,7 +256,7 @@ class Builder:
             well = r.NWELL_DIFF_ENCLOSURE_HV
             rect(self.cell, r.NWELL, row_x0 - well, y0 - well, row_x1 + well, y0 + w + well)
 
-    def gate_head(self, centre, y0, w, side, head, dummy):
+    def gate_head(self, centre, y0, w, side, head):
         """Poly contact, li, mcon and a metal-1 pad at the end of one finger."""
         if side == "top":
             low = y0 + w + self.poly_contact
