@@ -18,6 +18,17 @@ MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+MET5_LABEL = (72, 5)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -92,6 +103,49 @@ NWELL_SPACE = 1.27            # nwell.2a
 DNWELL_WIDTH = 3.0            # dnwell.2
 NWELL_DNWELL_OUTSIDE = 0.40   # nwell.5a, n-well ring past the deep n-well edge
 NWELL_DNWELL_INSIDE = 1.03    # nwell.7, n-well ring inside the deep n-well edge
+
+# via2 and metal 2
+MET2_WIDTH = 0.14             # m2.1
+MET2_SPACE = 0.14             # m2.2
+VIA2_SIZE = 0.20              # via2.1a
+VIA2_SPACE = 0.20             # via2.2
+MET2_VIA2_ENCLOSURE = 0.04    # via2.4
+MET2_VIA2_ENCLOSURE_ONE = 0.085  # via2.5, on two adjacent sides
+MET3_VIA2_ENCLOSURE = 0.065   # m3.4
+
+# metal 3 and via3
+MET3_WIDTH = 0.30             # m3.1
+MET3_SPACE = 0.30             # m3.2
+MET3_SPACE_WIDE = 0.40        # m3.3cd, next to metal 3 wider than 3 um
+MET3_AREA = 0.24              # m3.6
+VIA3_SIZE = 0.20              # via3.1
+VIA3_SPACE = 0.20             # via3.2
+MET3_VIA3_ENCLOSURE = 0.06    # via3.4
+MET3_VIA3_ENCLOSURE_ONE = 0.09  # via3.5, on two adjacent sides
+MET4_VIA3_ENCLOSURE = 0.065   # m4.3
+
+# metal 4, via4 and metal 5
+MET4_WIDTH = 0.30             # m4.1
+MET4_SPACE = 0.30             # m4.2
+MET4_SPACE_WIDE = 0.40        # m4.5ab, next to metal 4 wider than 3 um
+MET4_AREA = 0.24              # m4.4a
+VIA4_SIZE = 0.80              # via4.1
+VIA4_SPACE = 0.80             # via4.2
+MET4_VIA4_ENCLOSURE = 0.19    # via4.4
+MET5_VIA4_ENCLOSURE = 0.31    # m5.3
+MET5_WIDTH = 1.60             # m5.1
+MET5_SPACE = 1.60             # m5.2
+MET5_AREA = 4.0               # m5.4
+
+# mim capacitor (capm over metal 3)
+CAPM_WIDTH = 1.0              # capm.1
+CAPM_SPACE = 0.84             # capm.2a
+CAPM_PLATE_SPACE = 1.2        # capm.2b, between bottom plates taken as capm grown by capm.3
+MET3_CAPM_ENCLOSURE = 0.14    # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14    # capm.4
+CAPM_VIA3_SPACE = 0.14        # capm.5
+CAPM_VIA2_SPACE = 0.14        # capm.8 as Magic checks it: 0.1 um from its via2, which is the cut grown by via2.4
+CAPM_MET3_SPACE = 1.34        # capm.11 as Magic checks it, to the metal 3 of any other plate or wire
 
 # the project's own guard-ring rule: contacts along a ring side at most this far apart
 RING_CONTACT_GAP = 0.60
