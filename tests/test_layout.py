@@ -17,15 +17,19 @@ def on_grid(cell):
                for polygon in cell.get_polygons() for x, y in polygon.points)
 
 
+LABEL_METAL = {rules.MET1_LABEL: rules.MET1, rules.MET2_LABEL: rules.MET2, rules.MET3_LABEL: rules.MET3,
+               rules.MET4_LABEL: rules.MET4, rules.MET5_LABEL: rules.MET5}
+
+
 @pytest.mark.parametrize("name", TEST_CELLS)
 def test_cell_is_on_grid_and_labelled(name):
     top, netlist = TEST_CELLS[name](name)
     assert on_grid(top)
-    labels = {label.text for label in top.labels if (label.layer, label.texttype) == rules.MET1_LABEL}
+    labels = [label for label in top.labels if (label.layer, label.texttype) in LABEL_METAL]
     ports = netlist.split(".subckt ")[1].split("\n")[0].split()[1:]
-    assert labels == set(ports)
-    metal = region(top, rules.MET1)
-    for label in top.labels:
+    assert sorted(label.text for label in labels) == sorted(ports)
+    for label in labels:
+        metal = region(top, LABEL_METAL[(label.layer, label.texttype)])
         assert metal.interacting(db.Region(db.Box(round(label.origin[0] * 1000), round(label.origin[1] * 1000),
                                                   round(label.origin[0] * 1000) + 1, round(label.origin[1] * 1000) + 1))).count()
 

@@ -6,6 +6,7 @@ from . import rules as r
 from .draw import bounds, label, place, rect
 from .fet import fet
 from .rings import deep_nwell_clearance, deep_nwell_ring, guard_ring, tap_bar
+from .mim import TEST_CELLS as MIM_TEST_CELLS
 
 # least distance from a device's shapes to the edge of a tap that faces it
 CLEARANCE = {
@@ -97,3 +98,4 @@ TEST_CELLS = {
     "pfet_nring": lambda name: device_in_ring(name, "p", 1.0, 0.5, 2, "top", rows=2),
     "nfet_dnwring": lambda name: device_in_deep_nwell(name, 1.0, 0.5, 2, "top"),
 }
+TEST_CELLS |= MIM_TEST_CELLS
