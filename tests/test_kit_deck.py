@@ -54,3 +54,11 @@ def test_report_items_are_counted(tmp_path):
     report.write_text("<report-database><items>")
     with pytest.raises(ElementTree.ParseError):
         kit_deck.violations(report)
+
+
+def test_capm_rules_on_the_wrong_layers_are_left_out_and_named():
+    assert kit_deck.judge({}) == (True, "no violation")
+    passed, text = kit_deck.judge({"capm.2b": 8})
+    assert passed and text == "no violation; left out, checked on the wrong layers: capm.2b x8"
+    passed, text = kit_deck.judge({"capm.2b": 2, "capm.1": 1, "m3.2": 3})
+    assert not passed and text.startswith("capm.1 x1, m3.2 x3;") and "capm.2b x2" in text

@@ -13,6 +13,11 @@ import xml.etree.ElementTree as ElementTree
 
 TIMEOUT = 600
 
+# sky130A.lydrc checks these capm rules against metal 2, via2 and via, but the MIM's bottom plate is metal 3 and its
+# contacts are via3. They are left out here because the sign-off's deck (sky130A_mr.drc) and Magic check them on the
+# right layers, and each one left out is still printed.
+WRONG_LAYER = {"capm.2b", "capm.3", "capm.4", "capm.5", "capm.8", "capm.11"}
+
 
 def deck_path():
     root = os.environ.get("PDK_ROOT")
@@ -79,9 +84,17 @@ def check(path, deck, folder):
         found = violations(report)
     except (ElementTree.ParseError, RuntimeError) as error:
         return False, f"cannot read the report: {error}"
-    if found:
-        return False, ", ".join(f"{rule} x{count}" for rule, count in sorted(found.items()))
-    return True, "no violation"
+    return judge(found)
+
+
+def judge(found):
+    """(passed, text) from {rule: count}, leaving out the rules that the deck checks on the wrong layers."""
+    broken = {rule: count for rule, count in found.items() if rule not in WRONG_LAYER}
+    left_out = {rule: count for rule, count in found.items() if rule in WRONG_LAYER}
+    text = ", ".join(f"{rule} x{count}" for rule, count in sorted(broken.items())) or "no violation"
+    if left_out:
+        text += "; left out, checked on the wrong layers: " + ", ".join(f"{rule} x{count}" for rule, count in sorted(left_out.items()))
+    return not broken, text
 
 
 def main(argv=None):
