@@ -3,6 +3,7 @@ VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 LAYOUT_SOURCES := $(wildcard abelock/layout/*.py)
 RING_CELLS := nfet_pring pfet_nring nfet_dnwring
+MIM_CELLS := mim_2x2 mim_8x8
 
 .PHONY: all install layouts check-layout test clean
 
@@ -24,9 +25,10 @@ build/.layouts: $(LAYOUT_SOURCES) $(VENV)/.installed
 	$(PY) -m abelock.layout.build --out build
 	touch $@
 
-# guard rings, then the kit's full deck with its thick-oxide rules, which the sign-off's deck lacks
+# guard rings and mim shields, then the kit's full deck with its thick-oxide rules, which the sign-off's deck lacks
 check-layout: build/.layouts
 	$(PY) -m abelock.checks.guard_ring $(RING_CELLS:%=build/gds/%.gds)
+	$(PY) -m abelock.checks.mim_shield $(MIM_CELLS:%=build/gds/%.gds)
 	$(PY) -m abelock.checks.kit_deck build/gds/*.gds
 
 # the pending list comes first so that the verdict stays the last line

@@ -1,0 +1,120 @@
+"""Write MIM-shield test cases, good and faulty, as GDS files into a folder (default tests/cases/mim)."""
+
+import argparse
+import pathlib
+import random
+
+import gdstk
+
+from abelock.layout import rules
+from abelock.layout.draw import rect
+from abelock.layout.mim import mim_array
+
+HOLE = 0.5
+
+
+def on_layer(cell, layer):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def cut(cell, x0, y0, x1, y1):
+    """Cut a window out of the metal-5 shield."""
+    shapes = on_layer(cell, rules.MET5)
+    cell.remove(*shapes)
+    cell.add(*gdstk.boolean(shapes, gdstk.rectangle((x0, y0), (x1, y1)), "not",
+                            layer=rules.MET5[0], datatype=rules.MET5[1]))
+
+
+def array():
+    return mim_array(3.0, 3.0, ["AB", "BA"], {"A": ("CA", "TOPA", "BOTA"), "B": ("CB", "TOPB", "BOTB")}).cell
+
+
+def units(cell):
+    """capm boxes of the array, lowest row first."""
+    return sorted((polygon.bounding_box() for polygon in on_layer(cell, rules.CAPM)),
+                  key=lambda box: (box[0][1], box[0][0]))
+
+
+def middle_unit(cell):
+    """An active unit: the second unit of the second row."""
+    boxes = units(cell)
+    row = sorted({box[0][1] for box in boxes})[1]
+    return [box for box in boxes if box[0][1] == row][1]
+
+
+def holed(overlap):
+    """A hole left of an active unit, reaching overlap um over its capm."""
+    cell = array()
+    (x0, y0), (x1, y1) = middle_unit(cell)
+    middle = (y0 + y1) / 2
+    cut(cell, x0 - HOLE + overlap, middle - HOLE, x0 + overlap, middle + HOLE)
+    return cell
+
+
+def over_unit():
+    cell = array()
+    (x0, y0), (x1, y1) = middle_unit(cell)
+    cut(cell, (x0 + x1) / 2 - HOLE / 2, (y0 + y1) / 2 - HOLE / 2, (x0 + x1) / 2 + HOLE / 2, (y0 + y1) / 2 + HOLE / 2)
+    return cell
+
+
+def in_two():
+    """A slot across the whole shield, in the gap between the first two rows of units."""
+    cell = array()
+    boxes = units(cell)
+    rows = sorted({box[0][1] for box in boxes})
+    top_of_first = max(box[1][1] for box in boxes if box[0][1] == rows[0])
+    middle = (top_of_first + rows[1]) / 2
+    (left, _), (right, _) = cell.bounding_box()
+    cut(cell, left - 1, middle - HOLE / 2, right + 1, middle + HOLE / 2)
+    return cell
+
+
+def no_array():
+    cell = gdstk.Cell("shield_only")
+    rect(cell, rules.MET5, 0, 0, 10, 10)
+    return cell
+
+
+CASES = {
+    "shield_ok": array,
+    "hole_over_unit": over_unit,
+    "cut_in_two": in_two,
+    "hole_outside": lambda: holed(0),
+    "hole_overlap": lambda: holed(rules.GRID),
+    "no_array": no_array,
+}
+
+
+def write_cases(folder):
+    """Write every case as folder/NAME.gds, plus garbled.gds and truncated.gds; return the paths by name."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for name, make in CASES.items():
+        child = make()
+        top = gdstk.Cell(f"case_{name}")
+        top.add(gdstk.Reference(child))
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top, child)
+        paths[name] = folder / f"{name}.gds"
+        library.write_gds(paths[name])
+
+    paths["garbled"] = folder / "garbled.gds"
+    paths["garbled"].write_bytes(random.Random(89).randbytes(2048))
+    whole = paths["shield_ok"].read_bytes()
+    paths["truncated"] = folder / "truncated.gds"
+    paths["truncated"].write_bytes(whole[: len(whole) // 2])
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write MIM-shield test cases")
+    parser.add_argument("folder", nargs="?", default=pathlib.Path(__file__).parent / "mim", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    for path in write_cases(args.folder).values():
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
