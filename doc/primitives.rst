@@ -1,10 +1,10 @@
 Primitives
 ==========
 
-Every primitive is a gdstk function that returns a ``Primitive``: the cell, its ports (name, layer and position on
-metal 1) and the netlist lines of its devices. Shapes are snapped to the 0.005 um grid, and the rule values come from
-``abelock.layout.rules``, where each stands beside its rule name. Every device is thick oxide (hvi over all of it),
-and NMOS diffusion is covered by hvntm.
+Every primitive is a gdstk function that returns a ``Primitive``: the cell, its ports (name, metal layer and
+position) and the netlist lines of its devices. Shapes are snapped to the 0.005 um grid, and the rule values come from
+``abelock.layout.rules``, where each stands beside its rule name. Every transistor is thick oxide (hvi over all of
+it), and NMOS diffusion is covered by hvntm.
 
 Thick-oxide fingers
 -------------------
@@ -98,7 +98,10 @@ prints one line for each ring and fails a file that is missing, unreadable or ho
 ``python -m abelock.checks.kit_deck FILE...``, also run by ``make check-layout`` on every built GDS, runs the kit's
 sky130A.lydrc with its front-end rules switched on. The sign-off's KLayout deck (sky130A_mr.drc) and Magic's rules lack
 the thick-oxide rule hvdifftap.20 in its full form, so this deck stands in for it. The gap is listed in
-signoff/pending as a 'tool:' row.
+signoff/pending as a 'tool:' row. The capm section of sky130A.lydrc checks capm.2b, capm.3, capm.4, capm.5, capm.8
+and capm.11 against metal 2, via2 and via, whereas the MIM's bottom plate is metal 3 and its contacts are via3. The check
+leaves these six rules out and prints each one it left out, because sky130A_mr.drc and Magic check them on the right
+layers.
 
 Rules used
 ----------
@@ -201,3 +204,247 @@ under its source bus, which is its body. The ring cells use the ring as the body
 The ports are D, G, S and B, and nfet_dnwring adds W for the deep n-well ring. Every cell passed drc (Magic's full
 rules and the KLayout deck), lvs and pex, and the areas are signoff's ``CELL.area_um2`` figures, in the run of
 ``signoff run signoff/window.toml``, run by ``bash .ci/run`` on a clean clone of commit ac9501e.
+
+Unit MIM array
+--------------
+
+``mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=None)`` draws a grid of
+sky130_fd_pr__cap_mim_m3_1 units of w by l um. The map holds one string for each row, top row first, with one
+character for each unit, and ``capacitors`` names the capacitor, top net and bottom net of each character. Several
+capacitors may share a top net with bottom plates of their own, as C_in and C_th share the summing node. A "." in the
+map is a dummy unit. A ring of dummy units surrounds the map, and every dummy has both plates on the shield net.
+
+Each unit is a capm plate (89/44), which is the top plate, over a metal-3 bottom plate of its own. The bottom plate
+encloses the capm by 0.14 um and reaches 0.405 um past its right edge. There a via2 takes it down to a metal-2 line
+under its row. Each bottom net has one line in every row that holds it, and the lines leave the array to the left,
+under the side ring, onto one metal-3 trunk for each net. The bottom plates face the substrate and shield the top
+plates from the lines.
+
+Every top plate reaches a metal-4 strap over its column through a column of via3. A column may hold two runs of top
+nets at most. The strap of the upper run leaves upward and that of the lower run downward, each onto a metal-3 bus of
+its net between the dummy units and the side ring. The buses pass under the side ring to the right, and a metal-2
+jumper outside the ring joins the upper and lower bus of a net that has both. Wires of two different top nets are
+placed 1 um apart to keep the coupling between summing nodes low.
+
+The shield is a metal-5 plate over the whole array and a metal-4 ring, 1.3 um wide, that closes its sides. A row of
+via4 joins the two around the ring. Each dummy has a metal-4 pad with via3 to both of its plates and via4 to the
+shield plate.
+
+Magic keeps a capm 1.34 um from the metal 3 of any other plate or wire, so the units repeat every w + 1.745 um along x
+and l + 1.48 um along y (4.745 um by 4.48 um for a 3 um unit). Matching is set by the total capm area and not by the
+size of a unit. The kit's mismatch model gives one unit a standard deviation of 2.8 % divided by the square root of its
+area in um2, which is 0.94 % for a 3 um unit.
+
+The netlist has one line for each unit, dummies included, with the top plate first, for example
+``XCIN_1 SUM IN sky130_fd_pr__cap_mim_m3_1 W=3 L=3`` and ``XDUMMY_1 SHIELD SHIELD sky130_fd_pr__cap_mim_m3_1 W=3 L=3``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - w, l
+     - size of one capm in um, at least 1.48 by 1.18 so that a dummy's pad and the strap over it fit side by side
+   * - assignment
+     - rows of the map, top row first, one character for each unit, "." for a dummy
+   * - capacitors
+     - character to (capacitor name, top net, bottom net); a row holds up to six bottom nets for l = 3
+   * - dummies
+     - width of the dummy ring in units
+   * - shield
+     - net of the shield and of both plates of every dummy
+   * - name
+     - cell name, by default ``mimarray_WxL_RxC``
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - each top net
+     - metal 3
+     - end of its bus right of the side ring
+   * - each bottom net
+     - metal 3
+     - middle of its trunk left of the side ring
+   * - shield
+     - metal 4
+     - middle of the left side of the ring
+
+``common_centroid(rows, columns, ratio, symbols="AB")`` returns a map of two capacitors in the given ratio. The units
+of the smaller capacitor are placed in pairs mirrored through the centre of the map, each pair as far as possible from
+those already placed, so that the centroids of both capacitors lie at the centre. The map is refused when the counts
+cannot be mirrored.
+
+Every array cell is named with the prefix ``mimarray_``, and the MIM-shield check finds arrays by that prefix.
+
+MIM-shield check
+~~~~~~~~~~~~~~~~
+
+``python -m abelock.checks.mim_shield FILE...`` (``make check-layout``) passes an array when its metal 5 merges to one
+piece and no part of any capm lies outside it. It prints one line for each array, with the number of pieces or the
+units that lie under an opening, and fails a file that is missing, unreadable or holds no array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+   * - intact shield
+     - pass
+   * - 0.5 um hole over the middle of one unit
+     - fail, opening over 1 unit
+   * - 0.5 um slot across the whole shield between two rows of units
+     - fail, shield is in 2 pieces
+   * - hole whose edge meets a capm edge
+     - pass
+   * - the same hole moved 0.005 um over the capm
+     - fail, opening over 1 unit
+   * - missing file, random bytes, a file cut in half
+     - fail
+   * - a file with metal 5 and no array cell
+     - fail
+
+MIM rules used
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value (um)
+     - where
+   * - capm.1, capm.2a
+     - 1.0, 0.84
+     - capm width and spacing
+   * - capm.2b
+     - 1.2
+     - between bottom plates, taken as the capm grown by 0.14 um
+   * - capm.3, capm.4, capm.5
+     - 0.14
+     - metal-3 enclosure of capm, capm enclosure of via3, capm to via3
+   * - capm.8
+     - 0.14
+     - via2 to capm, as Magic checks it (0.1 um from its via2 contact, which is the cut grown by 0.04 um)
+   * - capm.11
+     - 1.34
+     - capm to the metal 3 of any other plate or wire, as Magic checks it (the KLayout deck asks 0.5 um)
+   * - via2.1a, via2.2, via2.4, via2.5, m3.4
+     - 0.2, 0.2, 0.04, 0.085, 0.065
+     - via2 size and spacing, metal-2 enclosure (0.085 on two adjacent sides), metal-3 enclosure
+   * - via3.1, via3.2, via3.4, via3.5, m4.3
+     - 0.2, 0.2, 0.06, 0.09, 0.065
+     - via3 size and spacing, metal-3 enclosure (0.09 on two adjacent sides), metal-4 enclosure
+   * - m3.1, m3.2, m3.3cd, m4.1, m4.2, m4.5ab
+     - 0.3, 0.3, 0.4
+     - metal-3 and metal-4 width and spacing, 0.4 next to metal wider than 3 um
+   * - via4.1, via4.2, via4.4, m5.3
+     - 0.8, 0.8, 0.19, 0.31
+     - via4 size and spacing, metal-4 and metal-5 enclosure
+   * - m5.1, m5.2, m5.4
+     - 1.6, 1.6, 4.0 um2
+     - metal-5 width, spacing and area
+
+Magic merges via4 cuts that lie exactly 0.8 um apart into one contact, and reports a spacing error where the cuts are
+out of line. The ring therefore keeps 0.52 um from the dummy pads, and the via4 columns of its sides start 0.1 um
+further from the corners.
+
+MIM test cells
+~~~~~~~~~~~~~~
+
+Both test cells use 3 um units and one ring of dummies, and are signoff cells with ``parasitics = "c"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - area (um2)
+   * - mim_2x2
+     - map AB over BA, CA (TOPA over BOTA) and CB (TOPB over BOTB) of two units each, so that both top nets leave
+       each column, one upward and one downward
+     - 663.83
+   * - mim_8x8
+     - CTH of 16 units and CIN of 48 units in the ratio 1:3, common-centroid with two CTH units in every row and
+       column, sharing the top net SUM over the bottom nets TH and IN
+     - 2555.2
+
+The map of mim_8x8 is the following, with T for CTH and I for CIN. The ten by ten units with the dummies span 45.7 um
+by 43.3 um of capm, the shield 49.9 um by 48.8 um, and the trunks and bus ends outside the shield bring the cell to
+52.3 um by 48.8 um. ::
+
+    TIIIIIIT
+    IIITITII
+    ITIITIII
+    IITIIITI
+    ITIIITII
+    IIITIITI
+    IITITIII
+    TIIIIIIT
+
+Both cells passed drc (Magic's full rules and the KLayout deck), lvs and pex, and passed the MIM-shield check. The
+areas are signoff's ``CELL.area_um2`` figures in the run of ``signoff run signoff/window.toml``, run by
+``bash .ci/run`` on a clean clone of commit 58eeff9.
+
+The hand figure of n units is n (camimc w l + 2 cpmimc (w + l)) with the kit's typical camimc of 2.0 fF/um2 and
+cpmimc of 0.19 fF/um, which is 20.280 fF for one 3 um unit. The extracted figures come from ngspice (one thread) on
+the netlist that ``signoff extract signoff/window.toml CELL`` writes, with the kit's MIM model and typical r+c
+parameters. Each bottom net in turn carries 1 V AC at 1 MHz with every other port held at AC ground, and the current in
+the top net's source gives the capacitance between the two nets. The figures were printed by the extracted-capacitance
+test (``pytest tests/test_mim_capacitance.py``) in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - capacitor
+     - units
+     - extracted (fF)
+     - per unit (fF)
+     - hand (fF)
+     - difference
+   * - kit model alone
+     - one unit
+     - 1
+     - 19.962
+     - 19.962
+     - 20.280
+     - -1.57 %
+   * - mim_2x2
+     - CA
+     - 2
+     - 40.63
+     - 20.313
+     - 40.56
+     - +0.16 %
+   * - mim_2x2
+     - CB
+     - 2
+     - 40.62
+     - 20.311
+     - 40.56
+     - +0.15 %
+   * - mim_8x8
+     - CTH
+     - 16
+     - 326.14
+     - 20.384
+     - 324.48
+     - +0.51 %
+   * - mim_8x8
+     - CIN
+     - 48
+     - 977.73
+     - 20.369
+     - 973.44
+     - +0.44 %
+
+The model alone is 1.6 % below the hand figure because it narrows each side by 0.025 um (m3_dw). The extracted wiring
+adds about 0.4 fF a unit between the two nets, so the arrays come out 0.2 % to 0.5 % above the hand figure. The test allows 3 %, so a capacitor with half or twice
+its units fails. The extracted ratio CTH/CIN is 0.33357 against 0.33333 drawn (+0.071 %), and CA/CB is 1.00008.
+
+A capacitor is reciprocal, so a swapped plate leaves the capacitance between the two nets unchanged. It shows
+instead in the extracted devices, whose first terminal would be the bottom net. The test compares every extracted
+device's top net, bottom net, w and l with the drawn map and fails on any difference, and lvs compares the top plate
+first as well.
