@@ -26,4 +26,5 @@ Makefile never reinstalls into an existing venv. Remove .venv after changing pyp
 
 Rule values go in abelock/layout/rules.py beside their rule names. A test cell is added to `TEST_CELLS` in
 abelock/layout/cells.py and as a `[[cell]]` in signoff/window.toml. A cell that holds a guard ring is added to
-`RING_CELLS` in the Makefile, so that `make check-layout` judges its rings.
+`RING_CELLS` in the Makefile, so that `make check-layout` judges its rings, and a cell that holds a unit MIM
+array is added to `MIM_CELLS`, so that its shield is judged.

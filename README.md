@@ -2,8 +2,9 @@
 
 abelock is a library of layout primitives for the 5 V thick-oxide devices of the SkyWater 130 nm process
 (sky130A), drawn with gdstk, and the window comparator of an audio AGC loop built from them. The primitives are
-nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, and a deep n-well ring. Each returns its cell,
-its port positions and its netlist lines, and each is signed off through a set of test cells.
+nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, a deep n-well ring, and an array of unit MIM
+capacitors under a metal-5 shield. Each returns its cell, its port positions and its netlist lines, and each is
+signed off through a set of test cells.
 
 The comparator, its threshold ladder, level shifters and benches are planned in the architecture and are not built
 yet. signoff/pending lists everything that is still open.
