@@ -7,6 +7,7 @@ from .draw import bounds, label, place, rect
 from .fet import fet
 from .matched import cascoded_mirror, common_centroid_pair
 from .rings import deep_nwell_clearance, deep_nwell_ring, guard_ring, tap_bar
+from .mim import TEST_CELLS as MIM_TEST_CELLS
 
 # least distance from a device's shapes to the edge of a tap that faces it
 CLEARANCE = {
@@ -112,3 +113,4 @@ TEST_CELLS = {
     "mirror_n1to4": lambda name: matched_cell(name, cascoded_mirror("n", 1.0, 2.0, 1.0, (4,), 1)),
     "mirror_p1to4": lambda name: matched_cell(name, cascoded_mirror("p", 2.0, 2.0, 1.0, (4,), 1)),
 }
+TEST_CELLS |= MIM_TEST_CELLS
