@@ -128,3 +128,15 @@ The sign-off's KLayout deck (sky130A_mr.drc) and Magic's full rules both passed 
 hvdifftap.20 (0.43 um). The ring generator now keeps 1.24 um from the hole's edge, ``make check-layout`` runs that
 deck on every built GDS, and tests/test_kit_deck.py holds a case 0.005 um inside the rule that must fail. The sign-off
 gap stays in signoff/pending as abelock:tool:hvdifftap.
+
+The capm section of the kit's sky130A.lydrc checks capm.2b, capm.3, capm.4, capm.5, capm.8 and capm.11 against metal
+2, via2 and via1, while a cap_mim_m3_1's bottom plate is metal 3 and its contacts are via3. On the MIM test cells it
+reported capm.2b between metal-2 lines of the bottom nets under the array. The stand-in leaves these six rules out and
+prints each one it left out. sky130A_mr.drc and Magic check the capm rules on metal 3, and both run in the sign-off.
+
+The kit's mismatch model gives a cap_mim_m3_1 a standard deviation of 2.8 % divided by the square root of its area in
+um2. The trip point VREF (1 + C_th / C_in) then moves by VREF k times the relative error of k, and with 3 um units,
+six units of C_th and 21 of C_in, that alone is about 2 mV sigma, twice the 3 mV limit at three sigma. Holding it
+to about 0.7 mV sigma asks for roughly 450 um2 of capm in C_th and 1,600 um2 in C_in for each comparator. The sizing
+of the comparator must take its capacitor areas from this, and the MIM array takes the unit size as a parameter so
+that larger units, which waste less area on spacing, can be used.

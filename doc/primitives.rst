@@ -188,153 +188,6 @@ has ``dummies`` dummy fingers at each end, tied as in the pair.
      - metal 1
      - rail, ring and body
 
-Guard-ring check
-----------------
-
-``python -m abelock.checks.guard_ring FILE...`` (``make check-layout``) passes a ring when its tap, li1 and metal-1
-each merge to one polygon with one hole around the ring's hole, and when along every side, between the two inner
-corners, no stretch longer than 0.6 um lacks a licon (inside tap and li1) or an mcon (inside li1 and metal 1). It
-prints one line for each ring and fails a file that is missing, unreadable or holds no ring.
-
-``python -m abelock.checks.kit_deck FILE...``, also run by ``make check-layout`` on every built GDS, runs the kit's
-sky130A.lydrc with its front-end rules switched on. The sign-off's KLayout deck (sky130A_mr.drc) and Magic's rules lack
-the thick-oxide rule hvdifftap.20 in its full form, so this deck stands in for it. The gap is listed in
-signoff/pending as a 'tool:' row. The capm section of sky130A.lydrc checks capm.2b, capm.3, capm.4, capm.5, capm.8
-and capm.11 against metal 2, via2 and via, whereas the MIM's bottom plate is metal 3 and its contacts are via3. The check
-leaves these six rules out and prints each one it left out, because sky130A_mr.drc and Magic check them on the right
-layers.
-
-Dummy-finger check
-------------------
-
-``python -m abelock.checks.dummy_fingers FILE...`` (``make check-layout``) checks each cell whose name starts with
-``ccpair_``. The pair's rail is the net of the tap of the guard-ring cell (``guardring_*``) inside it. Nets are traced
-through poly, licon, li1, mcon, metal 1 to metal 3 and the tap, and not through diffusion. Each diffusion polygon that
-carries gates is a row, and rows are numbered from the bottom. From each end of a row, the fingers whose gates are on
-the rail are counted inward. A pair passes when each end holds at least one such dummy and all ends of all its rows
-hold the same number. The layout does not record the ``dummies`` parameter, so one dummy at each end is enough, but a
-pair drawn with two that keeps only one at some end fails.
-
-When the outer finger of an end is not a dummy, the report names the row and the end and says whether the gate floats
-(it reaches no tap, source or drain region, other gate or metal 2) or lies on another net. A gate that shares its net
-with other gates belongs to an active device at the end of the row, which means that the dummy is missing. A pair
-without a guard ring, a ring without a tap or with its tap on more than one net, a file without a pair cell, and a
-missing or unreadable file fail.
-
-Rules used
-----------
-
-.. list-table::
-   :header-rows: 1
-
-   * - rule
-     - value (um)
-     - where
-   * - difftap.15b
-     - 0.37
-     - n+ diffusion to p+ tap, p+ diffusion to n+ tap
-   * - difftap.17, difftap.19
-     - 0.33
-     - n-well enclosure of p+ diffusion and of n+ tap
-   * - difftap.20
-     - 0.43
-     - thick-oxide n-well to a p+ tap (Magic checks 0.76 from the n+ tap)
-   * - poly.7, poly.8
-     - 0.25, 0.13
-     - diffusion and poly past the gate
-   * - poly.4
-     - 0.075
-     - poly to a tap
-   * - licon.1, licon.2
-     - 0.17, 0.17
-     - contact size and spacing
-   * - licon.5c, licon.7, licon.8a
-     - 0.06, 0.12, 0.08
-     - diffusion, tap and poly enclosure of a contact in one direction
-   * - licon.11
-     - 0.055
-     - diffusion contact to gate
-   * - licon.14, licon.9 with psd.5a
-     - 0.19, 0.235
-     - poly contact to n+ and p+ diffusion
-   * - licon.15, licon.4
-     - 0.1, 0.09
-     - npc enclosure of a poly contact, npc to a diffusion contact
-   * - li.1, li.3, li.5, li.6
-     - 0.17, 0.17, 0.08, 0.0561 um2
-     - li1 width, spacing, enclosure of licon, area
-   * - ct.1, ct.2
-     - 0.17, 0.19
-     - mcon size and spacing
-   * - m1.1, m1.2, m1.4, m1.5, m1.6
-     - 0.14, 0.14, 0.03, 0.06, 0.083 um2
-     - metal-1 width, spacing, enclosure of mcon, area
-   * - via.1a, via.2, via.4a, via.5a
-     - 0.15, 0.17, 0.055, 0.085
-     - via1 size and spacing, metal-1 enclosure all round and on two adjacent sides
-   * - m2.1, m2.2, m2.4, m2.5
-     - 0.14, 0.14, 0.055, 0.085
-     - metal-2 width and spacing, enclosure of via1
-   * - via2.1a, via2.2, via2.4, via2.5, m3.4
-     - 0.2, 0.2, 0.04, 0.085, 0.065
-     - via2 size and spacing, metal-2 and metal-3 enclosure
-   * - m3.1, m3.2
-     - 0.3, 0.3
-     - metal-3 width and spacing
-   * - nsd.5a, psd.5a
-     - 0.125
-     - implant enclosure of diffusion and tap
-   * - hvntm.3
-     - 0.185
-     - hvntm over n+ diffusion; hvi is drawn with the same margin
-   * - nwell.5a, nwell.7
-     - 0.4, 1.03
-     - n-well ring outside and inside the deep n-well edge
-
-Test cells
-----------
-
-Each test cell is a signoff cell with its own taps and every port labelled on metal 1. A lone device has a tap bar
-under its source bus, which is its body. The ring cells use the ring as the body.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - contents
-     - area (um2)
-   * - nfet_min
-     - NFET, w 0.42, l 0.5, one finger, gate contact at the top
-     - 4.264
-   * - nfet_fingers
-     - NFET, w 1, l 0.5, four fingers, gate contacts at both ends
-     - 12.243
-   * - nfet_long
-     - NFET, w 1, l 4, one finger, gate contact at the bottom
-     - 15.187
-   * - pfet_min
-     - PFET, w 0.42, l 0.5, one finger, gate contact at the top
-     - 5.292
-   * - pfet_fingers
-     - PFET, w 1, l 0.5, four fingers, gate contacts at both ends
-     - 13.723
-   * - pfet_long
-     - PFET, w 1, l 4, one finger, gate contact at the bottom
-     - 16.830
-   * - nfet_pring
-     - NFET, w 1, l 0.5, two fingers, in a p+ ring of one contact row
-     - 11.803
-   * - pfet_nring
-     - PFET, w 1, l 0.5, two fingers, in an n+ ring of two contact rows in n-well
-     - 19.427
-   * - nfet_dnwring
-     - NFET, w 1, l 0.5, two fingers, in a p+ ring inside a deep n-well ring
-     - 46.107
-
-The ports are D, G, S and B, and nfet_dnwring adds W for the deep n-well ring. Every cell passed drc (Magic's full
-rules and the KLayout deck), lvs and pex, and the areas are signoff's ``CELL.area_um2`` figures, in the run of
-``signoff run signoff/window.toml``, run by ``bash .ci/run`` on a clean clone of commit ac9501e.
-
 Unit MIM array
 --------------
 
@@ -409,35 +262,8 @@ cannot be mirrored.
 
 Every array cell is named with the prefix ``mimarray_``, and the MIM-shield check finds arrays by that prefix.
 
-MIM-shield check
-~~~~~~~~~~~~~~~~
-
-``python -m abelock.checks.mim_shield FILE...`` (``make check-layout``) passes an array when its metal 5 merges to one
-piece and no part of any capm lies outside it. It prints one line for each array, with the number of pieces or the
-units that lie under an opening, and fails a file that is missing, unreadable or holds no array.
-
-.. list-table::
-   :header-rows: 1
-
-   * - case
-     - result
-   * - intact shield
-     - pass
-   * - 0.5 um hole over the middle of one unit
-     - fail, opening over 1 unit
-   * - 0.5 um slot across the whole shield between two rows of units
-     - fail, shield is in 2 pieces
-   * - hole whose edge meets a capm edge
-     - pass
-   * - the same hole moved 0.005 um over the capm
-     - fail, opening over 1 unit
-   * - missing file, random bytes, a file cut in half
-     - fail
-   * - a file with metal 5 and no array cell
-     - fail
-
-MIM rules used
-~~~~~~~~~~~~~~
+Rules used
+----------
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +271,60 @@ MIM rules used
    * - rule
      - value (um)
      - where
+   * - difftap.15b
+     - 0.37
+     - n+ diffusion to p+ tap, p+ diffusion to n+ tap
+   * - difftap.17, difftap.19
+     - 0.33
+     - n-well enclosure of p+ diffusion and of n+ tap
+   * - difftap.20
+     - 0.43
+     - thick-oxide n-well to a p+ tap (Magic checks 0.76 from the n+ tap)
+   * - poly.7, poly.8
+     - 0.25, 0.13
+     - diffusion and poly past the gate
+   * - poly.4
+     - 0.075
+     - poly to a tap
+   * - licon.1, licon.2
+     - 0.17, 0.17
+     - contact size and spacing
+   * - licon.5c, licon.7, licon.8a
+     - 0.06, 0.12, 0.08
+     - diffusion, tap and poly enclosure of a contact in one direction
+   * - licon.11
+     - 0.055
+     - diffusion contact to gate
+   * - licon.14, licon.9 with psd.5a
+     - 0.19, 0.235
+     - poly contact to n+ and p+ diffusion
+   * - licon.15, licon.4
+     - 0.1, 0.09
+     - npc enclosure of a poly contact, npc to a diffusion contact
+   * - li.1, li.3, li.5, li.6
+     - 0.17, 0.17, 0.08, 0.0561 um2
+     - li1 width, spacing, enclosure of licon, area
+   * - ct.1, ct.2
+     - 0.17, 0.19
+     - mcon size and spacing
+   * - m1.1, m1.2, m1.4, m1.5, m1.6
+     - 0.14, 0.14, 0.03, 0.06, 0.083 um2
+     - metal-1 width, spacing, enclosure of mcon, area
+   * - via.1a, via.2, via.4a, via.5a
+     - 0.15, 0.17, 0.055, 0.085
+     - via1 size and spacing, metal-1 enclosure all round and on two adjacent sides
+   * - m2.1, m2.2, m2.4, m2.5
+     - 0.14, 0.14, 0.055, 0.085
+     - metal-2 width and spacing, enclosure of via1
+   * - nsd.5a, psd.5a
+     - 0.125
+     - implant enclosure of diffusion and tap
+   * - hvntm.3
+     - 0.185
+     - hvntm over n+ diffusion; hvi is drawn with the same margin
+   * - nwell.5a, nwell.7
+     - 0.4, 1.03
+     - n-well ring outside and inside the deep n-well edge
    * - capm.1, capm.2a
      - 1.0, 0.84
      - capm width and spacing
@@ -479,6 +359,74 @@ MIM rules used
 Magic merges via4 cuts that lie exactly 0.8 um apart into one contact, and reports a spacing error where the cuts are
 out of line. The ring therefore keeps 0.52 um from the dummy pads, and the via4 columns of its sides start 0.1 um
 further from the corners.
+
+Test cells
+----------
+
+Each test cell is a signoff cell with its own taps and every port labelled on metal 1. A lone device has a tap bar
+under its source bus, which is its body. The ring cells use the ring as the body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - area (um2)
+   * - nfet_min
+     - NFET, w 0.42, l 0.5, one finger, gate contact at the top
+     - 4.264
+   * - nfet_fingers
+     - NFET, w 1, l 0.5, four fingers, gate contacts at both ends
+     - 12.243
+   * - nfet_long
+     - NFET, w 1, l 4, one finger, gate contact at the bottom
+     - 15.187
+   * - pfet_min
+     - PFET, w 0.42, l 0.5, one finger, gate contact at the top
+     - 5.292
+   * - pfet_fingers
+     - PFET, w 1, l 0.5, four fingers, gate contacts at both ends
+     - 13.723
+   * - pfet_long
+     - PFET, w 1, l 4, one finger, gate contact at the bottom
+     - 16.830
+   * - nfet_pring
+     - NFET, w 1, l 0.5, two fingers, in a p+ ring of one contact row
+     - 11.803
+   * - pfet_nring
+     - PFET, w 1, l 0.5, two fingers, in an n+ ring of two contact rows in n-well
+     - 19.427
+   * - nfet_dnwring
+     - NFET, w 1, l 0.5, two fingers, in a p+ ring inside a deep n-well ring
+     - 46.107
+   * - pair_n1
+     - NFET pair, w 1, l 0.5, one finger each (AB), one dummy at each end, the smallest pair
+     - 30.776
+   * - pair_n4
+     - NFET pair, w 2, l 1, four fingers each (AABBBBAA), one dummy at each end
+     - 94.862
+   * - pair_p4
+     - PFET pair, w 2, l 1, four fingers each (AABB over BBAA), two dummies at each end
+     - 211.91
+   * - mirror_n1to1
+     - NFET mirror, w 1, l 2, cascodes l 1, two reference units and two output units (R O O R)
+     - 239.03
+   * - mirror_n1to4
+     - NFET mirror, w 1, l 2, cascodes l 1, one reference unit and four output units (O O R O O)
+     - 277.46
+   * - mirror_p1to4
+     - PFET mirror, w 2, l 2, cascodes l 1, one reference unit and four output units
+     - 362.29
+
+The FET and ring cells have the ports D, G, S and B, and nfet_dnwring adds W for the deep n-well ring. The pairs and
+mirrors have the ports of their primitive, labelled on the metal that carries them. Every cell passed drc (Magic's
+full rules and the KLayout deck), lvs and pex. The areas are signoff's ``CELL.area_um2`` figures in the run of
+``signoff run signoff/window.toml`` made by ``bash .ci/run`` on a clean clone of commit ac9501e (the FET and ring
+cells) and of commit RUNCOMMIT (the pairs and mirrors).
+
+The extracted mirror_n1to4 is simulated at tt by ``tests/test_mirror_ratio.py``: 0.4 uA into IN, VC at 1.2 V and
+OUT1 at 1.65 V. The output carries 4.003 times the input against the four units drawn, and the two cascode sources
+sit within 4 mV of each other (0.281 V and 0.285 V). The test allows 1 % on the ratio and 10 mV on the sources.
 
 MIM test cells
 ~~~~~~~~~~~~~~
@@ -578,3 +526,66 @@ A capacitor is reciprocal, so a swapped plate leaves the capacitance between the
 instead in the extracted devices, whose first terminal would be the bottom net. The test compares every extracted
 device's top net, bottom net, w and l with the drawn map and fails on any difference, and lvs compares the top plate
 first as well.
+
+Layout checks
+-------------
+
+Guard-ring check
+~~~~~~~~~~~~~~~~
+
+``python -m abelock.checks.guard_ring FILE...`` (``make check-layout``) passes a ring when its tap, li1 and metal-1
+each merge to one polygon with one hole around the ring's hole, and when along every side, between the two inner
+corners, no stretch longer than 0.6 um lacks a licon (inside tap and li1) or an mcon (inside li1 and metal 1). It
+prints one line for each ring and fails a file that is missing, unreadable or holds no ring.
+
+``python -m abelock.checks.kit_deck FILE...``, also run by ``make check-layout`` on every built GDS, runs the kit's
+sky130A.lydrc with its front-end rules switched on. The sign-off's KLayout deck (sky130A_mr.drc) and Magic's rules lack
+the thick-oxide rule hvdifftap.20 in its full form, so this deck stands in for it. The gap is listed in
+signoff/pending as a 'tool:' row. The capm section of sky130A.lydrc checks capm.2b, capm.3, capm.4, capm.5, capm.8
+and capm.11 against metal 2, via2 and via, whereas the MIM's bottom plate is metal 3 and its contacts are via3. The check
+leaves these six rules out and prints each one it left out, because sky130A_mr.drc and Magic check them on the right
+layers.
+
+Dummy-finger check
+~~~~~~~~~~~~~~~~~~
+
+``python -m abelock.checks.dummy_fingers FILE...`` (``make check-layout``) checks each cell whose name starts with
+``ccpair_``. The pair's rail is the net of the tap of the guard-ring cell (``guardring_*``) inside it. Nets are traced
+through poly, licon, li1, mcon, metal 1 to metal 3 and the tap, and not through diffusion. Each diffusion polygon that
+carries gates is a row, and rows are numbered from the bottom. From each end of a row, the fingers whose gates are on
+the rail are counted inward. A pair passes when each end holds at least one such dummy and all ends of all its rows
+hold the same number. The layout does not record the ``dummies`` parameter, so one dummy at each end is enough, but a
+pair drawn with two that keeps only one at some end fails.
+
+When the outer finger of an end is not a dummy, the report names the row and the end and says whether the gate floats
+(it reaches no tap, source or drain region, other gate or metal 2) or lies on another net. A gate that shares its net
+with other gates belongs to an active device at the end of the row, which means that the dummy is missing. A pair
+without a guard ring, a ring without a tap or with its tap on more than one net, a file without a pair cell, and a
+missing or unreadable file fail.
+
+MIM-shield check
+~~~~~~~~~~~~~~~~
+
+``python -m abelock.checks.mim_shield FILE...`` (``make check-layout``) passes an array when its metal 5 merges to one
+piece and no part of any capm lies outside it. It prints one line for each array, with the number of pieces or the
+units that lie under an opening, and fails a file that is missing, unreadable or holds no array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+   * - intact shield
+     - pass
+   * - 0.5 um hole over the middle of one unit
+     - fail, opening over 1 unit
+   * - 0.5 um slot across the whole shield between two rows of units
+     - fail, shield is in 2 pieces
+   * - hole whose edge meets a capm edge
+     - pass
+   * - the same hole moved 0.005 um over the capm
+     - fail, opening over 1 unit
+   * - missing file, random bytes, a file cut in half
+     - fail
+   * - a file with metal 5 and no array cell
+     - fail
