@@ -2,8 +2,8 @@
 
 abelock is a library of layout primitives for the 5 V thick-oxide devices of the SkyWater 130 nm process
 (sky130A), drawn with gdstk, and the window comparator of an audio AGC loop built from them. The primitives are
-nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, a deep n-well ring, and an array of unit MIM
-capacitors under a metal-5 shield. Each returns its cell, its port positions and its netlist lines, and each is
+nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, a deep n-well ring, a common-centroid pair with
+dummy fingers, a cascoded current mirror, and an array of unit MIM capacitors under a metal-5 shield. Each returns its cell, its port positions and its netlist lines, and each is
 signed off through a set of test cells.
 
 The comparator, its threshold ladder, level shifters and benches are planned in the architecture and are not built
@@ -32,6 +32,7 @@ signoff/pending, which is not a sign-off.
 |---|---|
 | build/gds/CELL.gds | layout of each test cell, with its primitives as subcells |
 | build/netlist/CELL.spice | schematic netlist of each test cell, written by the same generator |
+| build/extracted/CELL.spice | netlist that `signoff extract` writes for the MIM capacitance and mirror tests |
 | build/signoff/window/ | sign-off reports (report.json), extracted netlists and each tool's log |
 
 GDS, extraction output and waveforms are never committed.
