@@ -36,9 +36,12 @@ def simulate(tmp_path):
     return {name: float(value) for name, value in figures.items()}
 
 
-def test_extracted_mirror_gives_four_times_its_input(tmp_path):
+def test_extracted_mirror_gives_four_times_its_input(tmp_path, capsys):
     # four output units against one reference unit; the cascodes hold both drains within a few mV
     figures = simulate(tmp_path)
+    with capsys.disabled():
+        print(f"\nmirror_n1to4: ratio {figures['ratio']:.4f} (4 drawn), cascode sources {figures['spread'] * 1e3:.2f} mV"
+              f" apart, IN at {figures['v(in)']:.4f} V")
     assert abs(figures["ratio"] - 4.0) < 0.04, figures
     assert abs(figures["spread"]) < 0.01, figures
     assert 0.6 < figures["v(in)"] < 1.2, figures

@@ -1,11 +1,10 @@
 """Check that every row of a common-centroid pair ends in dummy fingers whose gates are tied to the guard ring's net."""
 
-import argparse
-import pathlib
 import sys
 
 import klayout.db as db
 
+from abelock.checks import files
 from abelock.layout import rules
 from abelock.layout.matched import PAIR_PREFIX
 from abelock.layout.rings import RING_PREFIX
@@ -169,46 +168,9 @@ def check_pair(layout, cell):
     return [], f"{plural(len(rows), 'row')}, {plural(dummies[fewest], 'dummy finger')} at every end"
 
 
-def check_file(path):
-    """(pair cell, reasons, summary) for every pair in the file; a pair cell of None marks a file-level failure."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        return [(None, ["file not found"], None)]
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        return [(None, [f"cannot read the layout: {error}"], None)]
-    pairs = sorted((cell for cell in layout.each_cell() if cell.name.startswith(PAIR_PREFIX)), key=lambda c: c.name)
-    if not pairs:
-        return [(None, [f"no pair cell (no cell named {PAIR_PREFIX}*)"], None)]
-    results = []
-    for cell in pairs:
-        try:
-            results.append((cell.name, *check_pair(layout, cell)))
-        except Exception as error:
-            results.append((cell.name, [f"check failed: {type(error).__name__}: {error}"], None))
-    return results
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m abelock.checks.dummy_fingers")
-    parser.add_argument("files", nargs="+", help="GDS files that hold common-centroid pair cells")
-    args = parser.parse_args(argv)
-
-    passed = failed = 0
-    for path in args.files:
-        for pair, reasons, summary in check_file(path):
-            where = f"{path}: {pair}" if pair else f"{path}"
-            if reasons:
-                failed += 1
-                print(f"FAIL {where}: {'; '.join(reasons)}")
-            else:
-                passed += 1
-                print(f"PASS {where}: {summary}")
-
-    print(f"dummy fingers: {passed} passed, {failed} failed")
-    return 0 if passed and not failed else 1
+    return files.main(argv, "abelock.checks.dummy_fingers", "GDS files that hold common-centroid pair cells",
+                      PAIR_PREFIX, "pair cell", check_pair, "dummy fingers")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """Check that every guard-ring cell is a closed tap, li1 and metal-1 loop with contact rows along its four sides."""
 
-import argparse
-import pathlib
 import sys
 
 import klayout.db as db
 
+from abelock.checks import files
 from abelock.layout import rules
 from abelock.layout.rings import RING_PREFIX
 
@@ -116,46 +115,9 @@ def check_ring(layout, cell):
     return reasons
 
 
-def check_file(path):
-    """(ring cell, reasons) for every ring in the file; a ring cell of None marks a file-level failure."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        return [(None, ["file not found"])]
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        return [(None, [f"cannot read the layout: {error}"])]
-    rings = sorted((cell for cell in layout.each_cell() if cell.name.startswith(RING_PREFIX)), key=lambda c: c.name)
-    if not rings:
-        return [(None, [f"no ring cell (no cell named {RING_PREFIX}*)"])]
-    results = []
-    for cell in rings:
-        try:
-            results.append((cell.name, check_ring(layout, cell)))
-        except Exception as error:
-            results.append((cell.name, [f"check failed: {type(error).__name__}: {error}"]))
-    return results
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m abelock.checks.guard_ring")
-    parser.add_argument("files", nargs="+", help="GDS files that hold guard-ring cells")
-    args = parser.parse_args(argv)
-
-    passed = failed = 0
-    for path in args.files:
-        for ring, reasons in check_file(path):
-            where = f"{path}: {ring}" if ring else f"{path}"
-            if reasons:
-                failed += 1
-                print(f"FAIL {where}: {'; '.join(reasons)}")
-            else:
-                passed += 1
-                print(f"PASS {where}")
-
-    print(f"guard rings: {passed} passed, {failed} failed")
-    return 0 if passed and not failed else 1
+    return files.main(argv, "abelock.checks.guard_ring", "GDS files that hold guard-ring cells", RING_PREFIX,
+                      "ring cell", lambda layout, cell: (check_ring(layout, cell), None), "guard rings")
 
 
 if __name__ == "__main__":

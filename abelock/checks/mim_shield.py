@@ -1,11 +1,10 @@
 """Check that the metal-5 shield over every unit MIM array is one piece with no opening over a unit."""
 
-import argparse
-import pathlib
 import sys
 
 import klayout.db as db
 
+from abelock.checks import files
 from abelock.layout import rules
 from abelock.layout.mim import MIM_PREFIX
 
@@ -36,46 +35,9 @@ def check_array(layout, cell):
     return reasons
 
 
-def check_file(path):
-    """(array cell, reasons) for every array in the file; an array cell of None marks a file-level failure."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        return [(None, ["file not found"])]
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        return [(None, [f"cannot read the layout: {error}"])]
-    arrays = sorted((cell for cell in layout.each_cell() if cell.name.startswith(MIM_PREFIX)), key=lambda c: c.name)
-    if not arrays:
-        return [(None, [f"no unit array (no cell named {MIM_PREFIX}*)"])]
-    results = []
-    for cell in arrays:
-        try:
-            results.append((cell.name, check_array(layout, cell)))
-        except Exception as error:
-            results.append((cell.name, [f"check failed: {type(error).__name__}: {error}"]))
-    return results
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m abelock.checks.mim_shield")
-    parser.add_argument("files", nargs="+", help="GDS files that hold unit MIM arrays")
-    args = parser.parse_args(argv)
-
-    passed = failed = 0
-    for path in args.files:
-        for array, reasons in check_file(path):
-            where = f"{path}: {array}" if array else f"{path}"
-            if reasons:
-                failed += 1
-                print(f"FAIL {where}: {'; '.join(reasons)}")
-            else:
-                passed += 1
-                print(f"PASS {where}")
-
-    print(f"mim shields: {passed} passed, {failed} failed")
-    return 0 if passed and not failed else 1
+    return files.main(argv, "abelock.checks.mim_shield", "GDS files that hold unit MIM arrays", MIM_PREFIX,
+                      "unit array", lambda layout, cell: (check_array(layout, cell), None), "mim shields")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Write dummy-finger test cases, good and faulty, as GDS files into a folder (default tests/cases/dummies)."""
 
-import argparse
 import pathlib
-import random
 
 import gdstk
 
@@ -11,6 +9,8 @@ from abelock.layout.draw import square
 from abelock.layout.fet import fet
 from abelock.layout.matched import common_centroid_pair
 from abelock.layout.rings import RING_PREFIX, guard_ring
+
+import writing
 
 # margin around a row's poly that takes in the gate heads and their pads
 BAND = 0.2
@@ -169,33 +169,11 @@ CASES = {
 
 
 def write_cases(folder):
-    """Write every case as folder/NAME.gds, plus garbled.gds and truncated.gds; return the paths by name."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = {}
-    for name, make in CASES.items():
-        child = make()
-        top = gdstk.Cell(f"case_{name}")
-        top.add(gdstk.Reference(child))
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(top, *top.dependencies(True))
-        paths[name] = folder / f"{name}.gds"
-        library.write_gds(paths[name])
-
-    paths["garbled"] = folder / "garbled.gds"
-    paths["garbled"].write_bytes(random.Random(130).randbytes(2048))
-    whole = paths["one_row_ok"].read_bytes()
-    paths["truncated"] = folder / "truncated.gds"
-    paths["truncated"].write_bytes(whole[: len(whole) // 2])
-    return paths
+    return writing.write_cases(CASES, folder, "one_row_ok", 130)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write dummy-finger test cases")
-    parser.add_argument("folder", nargs="?", default=pathlib.Path(__file__).parent / "dummies", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    for path in write_cases(args.folder).values():
-        print(f"wrote {path}")
+    writing.main(argv, "write dummy-finger test cases", pathlib.Path(__file__).parent / "dummies", write_cases)
 
 
 if __name__ == "__main__":

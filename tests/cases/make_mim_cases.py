@@ -1,14 +1,14 @@
 """Write MIM-shield test cases, good and faulty, as GDS files into a folder (default tests/cases/mim)."""
 
-import argparse
 import pathlib
-import random
 
 import gdstk
 
 from abelock.layout import rules
 from abelock.layout.draw import rect
 from abelock.layout.mim import mim_array
+
+import writing
 
 HOLE = 0.5
 
@@ -87,33 +87,11 @@ CASES = {
 
 
 def write_cases(folder):
-    """Write every case as folder/NAME.gds, plus garbled.gds and truncated.gds; return the paths by name."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = {}
-    for name, make in CASES.items():
-        child = make()
-        top = gdstk.Cell(f"case_{name}")
-        top.add(gdstk.Reference(child))
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(top, child)
-        paths[name] = folder / f"{name}.gds"
-        library.write_gds(paths[name])
-
-    paths["garbled"] = folder / "garbled.gds"
-    paths["garbled"].write_bytes(random.Random(89).randbytes(2048))
-    whole = paths["shield_ok"].read_bytes()
-    paths["truncated"] = folder / "truncated.gds"
-    paths["truncated"].write_bytes(whole[: len(whole) // 2])
-    return paths
+    return writing.write_cases(CASES, folder, "shield_ok", 89)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write MIM-shield test cases")
-    parser.add_argument("folder", nargs="?", default=pathlib.Path(__file__).parent / "mim", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    for path in write_cases(args.folder).values():
-        print(f"wrote {path}")
+    writing.main(argv, "write MIM-shield test cases", pathlib.Path(__file__).parent / "mim", write_cases)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,14 @@
 """Write guard-ring test cases, good and faulty, as GDS files into a folder (default tests/cases/rings)."""
 
-import argparse
 import pathlib
-import random
 
 import gdstk
 
 from abelock.layout import rules
 from abelock.layout.draw import rect
 from abelock.layout.rings import guard_ring
+
+import writing
 
 WIDTH, HEIGHT = 3.0, 2.0
 JUST_OVER = rules.snap(rules.RING_CONTACT_GAP + rules.GRID)
@@ -110,33 +110,11 @@ CASES = {
 
 
 def write_cases(folder):
-    """Write every case as folder/NAME.gds, plus garbled.gds and truncated.gds; return the paths by name."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = {}
-    for name, make in CASES.items():
-        child = make()
-        top = gdstk.Cell(f"case_{name}")
-        top.add(gdstk.Reference(child))
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(top, child)
-        paths[name] = folder / f"{name}.gds"
-        library.write_gds(paths[name])
-
-    paths["garbled"] = folder / "garbled.gds"
-    paths["garbled"].write_bytes(random.Random(130).randbytes(2048))
-    whole = paths["ring_ok"].read_bytes()
-    paths["truncated"] = folder / "truncated.gds"
-    paths["truncated"].write_bytes(whole[: len(whole) // 2])
-    return paths
+    return writing.write_cases(CASES, folder, "ring_ok", 130)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write guard-ring test cases")
-    parser.add_argument("folder", nargs="?", default=pathlib.Path(__file__).parent / "rings", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    for path in write_cases(args.folder).values():
-        print(f"wrote {path}")
+    writing.main(argv, "write guard-ring test cases", pathlib.Path(__file__).parent / "rings", write_cases)
 
 
 if __name__ == "__main__":
