@@ -422,11 +422,12 @@ The FET and ring cells have the ports D, G, S and B, and nfet_dnwring adds W for
 mirrors have the ports of their primitive, labelled on the metal that carries them. Every cell passed drc (Magic's
 full rules and the KLayout deck), lvs and pex. The areas are signoff's ``CELL.area_um2`` figures in the run of
 ``signoff run signoff/window.toml`` made by ``bash .ci/run`` on a clean clone of commit ac9501e (the FET and ring
-cells) and of commit RUNCOMMIT (the pairs and mirrors).
+cells) and of commit 2a0f029 (the pairs and mirrors).
 
-The extracted mirror_n1to4 is simulated at tt by ``tests/test_mirror_ratio.py``: 0.4 uA into IN, VC at 1.2 V and
-OUT1 at 1.65 V. The output carries 4.003 times the input against the four units drawn, and the two cascode sources
-sit within 4 mV of each other (0.281 V and 0.285 V). The test allows 1 % on the ratio and 10 mV on the sources.
+The extracted mirror_n1to4 is simulated at tt by ``tests/test_mirror_ratio.py``, with 0.4 uA into IN, VC at 1.2 V and
+OUT1 at 1.65 V. In the same run the output carried 4.0032 times the input against the four units drawn, IN sat at
+0.859 V, and the two cascode sources were 3.25 mV apart. The test allows 1 % on the ratio and 10 mV between the
+sources.
 
 MIM test cells
 ~~~~~~~~~~~~~~
@@ -463,7 +464,7 @@ by 43.3 um of capm, the shield 49.9 um by 48.8 um, and the trunks and bus ends o
 
 Both cells passed drc (Magic's full rules and the KLayout deck), lvs and pex, and passed the MIM-shield check. The
 areas are signoff's ``CELL.area_um2`` figures in the run of ``signoff run signoff/window.toml``, run by
-``bash .ci/run`` on a clean clone of commit 58eeff9.
+``bash .ci/run`` on a clean clone of commit 2a0f029.
 
 The hand figure of n units is n (camimc w l + 2 cpmimc (w + l)) with the kit's typical camimc of 2.0 fF/um2 and
 cpmimc of 0.19 fF/um, which is 20.280 fF for one 3 um unit. The extracted figures come from ngspice (one thread) on
