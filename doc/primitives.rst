@@ -568,7 +568,7 @@ MIM-shield check
 ~~~~~~~~~~~~~~~~
 
 ``python -m abelock.checks.mim_shield FILE...`` (``make check-layout``) passes an array when its metal 5 merges to one
-piece and no part of any capm lies outside it. It prints one line for each array, with the number of pieces or the
+piece, reaches the metal-4 ring through at least one via4, and no part of any capm lies outside it. It prints one line for each array, with the number of pieces or the
 units that lie under an opening, and fails a file that is missing, unreadable or holds no array.
 
 .. list-table::
@@ -582,6 +582,8 @@ units that lie under an opening, and fails a file that is missing, unreadable or
      - fail, opening over 1 unit
    * - 0.5 um slot across the whole shield between two rows of units
      - fail, shield is in 2 pieces
+   * - every via4 removed
+     - fail, shield has no via4 down to the metal-4 ring
    * - hole whose edge meets a capm edge
      - pass
    * - the same hole moved 0.005 um over the capm

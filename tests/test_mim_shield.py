@@ -33,6 +33,7 @@ def test_whole_shield_passes(cases, capsys, name):
     ("hole_over_unit", "opening over 1 unit"),
     ("hole_overlap", "opening over 1 unit"),
     ("cut_in_two", "shield is in 2 pieces"),
+    ("no_via4", "shield has no via4"),
 ])
 def test_broken_shield_fails(cases, capsys, name, words):
     status, lines = run(capsys, cases[name])

@@ -1,4 +1,4 @@
-"""Check that the metal-5 shield over every unit MIM array is one piece with no opening over a unit."""
+"""Check that the metal-5 shield over every unit MIM array is one piece, tied down by via4, with no opening over a unit."""
 
 import sys
 
@@ -25,6 +25,8 @@ def check_array(layout, cell):
     reasons = []
     if shield.count() > 1:
         reasons.append(f"shield is in {shield.count()} pieces")
+    if (region(layout, cell, rules.VIA4) & shield & region(layout, cell, rules.MET4)).is_empty():
+        reasons.append("shield has no via4 down to the metal-4 ring")
     bare = units - shield
     if not bare.is_empty():
         exposed = units.interacting(bare)

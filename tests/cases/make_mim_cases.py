@@ -70,6 +70,13 @@ def in_two():
     return cell
 
 
+def no_via4():
+    """The shield left without the via4 that ties it to the side ring."""
+    cell = array()
+    cell.remove(*on_layer(cell, rules.VIA4))
+    return cell
+
+
 def no_array():
     cell = gdstk.Cell("shield_only")
     rect(cell, rules.MET5, 0, 0, 10, 10)
@@ -82,6 +89,7 @@ CASES = {
     "cut_in_two": in_two,
     "hole_outside": lambda: holed(0),
     "hole_overlap": lambda: holed(rules.GRID),
+    "no_via4": no_via4,
     "no_array": no_array,
 }
 
