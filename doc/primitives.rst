@@ -568,8 +568,9 @@ MIM-shield check
 ~~~~~~~~~~~~~~~~
 
 ``python -m abelock.checks.mim_shield FILE...`` (``make check-layout``) passes an array when its metal 5 merges to one
-piece, reaches the metal-4 ring through at least one via4, and no part of any capm lies outside it. It prints one line for each array, with the number of pieces or the
-units that lie under an opening, and fails a file that is missing, unreadable or holds no array.
+piece, reaches the metal-4 ring through at least one via4, and no part of any capm lies outside it. It prints one line
+for each array, with the number of pieces or the units that lie under an opening, and fails a file that is missing,
+unreadable or holds no array.
 
 .. list-table::
    :header-rows: 1
