@@ -2,13 +2,14 @@ PYTHON ?= python3
 VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 LAYOUT_SOURCES := $(wildcard abelock/layout/*.py)
+SIZING_SOURCES := $(wildcard abelock/sizing/*.py)
 RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 mirror_n1to1 mirror_n1to4 mirror_p1to4
 PAIR_CELLS := pair_n1 pair_n4 pair_p4
 MIM_CELLS := mim_2x2 mim_8x8
 
-.PHONY: all install layouts check-layout test clean
+.PHONY: all install layouts netlists check-layout test clean
 
-all: install layouts
+all: install layouts netlists
 
 install: $(VENV)/.installed
 
@@ -24,6 +25,13 @@ layouts: build/.layouts
 
 build/.layouts: $(LAYOUT_SOURCES) $(VENV)/.installed
 	$(PY) -m abelock.layout.build --out build
+	touch $@
+
+# schematic netlists of the window block from the sizing record
+netlists: build/.netlists
+
+build/.netlists: $(SIZING_SOURCES) $(VENV)/.installed
+	$(PY) -m abelock.sizing.window --out build/netlist
 	touch $@
 
 # guard rings, pair dummies and mim shields, then the kit's full deck with its thick-oxide rules, which the sign-off's deck lacks

@@ -1,0 +1,312 @@
+"""Size the window comparator from its equations and write the SPICE netlists of comparator and window."""
+
+import argparse
+import math
+import pathlib
+
+from . import devices as d
+from .devices import Netlist
+
+VREF = 1.65
+VDDA = 3.3
+TEMPERATURE = 300.15
+
+# the record every generator reads: device sizes in um, capacitor units in counts
+SIZES = {
+    # capacitor ladder
+    "unit": 9.0,                  # side of one cap_mim_m3_1 unit
+    "c_in": 21,
+    "c_th_upper": 6,
+    "c_th_lower": 5,
+    "offset_cap": 5.0,            # side of each offset capacitor (one unit of its own size)
+    # preamplifier
+    "pre_in_w": 4.0, "pre_in_l": 1.0,
+    "pre_load_w": 1.2, "pre_load_l": 2.0,
+    "pre_cross_w": 0.96, "pre_cross_l": 2.0,
+    # tail mirror: reference units and output units, unit w and l, cascode l
+    "tail_w": 1.0, "tail_l": 4.0, "tail_cascode_l": 1.0, "tail_ratio": 6,
+    # switches
+    "sum_switch_n": 1.0, "sum_switch_p": 2.0,
+    "bottom_switch_n": 4.0, "bottom_switch_p": 8.0,
+    "latch_switch_n": 1.0, "latch_switch_p": 2.0,
+    "switch_l": 0.5,
+    # strongarm latch
+    "latch_in_w": 8.0, "latch_in_l": 1.0,
+    "latch_tail_w": 4.0, "latch_tail_l": 0.5,
+    "latch_n_w": 2.0, "latch_p_w": 2.0, "latch_reset_w": 1.0, "latch_l": 0.5,
+    # bias
+    "bias_current": 0.4e-6,
+    "bias_ratio": 4,
+    "bias_n_w": 2.0, "bias_n_l": 4.0,
+    "bias_p_w": 2.0, "bias_p_l": 8.0,
+    "cascode_bias_w": 0.42, "cascode_bias_l": 8.0,
+    # clock generator
+    "delay": 200e-9,
+    "delay_cap": 4.6,             # side of the delay cell's MIM capacitor
+}
+
+
+def thresholds(sizes):
+    k_upper = sizes["c_th_upper"] / sizes["c_in"]
+    k_lower = sizes["c_th_lower"] / sizes["c_in"]
+    return k_upper, k_lower
+
+
+def record(sizes):
+    """The sizing equations with the chosen values, as lines of text."""
+    s = sizes
+    lines = []
+
+    def say(text):
+        lines.append(text)
+
+    k_upper, k_lower = thresholds(s)
+    ratio_db = 20 * math.log10(k_upper / k_lower)
+    unit_c = d.mim_capacitance(s["unit"], s["unit"])
+    say("thresholds")
+    say(f"  k = C_th / C_in: upper {s['c_th_upper']}/{s['c_in']} = {k_upper:.4f}, lower {s['c_th_lower']}/{s['c_in']} = {k_lower:.4f}")
+    say(f"  trip = VREF (1 + k): upper {VREF * (1 + k_upper):.4f} V, lower {VREF * (1 + k_lower):.4f} V")
+    say(f"  window ratio 20 log10(k_upper / k_lower) = {ratio_db:.3f} dB (1.5 dB within 0.1 dB: {abs(ratio_db - 1.5) <= 0.1})")
+
+    say("capacitor mismatch")
+    say(f"  unit {s['unit']:g} um: C = camimc (w - 0.05)^2 + cpmimc 4 (w - 0.05) = {unit_c * 1e15:.1f} fF")
+    for name, k, count in (("upper", k_upper, s["c_th_upper"]), ("lower", k_lower, s["c_th_lower"])):
+        sigma_k = math.hypot(d.mim_sigma(s["unit"], s["unit"], count), d.mim_sigma(s["unit"], s["unit"], s["c_in"]))
+        say(f"  {name}: sigma(trip) = VREF k sqrt(s_th^2 + s_in^2) = {VREF * k * sigma_k * 1e3:.3f} mV")
+
+    c_sum = (s["c_in"] + s["c_th_upper"]) * unit_c
+    say("sampling noise")
+    say(f"  C_sum = (C_in + C_th) = {c_sum * 1e12:.3f} pF; sqrt(kT / C_sum) C_sum / C_in = "
+        f"{math.sqrt(d.BOLTZMANN * TEMPERATURE / c_sum) * c_sum / (s['c_in'] * unit_c) * 1e6:.1f} uVrms a side")
+
+    tail = s["tail_ratio"] * s["bias_current"]
+    gm = tail / 2 / (d.SLOPE_FACTOR * d.THERMAL_VOLTAGE)
+    load_current = tail / 2 / (1 + s["pre_cross_w"] / s["pre_load_w"])
+    overdrive = math.sqrt(2 * load_current / (d.KP_P * s["pre_load_w"] / s["pre_load_l"]))
+    gm_load = 2 * load_current / overdrive
+    gm_cross = gm_load * s["pre_cross_w"] / s["pre_load_w"]
+    gain = gm / (gm_load - gm_cross)
+    c_os = d.mim_capacitance(s["offset_cap"], s["offset_cap"])
+    c_load = c_os + 20e-15
+    tau = c_load / (gm_load - gm_cross)
+    say("preamplifier")
+    say(f"  tail = {s['tail_ratio']} x {s['bias_current'] * 1e6:g} uA = {tail * 1e6:.2f} uA; gm = I / (n Vt) = {gm * 1e6:.1f} uS")
+    say(f"  load: diode with cross-coupled pair of ratio {s['pre_cross_w'] / s['pre_load_w']:.2f}, Vov = {overdrive:.3f} V,"
+        f" gm_d - gm_x = {(gm_load - gm_cross) * 1e6:.2f} uS")
+    say(f"  gain = gm / (gm_d - gm_x) = {gain:.1f} (at least 20 asked)")
+    say(f"  C_os = {c_os * 1e15:.1f} fF; tau = (C_os + 20 fF) / (gm_d - gm_x) = {tau * 1e9:.1f} ns, 6 tau = {6 * tau * 1e9:.0f} ns (300 ns at 1 MHz)")
+
+    ron = 1 / (d.KP_N * s["bottom_switch_n"] / s["switch_l"] * (VDDA - VREF - d.VTH_N))
+    say("switches")
+    say(f"  bottom plate: Ron < 1 / (KP W/L (VDDA - VREF - Vth)) = {ron / 1e3:.2f} kOhm; tau with C_in = {ron * s['c_in'] * unit_c * 1e9:.1f} ns")
+    charge = s["sum_switch_n"] * s["switch_l"] * 1e-12 * d.COX * (VDDA - VREF - d.VTH_N) / 2
+    say(f"  summing-node NMOS charge W L Cox Vov / 2 = {charge * 1e15:.2f} fC, {charge / c_sum * 1e3:.3f} mV on C_sum (common mode on both nodes)")
+
+    latch_gm = 2 * 5e-6 / 0.2
+    say("latch")
+    say(f"  regeneration tau = C / gm with 20 fF and {latch_gm * 1e6:.0f} uS = {20e-15 / latch_gm * 1e9:.2f} ns")
+
+    resistance = d.SLOPE_FACTOR * d.THERMAL_VOLTAGE * math.log(s["bias_ratio"]) / s["bias_current"]
+    say("bias")
+    say(f"  R = n Vt ln K / I = {resistance / 1e3:.0f} kOhm, {resistance / d.XHIGH_SHEET * 0.35:.1f} um of 0.35 um xhigh_po")
+
+    delay_c = d.mim_capacitance(s["delay_cap"], s["delay_cap"])
+    say("clock")
+    say(f"  delay = C (VDDA / 2) / I with C = {delay_c * 1e15:.0f} fF and I = {s['bias_current'] * 1e6:g} uA:"
+        f" {delay_c * VDDA / 2 / s['bias_current'] * 1e9:.0f} ns ({s['delay'] * 1e9:.0f} ns asked)")
+    return lines, resistance
+
+
+def comparator(s):
+    """One auto-zeroed comparator: its input network, preamplifier, offset capacitors, StrongARM and SR latch."""
+    c = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB")
+    sw, swp, l = s["bottom_switch_n"], s["bottom_switch_p"], s["switch_l"]
+    unit = s["unit"]
+
+    c.comment("input network: C_in and C_th on the positive summing node, the dummy on the negative")
+    c.mim("SUMP", "BIN", unit, unit, s["c_in"])
+    c.mim("SUMP", "BTH", unit, unit, s["c_th"])
+    c.mim("SUMN", "VREF", unit, unit, s["c_in"] + s["c_th"])
+    c.nfet("BIN", "BAZ", "VPK", sw, l)
+    c.pfet("BIN", "BAZB", "VPK", swp, l)
+    c.nfet("BIN", "BCM", "VREF", sw, l)
+    c.pfet("BIN", "BCMB", "VREF", swp, l)
+    c.nfet("BTH", "BAZ", "VSS", sw, l)
+    c.nfet("BTH", "BCM", "VREF", sw, l)
+    c.pfet("BTH", "BCMB", "VREF", swp, l)
+
+    c.comment("summing nodes held on VREF during auto-zero")
+    for node in ("SUMP", "SUMN"):
+        c.nfet(node, "SAZ", "VREF", s["sum_switch_n"], l)
+        c.pfet(node, "SAZB", "VREF", s["sum_switch_p"], l)
+
+    c.comment("preamplifier: NMOS pair, diode loads with a cross-coupled pair")
+    c.nfet("ON", "SUMP", "TAIL", s["pre_in_w"], s["pre_in_l"])
+    c.nfet("OP", "SUMN", "TAIL", s["pre_in_w"], s["pre_in_l"])
+    c.pfet("ON", "ON", "VDDA", s["pre_load_w"], s["pre_load_l"])
+    c.pfet("OP", "OP", "VDDA", s["pre_load_w"], s["pre_load_l"])
+    c.pfet("ON", "OP", "VDDA", s["pre_cross_w"], s["pre_cross_l"])
+    c.pfet("OP", "ON", "VDDA", s["pre_cross_w"], s["pre_cross_l"])
+
+    c.comment("offset capacitors, top plate on the latch input, which is held on VREF during auto-zero")
+    c.mim("LP", "OP", s["offset_cap"], s["offset_cap"])
+    c.mim("LN", "ON", s["offset_cap"], s["offset_cap"])
+    for node in ("LP", "LN"):
+        c.nfet(node, "SAZ", "VREF", s["latch_switch_n"], l)
+        c.pfet(node, "SAZB", "VREF", s["latch_switch_p"], l)
+
+    c.comment("strongarm latch, clocked by LATCH; ZP falls when LP is above LN")
+    ll = s["latch_l"]
+    c.nfet("XT", "LATCH", "VSS", s["latch_tail_w"], s["latch_tail_l"])
+    c.nfet("XP", "LP", "XT", s["latch_in_w"], s["latch_in_l"])
+    c.nfet("XN", "LN", "XT", s["latch_in_w"], s["latch_in_l"])
+    c.nfet("ZP", "ZN", "XP", s["latch_n_w"], ll)
+    c.nfet("ZN", "ZP", "XN", s["latch_n_w"], ll)
+    c.pfet("ZP", "ZN", "VDDA", s["latch_p_w"], ll)
+    c.pfet("ZN", "ZP", "VDDA", s["latch_p_w"], ll)
+    for node in ("ZP", "ZN", "XP", "XN"):
+        c.pfet(node, "LATCH", "VDDA", s["latch_reset_w"], ll)
+
+    c.comment("SR latch of NOR gates, set and reset only while LATCHB is low, because an output of the strongarm dips")
+    c.comment("while it resets; Q is high when the last decision had VPK below the trip point")
+    c.instance("hv_nor2", "ZP", "LATCHB", "SET", "VDDA", "VSS")
+    c.instance("hv_nor2", "ZN", "LATCHB", "RESET", "VDDA", "VSS")
+    c.instance("hv_nor2", "RESET", "QB", "Q", "VDDA", "VSS")
+    c.instance("hv_nor2", "SET", "Q", "QB", "VDDA", "VSS")
+    return c
+
+
+def window(s, resistance):
+    w = Netlist("window", "VPK VREF CLK PD UP DOWN VDDA VCCD VSS")
+    l = d.LOGIC["l"]
+
+    w.comment("up-shifters: CLK and PD to VDDA; PD reads as asserted while VCCD is absent")
+    for name in ("CLK", "PD"):
+        w.nfet(f"{name}_nb", name, "VSS", 0.5, l)
+        w.pfet(f"{name}_nb", name, "VCCD", 1.0, l, "VCCD")
+        w.nfet(f"{name}_hb", name, "VSS", 4.0, l)
+        w.nfet(f"{name}_h", f"{name}_nb", "VSS", 4.0, l)
+        w.pfet(f"{name}_hb", f"{name}_h", "VDDA", 0.42, 1.0)
+        w.pfet(f"{name}_h", f"{name}_hb", "VDDA", 0.42, 1.0)
+    w.pfet("vccd_lost", "VCCD", "VDDA", 0.42, 40.0)
+    w.nfet("vccd_lost", "VCCD", "VSS", 1.0, 1.0)
+    w.instance("hv_nor2", "PD_h", "vccd_lost", "run", "VDDA", "VSS")
+    w.instance("hv_inv", "run", "stop", "VDDA", "VSS")
+
+    w.comment("power-on detector: a slow RC of VDDA read by an inverter")
+    w.pfet("por_rc", "VSS", "VDDA", 0.42, 40.0)
+    w.mim("por_rc", "VSS", 10.0, 10.0)
+    w.instance("hv_inv", "por_rc", "por", "VDDA", "VSS")
+    w.instance("hv_nor2", "stop", "por", "wake_rn", "VDDA", "VSS")
+
+    w.comment("beta multiplier; PD pulls the gates to their rails")
+    n_w, n_l, p_w, p_l = s["bias_n_w"], s["bias_n_l"], s["bias_p_w"], s["bias_p_l"]
+    w.nfet("bn", "bn", "VSS", n_w, n_l)
+    w.nfet("bp", "bn", "br", n_w * s["bias_ratio"], n_l)
+    w.resistor("br", "VSS", round(resistance / d.XHIGH_SHEET * 0.35, 2))
+    w.pfet("bn", "bp", "VDDA", p_w, p_l)
+    w.pfet("bp", "bp", "VDDA", p_w, p_l)
+    w.pfet("bp", "run", "VDDA", 1.0, l)
+    w.nfet("bn", "stop", "VSS", 1.0, l)
+
+    w.comment("start-up: a pulse pulls the PMOS gates down when the reset ends, and no current flows after it")
+    w.instance("hv_inv", "wake_rn", "wake_b", "VDDA", "VSS")
+    w.pfet("wake_slow", "wake_b", "VDDA", 0.42, 4.0)
+    w.nfet("wake_slow", "wake_b", "VSS", 0.42, 4.0)
+    w.mim("wake_slow", "VSS", 5.0, 5.0)
+    w.instance("hv_nor2", "wake_b", "wake_slow", "start_go", "VDDA", "VSS")
+    w.nfet("bp", "start_go", "VSS", 0.42, 1.0)
+
+    w.comment("reference into the tail mirror, and the cascode bias")
+    w.pfet("tail_in", "bp", "VDDA", p_w, p_l)
+    w.pfet("vc", "bp", "VDDA", p_w, p_l)
+    w.nfet("vc", "vc", "VSS", s["cascode_bias_w"], s["cascode_bias_l"])
+    w.nfet("tail_in", "stop", "VSS", 1.0, l)
+    w.nfet("vc", "stop", "VSS", 1.0, l)
+    tw, tl, tc = s["tail_w"], s["tail_l"], s["tail_cascode_l"]
+    w.nfet("tail_mid", "tail_in", "VSS", tw * 2, tl)
+    w.nfet("tail_in", "vc", "tail_mid", tw * 2, tc)
+    for side in ("upper", "lower"):
+        w.nfet(f"mid_{side}", "tail_in", "VSS", tw * 2 * s["tail_ratio"], tl)
+        w.nfet(f"tail_{side}", "vc", f"mid_{side}", tw * 2 * s["tail_ratio"], tc)
+
+    w.comment("clock generator: latch phase of one delay, auto-zero for the rest of CLK high, non-overlapping phases")
+    w.instance("hv_inv", "CLK_h", "ck_b", "VDDA", "VSS")
+    w.pfet("dly", "ck_b", "dly_src", 1.0, l)
+    w.pfet("dly_src", "bp", "VDDA", p_w, p_l)
+    w.nfet("dly", "ck_b", "VSS", 1.0, l)
+    w.mim("dly", "VSS", s["delay_cap"], s["delay_cap"])
+    w.instance("hv_inv", "dly", "dly_b", "VDDA", "VSS")
+    w.instance("hv_inv", "dly_b", "dly_done", "VDDA", "VSS")
+    w.instance("hv_nand2", "CLK_h", "dly_done", "az_b", "VDDA", "VSS")
+    w.instance("hv_inv", "az_b", "SAZ", "VDDA", "VSS")
+    w.instance("hv_inv", "SAZ", "SAZB", "VDDA", "VSS")
+    w.instance("hv_inv", "dly_done", "dly_b2", "VDDA", "VSS")
+    w.instance("hv_nand2", "CLK_h", "dly_b2", "LATCHB", "VDDA", "VSS")
+    w.instance("hv_inv", "LATCHB", "LATCH", "VDDA", "VSS")
+    w.comment("bottom-plate phases: BAZ follows SAZ late, BCM is its non-overlapping complement")
+    w.instance("hv_nor2", "az_b", "bcm_d", "baz_n", "VDDA", "VSS")
+    w.instance("hv_inv", "baz_n", "baz_1", "VDDA", "VSS")
+    w.instance("hv_inv", "baz_1", "BAZ", "VDDA", "VSS")
+    w.instance("hv_inv", "BAZ", "BAZB", "VDDA", "VSS")
+    w.instance("hv_inv", "BAZB", "baz_d", "VDDA", "VSS")
+    w.instance("hv_nor2", "SAZ", "baz_d", "bcm_n", "VDDA", "VSS")
+    w.instance("hv_inv", "bcm_n", "bcm_1", "VDDA", "VSS")
+    w.instance("hv_inv", "bcm_1", "BCM", "VDDA", "VSS")
+    w.instance("hv_inv", "BCM", "BCMB", "VDDA", "VSS")
+    w.instance("hv_inv", "BCMB", "bcm_d", "VDDA", "VSS")
+
+    w.comment("comparators")
+    for side in ("upper", "lower"):
+        w.instance(f"comparator_{side}", "VPK", "VREF", f"q_{side}", f"qb_{side}", f"tail_{side}", "VDDA", "VSS",
+                   "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB")
+
+    w.comment("wake-up count: 16 falling CLK edges after reset, then the flags are enabled")
+    w.instance("hv_nor2", "CLK_h", "enable", "count_ck", "VDDA", "VSS")
+    previous = "count_ck"
+    for bit in range(5):
+        w.instance("hv_dffr", f"count_qb{bit}", previous, "wake_rn", f"count_q{bit}", f"count_qb{bit}", "VDDA", "VSS")
+        previous = f"count_qb{bit}"
+    w.instance("hv_inv", "count_qb4", "enable", "VDDA", "VSS")
+
+    w.comment("flags: each gated by the other's complement, then down to VCCD")
+    w.instance("hv_nand3", "enable", "q_lower", "q_upper", "up_b", "VDDA", "VSS")
+    w.instance("hv_nand3", "enable", "qb_lower", "qb_upper", "down_b", "VDDA", "VSS")
+    for flag in ("up", "down"):
+        w.instance("hv_inv", f"{flag}_b", f"{flag}_h", "VDDA", "VSS")
+        w.instance("hv_inv", f"{flag}_h", f"{flag}_l", "VCCD", "VSS")
+        w.instance("hv_inv", f"{flag}_l", flag.upper(), "VCCD", "VSS")
+    return w
+
+
+def netlists(sizes):
+    upper = dict(sizes, c_th=sizes["c_th_upper"])
+    lower = dict(sizes, c_th=sizes["c_th_lower"])
+    cells = d.gates()
+    for side, values in (("upper", upper), ("lower", lower)):
+        cell = comparator(values)
+        cell.name = f"comparator_{side}"
+        cells.append(cell)
+    lines, resistance = record(sizes)
+    cells.append(window(sizes, resistance))
+    return cells, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abelock.sizing.window")
+    parser.add_argument("--out", default="build/netlist", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    cells, lines = netlists(SIZES)
+    print("\n".join(lines))
+    args.out.mkdir(parents=True, exist_ok=True)
+    head = "* written by abelock.sizing.window from its size record; do not edit\n"
+    (args.out / "window.spice").write_text(head + "\n".join(cell.text() for cell in cells))
+    k_upper, k_lower = thresholds(SIZES)
+    (args.out / "window_thresholds.spice").write_text(
+        head + f".param k_upper = {k_upper:.10g} k_lower = {k_lower:.10g}\n")
+    (args.out / "window_sizing.txt").write_text("\n".join(lines) + "\n")
+    print(f"wrote {args.out}/window.spice, window_thresholds.spice and window_sizing.txt")
+
+
+if __name__ == "__main__":
+    main()

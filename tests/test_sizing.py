@@ -1,0 +1,55 @@
+import math
+import re
+
+import pytest
+
+from abelock.sizing import devices
+from abelock.sizing.window import SIZES, netlists, record, thresholds
+
+KIT = {devices.NFET, devices.PFET, devices.MIM, devices.RES}
+
+
+@pytest.fixture(scope="module")
+def cells():
+    built, _ = netlists(SIZES)
+    return {cell.name: cell for cell in built}
+
+
+def test_nominal_window_ratio_is_within_a_tenth_of_a_decibel_of_one_and_a_half():
+    k_upper, k_lower = thresholds(SIZES)
+    assert abs(20 * math.log10(k_upper / k_lower) - 1.5) <= 0.1
+
+
+def test_record_gives_each_equation_beside_its_value():
+    lines, resistance = record(SIZES)
+    text = "\n".join(lines)
+    for words in ("trip = VREF (1 + k)", "sigma(trip)", "sqrt(kT / C_sum)", "gain = gm / (gm_d - gm_x)",
+                  "tau = (C_os + 20 fF)", "W L Cox Vov / 2", "R = n Vt ln K / I", "delay = C (VDDA / 2) / I"):
+        assert words in text
+    assert 150e3 < resistance < 250e3
+
+
+def test_every_instance_is_a_kit_device_or_a_cell_of_the_netlist(cells):
+    for cell in cells.values():
+        for line in cell.lines:
+            if line.startswith("*"):
+                continue
+            assert line.startswith("X"), f"{cell.name}: {line}"
+            assert not re.search(r"\bm\s*=", line, re.I), f"{cell.name}: {line}"
+            model = [word for word in line.split() if "=" not in word][-1]
+            assert model in KIT or model in cells, f"{cell.name}: {line}"
+
+
+def test_ladders_hold_the_drawn_unit_counts(cells):
+    for side, count in (("upper", SIZES["c_th_upper"]), ("lower", SIZES["c_th_lower"])):
+        lines = [line.split() for line in cells[f"comparator_{side}"].lines if devices.MIM in line]
+        by_plates = {}
+        for words in lines:
+            by_plates[(words[1], words[2])] = by_plates.get((words[1], words[2]), 0) + 1
+        assert by_plates[("SUMP", "BIN")] == SIZES["c_in"]
+        assert by_plates[("SUMP", "BTH")] == count
+        assert by_plates[("SUMN", "VREF")] == SIZES["c_in"] + count
+
+
+def test_window_has_the_pins_of_the_block(cells):
+    assert cells["window"].ports == "VPK VREF CLK PD UP DOWN VDDA VCCD VSS".split()
