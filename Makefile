@@ -5,10 +5,12 @@ LAYOUT_SOURCES := $(wildcard abelock/layout/*.py)
 RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 mirror_n1to1 mirror_n1to4 mirror_p1to4
 PAIR_CELLS := pair_n1 pair_n4 pair_p4
 MIM_CELLS := mim_2x2 mim_8x8
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all install layouts check-layout test clean
+.PHONY: all install layouts counter check-layout test clean
 
-all: install layouts
+all: install layouts counter
 
 install: $(VENV)/.installed
 
@@ -25,6 +27,16 @@ layouts: build/.layouts
 build/.layouts: $(LAYOUT_SOURCES) $(VENV)/.installed
 	$(PY) -m abelock.layout.build --out build
 	touch $@
+
+# the testbench counter in kit cells, which the benches include as the aggressor
+counter: build/netlist/counter.spice
+
+build/counter.json: rtl/counter.v rtl/counter.tcl
+	mkdir -p build
+	yosys -q -l build/counter.yosys.log -c rtl/counter.tcl
+
+build/netlist/counter.spice: build/counter.json abelock/digital.py $(VENV)/.installed
+	$(PY) -m abelock.digital build/counter.json --top counter --out $@
 
 # guard rings, pair dummies and mim shields, then the kit's full deck with its thick-oxide rules, which the sign-off's deck lacks
 check-layout: build/.layouts

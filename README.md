@@ -19,8 +19,9 @@ on a fresh build.
 
 ## Tools
 
-The project needs these tools on PATH: `signoff`, Magic, Netgen, KLayout and ngspice, with the sky130A PDK in
-`$PDK_ROOT`. Python packages (gdstk, numpy, scipy, klayout, pytest) come from PyPI into `.venv`.
+The project needs these tools on PATH: `signoff`, Magic, Netgen, KLayout, ngspice, Yosys and Icarus Verilog (iverilog,
+vvp), with the sky130A PDK in `$PDK_ROOT`. Python packages (gdstk, numpy, scipy, klayout, pytest) come from PyPI into
+`.venv`.
 
 `signoff` is the project's sign-off. `make test` ends with `signoff run signoff/window.toml`, whose last line is the
 verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -32,6 +33,8 @@ signoff/pending, which is not a sign-off.
 |---|---|
 | build/gds/CELL.gds | layout of each test cell, with its primitives as subcells |
 | build/netlist/CELL.spice | schematic netlist of each test cell, written by the same generator |
+| build/counter.json | testbench counter mapped to sky130_fd_sc_hd by rtl/counter.tcl, with its cell count in build/counter.stat |
+| build/netlist/counter.spice | the same counter as a subcircuit of kit cells, written by abelock.digital |
 | build/extracted/CELL.spice | netlist that `signoff extract` writes for the MIM capacitance and mirror tests |
 | build/signoff/window/ | sign-off reports (report.json), extracted netlists and each tool's log |
 
