@@ -6,10 +6,12 @@ SIZING_SOURCES := $(wildcard abelock/sizing/*.py)
 RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 mirror_n1to1 mirror_n1to4 mirror_p1to4
 PAIR_CELLS := pair_n1 pair_n4 pair_p4
 MIM_CELLS := mim_2x2 mim_8x8
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all install layouts netlists check-layout test clean
+.PHONY: all install layouts netlists counter check-layout test clean
 
-all: install layouts netlists
+all: install layouts netlists counter
 
 install: $(VENV)/.installed
 
@@ -33,6 +35,16 @@ netlists: build/.netlists
 build/.netlists: $(SIZING_SOURCES) $(VENV)/.installed
 	$(PY) -m abelock.sizing.window --out build/netlist
 	touch $@
+
+# the testbench counter in kit cells, which the benches include as the aggressor
+counter: build/netlist/counter.spice
+
+build/counter.json: rtl/counter.v rtl/counter.tcl
+	mkdir -p build
+	yosys -q -l build/counter.yosys.log -c rtl/counter.tcl
+
+build/netlist/counter.spice: build/counter.json abelock/digital.py $(VENV)/.installed
+	$(PY) -m abelock.digital build/counter.json --top counter --out $@
 
 # guard rings, pair dummies and mim shields, then the kit's full deck with its thick-oxide rules, which the sign-off's deck lacks
 check-layout: build/.layouts
