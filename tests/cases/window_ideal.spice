@@ -1,0 +1,56 @@
+* behavioural stand-in of the window comparator, kit-free, for developing the benches
+* its thresholds follow k_upper and k_lower from the sizing script's file, offsets are in V and delays in s
+.subckt window VPK VREF CLK PD UP DOWN VDDA VCCD VSS
++ params: offset_upper=0 offset_lower=0 delay_upper_rise=50n delay_upper_fall=50n
++ delay_lower_rise=50n delay_lower_fall=50n frozen=0
+
+* inputs as logic levels
+Bclock clock_level 0 V = v(CLK, VSS)/max(v(VCCD, VSS), 0.1)
+Breset reset_level 0 V = v(PD, VSS) > 0.5*v(VCCD, VSS) || v(VDDA, VSS) < 2.5 || v(VCCD, VSS) < 1.2 || {frozen} > 0.5
+Babove above_level 0 V = v(VPK, VSS) > (1 + k_upper)*v(VREF, VSS) + {offset_upper}
+Bbelow below_level 0 V = v(VPK, VSS) < (1 + k_lower)*v(VREF, VSS) + {offset_lower}
+Ainputs [clock_level reset_level above_level below_level] [clock reset above below] level
+.model level adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+
+* VPK sampled at the falling edge, decided at the rising edge and held for a period
+Aclock_bar clock clock_bar inverter
+Asample_upper above clock_bar NULL NULL sample_upper NULL flop
+Asample_lower below clock_bar NULL NULL sample_lower NULL flop
+Adecide_upper sample_upper clock NULL NULL decision_upper not_upper flop
+Adecide_lower sample_lower clock NULL NULL decision_lower not_lower flop
+
+* wake-up count of 16 periods after power-up or PD
+Areset_bar reset not_reset inverter
+Awake1 not_reset clock NULL reset wake1 NULL flop
+Awake2 wake1 clock NULL reset wake2 NULL flop
+Awake3 wake2 clock NULL reset wake3 NULL flop
+Awake4 wake3 clock NULL reset wake4 NULL flop
+Awake5 wake4 clock NULL reset wake5 NULL flop
+Awake6 wake5 clock NULL reset wake6 NULL flop
+Awake7 wake6 clock NULL reset wake7 NULL flop
+Awake8 wake7 clock NULL reset wake8 NULL flop
+Awake9 wake8 clock NULL reset wake9 NULL flop
+Awake10 wake9 clock NULL reset wake10 NULL flop
+Awake11 wake10 clock NULL reset wake11 NULL flop
+Awake12 wake11 clock NULL reset wake12 NULL flop
+Awake13 wake12 clock NULL reset wake13 NULL flop
+Awake14 wake13 clock NULL reset wake14 NULL flop
+Awake15 wake14 clock NULL reset wake15 NULL flop
+Awake16 wake15 clock NULL reset awake NULL flop
+
+* each flag gated by the other's complement, then delayed
+Agate_down [decision_upper not_lower awake] down_gated gate
+Agate_up [decision_lower not_upper awake] up_gated gate
+Adelay_down down_gated down_late delay_upper
+Adelay_up up_gated up_late delay_lower
+Aflags [down_late up_late] [down_level up_level] flag
+Bdown DOWN VSS V = v(down_level)*v(VCCD, VSS)
+Bup UP VSS V = v(up_level)*v(VCCD, VSS)
+
+.model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model gate d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model delay_upper d_buffer(rise_delay={delay_upper_rise} fall_delay={delay_upper_fall})
+.model delay_lower d_buffer(rise_delay={delay_lower_rise} fall_delay={delay_lower_fall})
+.model flag dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)
+.ends window
