@@ -1,0 +1,58 @@
+window thresholds: both trip points by a held-VPK search, with the counter toggling between codes 31 and 32
+.param overdrive = 0
+.include "$ROOT/benches/search.spice"
+.param vref = 1.65
+.param tramp = 1u
+.param cflag = 5f
+.param tflag = 100n
+
+* package: 0.5 Ohm in both supplies and in the ground return, shared by the block and the counter
+Vvdda vdda_board 0 PWL(0 0 {tramp} {vdd})
+Vvccd vccd_board 0 PWL(0 0 {tramp} {vccd})
+Rvdda vdda_board vdda 0.5
+Rvccd vccd_board vccd 0.5
+Rvss 0 vss 0.5
+
+* inputs referred to the die's VSS
+Bclk clk vss V = v(clock)*v(vccd_board)
+Vpd pd vss 0
+Vref vref vss {vref}
+Xsearch vpk vref up down vccd vss mark thu thl done search
+
+Xdut vpk vref clk pd up down vdda vccd vss window
+Cup up vss {cflag}
+Cdown down vss {cflag}
+
+* counter held at 32 until the supplies are up, then down on even and up on odd falling edges, so that all six
+* bits toggle on every falling edge; the pattern changes where a flag would, tflag after the strobe
+Vreset reset_level 0 PWL(0 0 {1.25/fclk} 0 {1.25/fclk + tedge} 1)
+Vcount_down count_down_level 0 PULSE(0 1 {1.5/fclk + tflag} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
+Vcount_up count_up_level 0 PULSE(0 1 {2.5/fclk + tflag} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
+Breset reset_n vss V = v(reset_level)*v(vccd_board)
+Bstep step vss V = v(vccd_board)
+Bcount_down count_down vss V = v(count_down_level)*v(vccd_board)
+Bcount_up count_up vss V = v(count_up_level)*v(vccd_board)
+Xcounter clk reset_n step count_up count_down q0 q1 q2 q3 q4 q5 vccd vss counter
+Bcode code vss V = (v(q0, vss) + 2*v(q1, vss) + 4*v(q2, vss) + 8*v(q3, vss) + 16*v(q4, vss) + 32*v(q5, vss))
++ /max(v(vccd, vss), 0.1)
+
+.tran 1n {tstop} 0 {0.02/fclk}
+.control
+set num_threads=1
+stop when v(done) > 0.5
+save v(clk) v(vpk) v(up) v(down) v(vccd) v(vref) v(thu) v(thl) v(mark) v(vss) v(done) v(code)
+run
+set filetype=binary
+let clock = v(clk) - v(vss)
+let peak = v(vpk) - v(vss)
+let up_flag = v(up) - v(vss)
+let down_flag = v(down) - v(vss)
+let logic_rail = v(vccd) - v(vss)
+let reference = v(vref) - v(vss)
+let upper_nominal = v(thu) - v(vss)
+let lower_nominal = v(thl) - v(vss)
+let marker = v(mark) - v(vss)
+let counter_code = v(code) - v(vss)
+write thresholds.raw clock peak up_flag down_flag logic_rail reference upper_nominal lower_nominal marker counter_code
+.endc
+.end
