@@ -1,0 +1,265 @@
+Benches
+=======
+
+The window benches are ngspice decks in ``benches/`` that signoff runs on the cell ``window`` at every corner and
+sample. Each deck feeds the block through a package model, holds VPK at values chosen by a search that runs inside
+the simulation, and writes its waveforms to ``BENCH.raw`` in its run folder. The post script
+``benches/measure.py`` reads that file and prints the figures as ``name = value``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - drives
+     - figures
+   * - thresholds
+     - the search on both comparators, with the counter toggling between codes 31 and 32
+     - ``upper_mv``, ``lower_mv``, ``ratio_db``
+   * - offset
+     - the same search without the counter, for the Monte Carlo rows
+     - ``upper_mv``, ``lower_mv``, ``ratio_db``
+   * - overdrive
+     - the search, then 1, 2, 5, 10 and 50 mV beyond each trip point in both directions
+     - ``decision_1mv_ns`` to ``decision_50mv_ns``
+
+Fixture
+-------
+
+Every deck places 0.5 Ohm in series with VDDA, VCCD and VSS. Both supplies ramp from 0 V over the first 1 us, so the
+block powers up as it does on the chip. VPK, VREF, CLK and PD are driven from sources referred to the die's VSS node,
+and the logic inputs swing to the board-side VCCD. PD is held low, VREF is 1.65 V, and UP and DOWN each carry 5 fF
+to VSS for the counter's inputs.
+
+CLK is low for the first half of each period and rises at half a period, with 1 ns edges. The rising edge at
+(k + 0.5) / fclk is strobe k, and it decides on the VPK sampled at the falling edge before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - ``vdd``, ``vccd``, ``fclk``
+     - corner values
+     - signoff
+   * - ``k_upper``, ``k_lower``
+     - drawn ratios of C_th to C_in
+     - ``build/netlist/window_thresholds.spice``, written by the sizing script
+   * - ``vref``
+     - 1.65 V
+     - deck
+   * - ``tramp``
+     - 1 us
+     - deck
+   * - ``cflag``
+     - 5 fF
+     - deck
+
+The threshold file and the counter netlist reach the decks through ``[spice] include`` in ``signoff/window.toml``,
+whose ``[vars]`` entries ``thresholds`` and ``counter`` name them. ``-D counter=tests/cases/counter_ideal.spice``
+puts the stand-in counter in their place. signoff inlines the ``.include`` lines of a deck, and an included file
+that is missing stops the whole sign-off, while a missing ``[spice]`` include fails only the runs that need it.
+
+Search
+------
+
+The search lives in ``benches/search.spice``. It starts VPK at the nominal trip point VREF (1 + k_upper) and works
+through the upper comparator first, then the lower one from VREF (1 + k_lower). Each comparator is searched near its
+own threshold, so no ramp crosses the 80 mV between them.
+
+Nothing is read during the first 18 periods, which cover the wake-up count of 16 periods, the supply ramp and bias
+start-up. From strobe 18 on, the bench reads the flags 250 ns after every strobe and then moves VPK at once, so VPK
+is held for at least 230 ns of auto-zero before the next sample at 1 MHz. Each read decides one sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - reads
+     - VPK after each read
+   * - bisection
+     - 8
+     - a step of 64, 32, ... 1 mV towards the trip point, which brackets it within 1 mV inside a 256 mV span
+   * - ramp
+     - 2 to 23
+     - from 0.05 mV inside the bracket to 0.05 mV beyond it in steps of 0.05 mV, until the flag rises
+   * - overdrive
+     - 15
+     - each level below, above and below the trip point (overdrive bench only)
+
+The ramp moves outward, up for the upper comparator and down for the lower one, so the flag of the comparator
+(DOWN or UP) rises at its trip point. A read on which the flag has risen ends the ramp. The next read starts the
+next phase, and the run stops after the lower comparator's last read.
+
+VPK is the nominal trip point plus the voltage of an ideal 1 nF capacitor, which takes one packet of charge from a
+behavioural current in each read window. The window has 10 ps edges whose corners are kept as breakpoints, so each
+step is exact to far below a microvolt. The read index is a 7-bit XSPICE register, clocked once a period just after
+the read window.
+
+Measurement
+-----------
+
+A read is recorded where the search's marker is high. Its sample is VPK at the last falling CLK edge before its
+strobe, and its flags are their levels against half of VCCD at the read. The trip point is the middle of the last
+ramp sample with the flag low and the first with the flag high. Because both samples lie on a 0.05 mV grid that
+starts at the nominal trip point, ``upper_mv`` and ``lower_mv`` are odd multiples of 0.025 mV, and each lies within
+0.025 mV of the true offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - definition
+   * - ``upper_mv``
+     - mV
+     - upper trip point minus VREF (1 + k_upper)
+   * - ``lower_mv``
+     - mV
+     - lower trip point minus VREF (1 + k_lower)
+   * - ``ratio_db``
+     - dB
+     - 20 log10 of the upper over the lower trip point's amplitude above VREF
+   * - ``decision_5mv_ns``
+     - ns
+     - strobe at half of VCCD to the flag's last crossing of half of VCCD before the read, at 5 mV beyond the trip
+       point, the slowest of both comparators and both directions
+   * - ``decision_1mv_ns``, ``decision_2mv_ns``, ``decision_10mv_ns``, ``decision_50mv_ns``
+     - ns
+     - the same at the other levels
+
+Overdrive levels are taken from the measured trip point, and a decision time is counted only where the sample
+before had the same level on the other side. Each level's figure needs all four decisions. The overdrive reads of a
+comparator are therefore 1 mV below, above and below, then the same at 2, 5, 10 and 50 mV.
+
+The script never prints a figure that the search did not settle. In every case below it prints no figure at all
+and names the reason, and signoff reports the run as giving no value, with that message.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - exit status
+   * - a ramp starts with its flag high, ends without it rising, or sees it rise across more than 0.1 mV
+     - 1
+   * - a trip point lies at or below VREF
+     - 1
+   * - a level lacks one of its four decisions
+     - 1
+   * - the raw file is missing, garbled or truncated, lacks a vector, or holds no read
+     - 2
+   * - an overdrive lies more than 0.01 mV from its level
+     - 2
+   * - the counter holds a code or leaves codes 31 and 32 (thresholds only)
+     - 2
+
+Counter
+-------
+
+The thresholds bench instantiates ``counter`` on the package's VCCD and VSS nodes, so that its supply current
+flows through the same 0.5 Ohm as the block's. RESET_N holds it at code 32 until 1.25 periods, after the supplies
+are up. STEP is high, and a bench pattern drives its DOWN input before even falling edges and its UP input before odd
+ones, changing 100 ns after the strobe as a flag would. The code is then 31 after every even falling edge and 32
+after every odd one, so all six bits toggle on every falling edge, which is also the sampling instant. The window's
+flags do not reach the counter.
+
+Run length
+----------
+
+A run simulates 18 periods of wake-up and then one period per read. The table gives the periods to the end of the
+run, which depend on where each trip point lies in its ramp, and the CPU time of one run on the stand-in, ngspice
+and post script together, on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - periods, typical
+     - periods, longest
+     - CPU on the stand-in
+   * - thresholds
+     - 60
+     - 80
+     - 1.0 s
+   * - offset
+     - 60
+     - 80
+     - 0.6 s
+   * - overdrive
+     - 90
+     - 110
+     - 0.9 s
+
+At roughly 1 s of CPU per simulated period, a run on the transistor-level block takes about a minute for thresholds
+and offset and a minute and a half for overdrive, at either clock rate.
+
+Stand-ins
+---------
+
+``tests/cases/window_ideal.spice`` is a kit-free subcircuit ``window`` with the block's pins, built from B-sources
+and XSPICE digital models. It compares VPK with VREF (1 + k) plus an offset, samples the result at the falling CLK
+edge, decides at the rising edge and holds the flag for a period. Each flag is gated by the other's complement and
+by a 16-stage wake-up register that PD, VDDA below 2.5 V or VCCD below 1.2 V resets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - ``offset_upper``, ``offset_lower``
+     - 0
+     - added to each comparator's trip point, in V
+   * - ``delay_upper_rise``, ``delay_upper_fall``, ``delay_lower_rise``, ``delay_lower_fall``
+     - 50 ns
+     - strobe to flag, for each flag and direction
+   * - ``frozen``
+     - 0
+     - 1 keeps both flags low
+
+``tests/cases/counter_ideal.spice`` is a behavioural 6-bit up-down counter with the interface of the netlist in
+``build/netlist/counter.spice`` and draws no supply current. ``tests/cases/window_thresholds.spice`` holds the ratios
+6/21 and 5/21 in the form that the sizing script writes.
+
+Tests
+-----
+
+``tests/test_benches.py`` runs each deck with ngspice on the stand-ins, with signoff's settings, and then the post
+script. The whole file takes about 12 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - holds the bench to
+   * - known offsets
+     - +1.30 mV on the upper and -0.70 mV on the lower comparator, and the reverse, at 100 kHz and 1 MHz: both
+       figures within 0.05 mV and ``ratio_db`` within the hand figure 20 log10((0.4714 + 0.0013) / (0.3929 -
+       0.0007)) = 1.6230 dB (1.5420 dB for the reverse) to the slack that 0.05 mV allows
+   * - low supplies
+     - offsets of 2.9 mV at VDDA 3.0 V and VCCD 1.6 V
+   * - drawn counts
+     - ``ratio_db`` within 0.0025 dB of 20 log10(6/5) = 1.5836 dB without offsets
+   * - beyond the bisection
+     - an offset of 130 mV leaves ``upper_mv`` unprinted
+   * - frozen flags
+     - every bench prints no figure and fails
+   * - held counter
+     - a counter that holds code 32 fails the thresholds run
+   * - schedule
+     - one read a period from strobe 18, 8 bisection and 15 overdrive reads for each comparator, and the run ends
+       after its last read
+   * - slowest decision
+     - delays of 40 and 60 ns (upper) against 90 and 120 ns (lower), 140 and 60 ns against 90 and 20 ns, and 30 and
+       75 ns against 30 ns: every level reports the slowest within 2 ns
+   * - ramp limits
+     - a trip at the last ramp sample is found and one at the first is not, and a bracket of 0.0999 mV passes where
+       0.1001 mV fails
+   * - overdrive limits
+     - overdrives 0.0099 mV from a level pass and 0.0101 mV fail
+   * - slowest of four
+     - the slowest decision is picked whichever comparator and direction holds it, and a missing direction leaves
+       its level unprinted
+   * - input
+     - missing, garbled and truncated raw files, a raw file without the marker and one without reads fail with
+       nothing printed

@@ -29,3 +29,13 @@ abelock/layout/cells.py and as a `[[cell]]` in signoff/window.toml. A cell that 
 `RING_CELLS` in the Makefile, so that `make check-layout` judges its rings. A common-centroid pair test cell also goes
 in `PAIR_CELLS`, so that its dummy fingers are checked, and a cell that holds a unit MIM array goes in `MIM_CELLS`,
 so that its shield is judged.
+
+## Benches
+
+A bench is an ngspice deck in benches/ with a post script, listed as a `[[bench]]` in signoff/window.toml. The
+threshold file and the counter netlist come in through `[spice] include`, named by the `[vars]` entries `thresholds`
+and `counter`, because signoff stops the whole run when a deck's own `.include` names a missing file. Until
+build/netlist/counter.spice is built, run with `-D counter=tests/cases/counter_ideal.spice`. To try a bench on the
+stand-in, copy signoff/window.toml outside signoff/ (for example to build/scratch/), list `window` there with
+`schematic = "tests/cases/window_ideal.spice"` and `layout = ""`, and call `signoff sim` on that copy with
+`--schematic`.

@@ -6,8 +6,9 @@ nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, a deep n-well 
 dummy fingers, a cascoded current mirror, and an array of unit MIM capacitors under a metal-5 shield. Each returns its cell, its port positions and its netlist lines, and each is
 signed off through a set of test cells.
 
-The comparator, its threshold ladder, level shifters and benches are planned in the architecture and are not built
-yet. signoff/pending lists everything that is still open.
+The comparator, its threshold ladder and level shifters are planned in the architecture and are not built yet. The
+thresholds, offset and overdrive benches are built and tested on a behavioural stand-in of the block
+(doc/benches.rst). signoff/pending lists everything that is still open.
 
 ## Set-up
 
