@@ -56,9 +56,10 @@ CLK is low for the first half of each period and rises at half a period, with 1 
      - deck
 
 The threshold file and the counter netlist reach the decks through ``[spice] include`` in ``signoff/window.toml``,
-whose ``[vars]`` entries ``thresholds`` and ``counter`` name them. ``-D counter=tests/cases/counter_ideal.spice``
-puts the stand-in counter in their place. signoff inlines the ``.include`` lines of a deck, and an included file
-that is missing stops the whole sign-off, while a missing ``[spice]`` include fails only the runs that need it.
+whose ``[vars]`` entries ``thresholds`` and ``counter`` name them, so that ``-D counter=tests/cases/counter_ideal.spice``
+puts the stand-in counter in place without editing a deck. signoff substitutes ``[vars]`` in that list but not in
+decks. A missing ``[spice]`` include fails only the runs that read it, whereas a deck's own ``.include`` of a missing
+file stops ``signoff sim`` altogether.
 
 Search
 ------
@@ -79,10 +80,11 @@ is held for at least 230 ns of auto-zero before the next sample at 1 MHz. Each r
      - VPK after each read
    * - bisection
      - 8
-     - a step of 64, 32, ... 1 mV towards the trip point, which brackets it within 1 mV inside a 256 mV span
+     - halving steps from 64 mV to 1 mV towards the trip point, then the start of the ramp, once the eighth read has
+       closed a 1 mV bracket inside a 256 mV span
    * - ramp
      - 2 to 23
-     - from 0.05 mV inside the bracket to 0.05 mV beyond it in steps of 0.05 mV, until the flag rises
+     - from 0.05 mV short of the bracket to 0.05 mV past it in steps of 0.05 mV, until the flag rises
    * - overdrive
      - 15
      - each level below, above and below the trip point (overdrive bench only)

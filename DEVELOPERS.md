@@ -34,8 +34,8 @@ so that its shield is judged.
 
 A bench is an ngspice deck in benches/ with a post script, listed as a `[[bench]]` in signoff/window.toml. The
 threshold file and the counter netlist come in through `[spice] include`, named by the `[vars]` entries `thresholds`
-and `counter`, because signoff stops the whole run when a deck's own `.include` names a missing file. Until
-build/netlist/counter.spice is built, run with `-D counter=tests/cases/counter_ideal.spice`. To try a bench on the
+and `counter`, because signoff substitutes `[vars]` there and not in decks. Until build/netlist/counter.spice is
+built, run with `-D counter=tests/cases/counter_ideal.spice`. To try a bench on the
 stand-in, copy signoff/window.toml outside signoff/ (for example to build/scratch/), list `window` there with
 `schematic = "tests/cases/window_ideal.spice"` and `layout = ""`, and call `signoff sim` on that copy with
 `--schematic`.
