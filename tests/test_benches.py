@@ -13,9 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MEASURE = ROOT / "benches" / "measure.py"
 
-spec = importlib.util.spec_from_file_location("measure", MEASURE)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
+module_spec = importlib.util.spec_from_file_location("measure", MEASURE)
+measure = importlib.util.module_from_spec(module_spec)
+module_spec.loader.exec_module(measure)
 
 # the settings that signoff gives ngspice
 SPICEINIT = """set num_threads=1
