@@ -20,6 +20,8 @@ MIM_PERIMETER = 0.19e-15      # F/um, cpmimc
 MIM_SHRINK = 0.025            # um per side, m3_dw in the model
 MIM_MATCHING = 0.028          # relative sigma of a 1 um2 unit, scaled by 1/sqrt(area)
 XHIGH_SHEET = 2000.0          # Ohm per square, res_xhigh_po
+LONGEST = 20.0                # um, the longest g5v0d10v5 channel the kit's models bin
+NARROWEST = 0.42              # um
 BOLTZMANN = 1.380649e-23
 
 
@@ -46,10 +48,16 @@ class Netlist:
         self.count[prefix] = self.count.get(prefix, 0) + 1
         return f"{prefix}{self.count[prefix]}"
 
+    def _check(self, w, l):
+        if w < NARROWEST - 1e-9 or not 0.5 - 1e-9 <= l <= LONGEST + 1e-9:
+            raise ValueError(f"{self.name}: the kit models no g5v0d10v5 of w {w} um and l {l} um")
+
     def nfet(self, d, g, s, w, l, b="VSS"):
+        self._check(w, l)
         self.lines.append(f"X{self._name('MN')} {d} {g} {s} {b} {NFET} W={w:g} L={l:g}")
 
     def pfet(self, d, g, s, w, l, b="VDDA"):
+        self._check(w, l)
         self.lines.append(f"X{self._name('MP')} {d} {g} {s} {b} {PFET} W={w:g} L={l:g}")
 
     def mim(self, top, bottom, w, l, units=1):

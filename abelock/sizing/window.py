@@ -119,7 +119,7 @@ def record(sizes):
 
 def comparator(s):
     """One auto-zeroed comparator: its input network, preamplifier, offset capacitors, StrongARM and SR latch."""
-    c = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB")
+    c = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB")
     sw, swp, l = s["bottom_switch_n"], s["bottom_switch_p"], s["switch_l"]
     unit = s["unit"]
 
@@ -147,6 +147,11 @@ def comparator(s):
     c.pfet("OP", "OP", "VDDA", s["pre_load_w"], s["pre_load_l"])
     c.pfet("ON", "OP", "VDDA", s["pre_cross_w"], s["pre_cross_l"])
     c.pfet("OP", "ON", "VDDA", s["pre_cross_w"], s["pre_cross_l"])
+
+    c.comment("preamplifier outputs shorted while the bottom plates swing at the start of auto-zero, so that the")
+    c.comment("swing cannot drive the preamplifier into a state it would not leave within the phase")
+    c.nfet("OP", "PRST", "ON", s["latch_switch_n"], l)
+    c.pfet("OP", "PRSTB", "ON", s["latch_switch_p"], l)
 
     c.comment("offset capacitors, top plate on the latch input, which is held on VREF during auto-zero")
     c.mim("LP", "OP", s["offset_cap"], s["offset_cap"])
@@ -188,13 +193,15 @@ def window(s, resistance):
         w.nfet(f"{name}_h", f"{name}_nb", "VSS", 4.0, l)
         w.pfet(f"{name}_hb", f"{name}_h", "VDDA", 0.42, 1.0)
         w.pfet(f"{name}_h", f"{name}_hb", "VDDA", 0.42, 1.0)
-    w.pfet("vccd_lost", "VCCD", "VDDA", 0.42, 40.0)
+    w.pfet("vccd_lost", "VCCD", "vccd_lost_m", 0.42, 20.0)
+    w.pfet("vccd_lost_m", "VCCD", "VDDA", 0.42, 20.0)
     w.nfet("vccd_lost", "VCCD", "VSS", 1.0, 1.0)
     w.instance("hv_nor2", "PD_h", "vccd_lost", "run", "VDDA", "VSS")
     w.instance("hv_inv", "run", "stop", "VDDA", "VSS")
 
     w.comment("power-on detector: a slow RC of VDDA read by an inverter")
-    w.pfet("por_rc", "VSS", "VDDA", 0.42, 40.0)
+    w.pfet("por_rc", "VSS", "por_m", 0.42, 20.0)
+    w.pfet("por_m", "VSS", "VDDA", 0.42, 20.0)
     w.mim("por_rc", "VSS", 10.0, 10.0)
     w.instance("hv_inv", "por_rc", "por", "VDDA", "VSS")
     w.instance("hv_nor2", "stop", "por", "wake_rn", "VDDA", "VSS")
@@ -256,10 +263,19 @@ def window(s, resistance):
     w.instance("hv_inv", "BCM", "BCMB", "VDDA", "VSS")
     w.instance("hv_inv", "BCMB", "bcm_d", "VDDA", "VSS")
 
+    w.comment("preamplifier reset: from the start of auto-zero until a slow copy of BAZ has risen")
+    w.pfet("baz_slow_b", "BAZ", "VDDA", 0.42, l)
+    w.nfet("baz_slow_b", "BAZ", "baz_slow_m", 0.42, 20.0)
+    w.nfet("baz_slow_m", "BAZ", "VSS", 0.42, 20.0)
+    w.mim("baz_slow_b", "VSS", 8.0, 8.0)
+    w.instance("hv_inv", "baz_slow_b", "baz_slow", "VDDA", "VSS")
+    w.instance("hv_nor2", "SAZB", "baz_slow", "PRST", "VDDA", "VSS")
+    w.instance("hv_inv", "PRST", "PRSTB", "VDDA", "VSS")
+
     w.comment("comparators")
     for side in ("upper", "lower"):
         w.instance(f"comparator_{side}", "VPK", "VREF", f"q_{side}", f"qb_{side}", f"tail_{side}", "VDDA", "VSS",
-                   "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB")
+                   "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "PRST", "PRSTB")
 
     w.comment("wake-up count: 16 falling CLK edges after reset, then the flags are enabled")
     w.instance("hv_nor2", "CLK_h", "enable", "count_ck", "VDDA", "VSS")
