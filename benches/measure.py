@@ -289,15 +289,14 @@ def measure(bench, folder):
             raise BadInput(problems[0])
 
     trips, problems = trip_points(found)
-    if bench == "overdrive":
-        times, more = decision_times(time, vectors, found, trips)
-        figures, absent = slowest(times)
-        return figures, problems + more + absent
-
     nominal = {"upper": vectors["upper_nominal"][0], "lower": vectors["lower_nominal"][0]}
     figures = threshold_figures(trips, nominal, vectors["reference"][0])
     if set(trips) == set(COMPARATORS) and "ratio_db" not in figures:
         problems.append("a trip point lies at or below VREF")
+    if bench == "overdrive":
+        times, more = decision_times(time, vectors, found, trips)
+        decisions, absent = slowest(times)
+        return figures | decisions, problems + more + absent
     return figures, problems
 
 

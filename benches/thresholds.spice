@@ -28,10 +28,16 @@ Cdown down vss {cflag}
 Vreset reset_level 0 PWL(0 0 {1.25/fclk} 0 {1.25/fclk + tedge} 1)
 Vcount_down count_down_level 0 PULSE(0 1 {1.5/fclk + tflag} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
 Vcount_up count_up_level 0 PULSE(0 1 {2.5/fclk + tflag} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
-Breset reset_n vss V = v(reset_level)*v(vccd_board)
-Bstep step vss V = v(vccd_board)
-Bcount_down count_down vss V = v(count_down_level)*v(vccd_board)
-Bcount_up count_up vss V = v(count_up_level)*v(vccd_board)
+* each pattern drives its pin through 1 kOhm, as a gate would; driven straight from the sources, the counter's
+* inputs stopped the 1 MHz run with a time step too small
+Breset reset_drive vss V = v(reset_level)*v(vccd_board)
+Bstep step_drive vss V = v(vccd_board)
+Bcount_down count_down_drive vss V = v(count_down_level)*v(vccd_board)
+Bcount_up count_up_drive vss V = v(count_up_level)*v(vccd_board)
+Rreset reset_drive reset_n 1k
+Rstep step_drive step 1k
+Rcount_down count_down_drive count_down 1k
+Rcount_up count_up_drive count_up 1k
 Xcounter clk reset_n step count_up count_down q0 q1 q2 q3 q4 q5 vccd vss counter
 Bcode code vss V = (v(q0, vss) + 2*v(q1, vss) + 4*v(q2, vss) + 8*v(q3, vss) + 16*v(q4, vss) + 32*v(q5, vss))
 + /max(v(vccd, vss), 0.1)

@@ -140,3 +140,27 @@ six units of C_th and 21 of C_in, that alone is about 2 mV sigma, twice the 3 mV
 to about 0.7 mV sigma asks for roughly 450 um2 of capm in C_th and 1,600 um2 in C_in for each comparator. The sizing
 of the comparator must take its capacitor areas from this, and the MIM array takes the unit size as a parameter so
 that larger units, which waste less area on spacing, can be used.
+
+Found while bringing up the window schematic
+--------------------------------------------
+
+At the start of auto-zero the bottom plates swing from VREF to VPK and to VSS while the summing-node switch pulls
+the positive node back to VREF. The transient drove the preamplifier to its rails, and with diode loads and a
+cross-coupled pair it did not recover within the 300 ns of auto-zero at 1 MHz. The unsettled state was stored on the
+offset capacitors, and at sf_cold_low a VPK 2.4 mV below the upper trip point was decided as above it. The
+preamplifier outputs are now shorted for the first part of auto-zero, timed by the bias current, and the overdrive
+bench finds trip points within 1 mV of VREF (1 + k) at the corners listed in doc/window.rst.
+
+The summing nodes float through the compare phase, and with ngspice's default relative tolerance of 1e-3 their charge
+drifted by about a millivolt over a 5 us phase, which flipped decisions 3 mV from the trip point at 100 kHz. Every
+simulation of the block runs with reltol = 1e-4 and gear integration, set once in ``[spice] options``.
+
+The latch_tail fault of the plan (the StrongARM tail ten times its design length) cannot fail decision_time. The
+latch resolves in well under a nanosecond and the decision time is set by the clock and flag logic, so the patched
+schematic decides in 8.3 ns at ss_hot_low against the 200 ns limit. The patch stays in tests/faults and the fault
+stays listed as abelock:fault:latch_tail.
+
+One offset sample of the window schematic takes minutes of CPU, not the 30 s of the plan's budget, so the 40
+Monte Carlo samples and the threshold corners do not fit a 60-minute CI on two cores. CI runs the overdrive bench at
+every corner, and the thresholds and offset benches run through ``signoff/design.toml`` outside CI until the block
+simulates within budget (abelock:study:ci_budget).

@@ -152,9 +152,11 @@ def test_one_read_a_period_and_the_run_stops_after_the_last(tmp_path):
 def test_overdrive_reports_the_slowest_decision(tmp_path, delays, slowest):
     figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.3e-3, offset_lower=-0.7e-3, **delays)
     assert status == 0, messages
-    assert set(figures) == {f"decision_{level}mv_ns" for level in (1, 2, 5, 10, 50)}, figures
-    for value in figures.values():
-        assert abs(value - slowest) <= 2, figures
+    decisions = {f"decision_{level}mv_ns" for level in (1, 2, 5, 10, 50)}
+    assert set(figures) == decisions | {"upper_mv", "lower_mv", "ratio_db"}, figures
+    for name in decisions:
+        assert abs(figures[name] - slowest) <= 2, figures
+    assert abs(figures["upper_mv"] - 1.3) <= 0.05 and abs(figures["lower_mv"] + 0.7) <= 0.05, figures
 
 
 # the measurement on made-up reads

@@ -21,7 +21,7 @@ def test_nominal_window_ratio_is_within_a_tenth_of_a_decibel_of_one_and_a_half()
 
 
 def test_record_gives_each_equation_beside_its_value():
-    lines, resistance = record(SIZES)
+    lines, resistance, _ = record(SIZES)
     text = "\n".join(lines)
     for words in ("trip = VREF (1 + k)", "sigma(trip)", "sqrt(kT / C_sum)", "gain = gm / (gm_d - gm_x)",
                   "tau = (C_os + 20 fF)", "W L Cox Vov / 2", "R = n Vt ln K / I", "delay = C (VDDA / 2) / I"):
@@ -53,3 +53,14 @@ def test_ladders_hold_the_drawn_unit_counts(cells):
 
 def test_window_has_the_pins_of_the_block(cells):
     assert cells["window"].ports == "VPK VREF CLK PD UP DOWN VDDA VCCD VSS".split()
+
+
+def test_hand_rows_of_the_configuration_follow_the_estimate():
+    import pathlib
+    import tomllib
+
+    from abelock.sizing.window import hand_decision_ns
+    config = tomllib.loads((pathlib.Path(__file__).parent.parent / "signoff" / "window.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == "hand_decision")
+    estimate = hand_decision_ns(SIZES)
+    assert abs(row["min"] - estimate / 2) < 0.05 and abs(row["max"] - estimate * 2) < 0.05

@@ -43,6 +43,7 @@ SIZES = {
     # clock generator
     "delay": 200e-9,
     "delay_cap": 4.6,             # side of the delay cell's MIM capacitor
+    "reset_cap": 2.6,             # side of the preamplifier reset timer's MIM capacitor
 }
 
 
@@ -102,9 +103,22 @@ def record(sizes):
     charge = s["sum_switch_n"] * s["switch_l"] * 1e-12 * d.COX * (VDDA - VREF - d.VTH_N) / 2
     say(f"  summing-node NMOS charge W L Cox Vov / 2 = {charge * 1e15:.2f} fC, {charge / c_sum * 1e3:.3f} mV on C_sum (common mode on both nodes)")
 
-    latch_gm = 2 * 5e-6 / 0.2
+    tail_on = d.KP_N / 2 * s["latch_tail_w"] / s["latch_tail_l"] * (VDDA - d.VTH_N) ** 2
+    latch_gm = math.sqrt(2 * d.KP_N * s["latch_n_w"] / s["latch_l"] * tail_on / 2)
+    regeneration = 20e-15 / latch_gm * math.log(VDDA / 2 / 0.05)
     say("latch")
-    say(f"  regeneration tau = C / gm with 20 fF and {latch_gm * 1e6:.0f} uS = {20e-15 / latch_gm * 1e9:.2f} ns")
+    say(f"  tail current KP/2 W/L (VDDA - Vth)^2 = {tail_on * 1e3:.2f} mA; gm of a cross-coupled NMOS = {latch_gm * 1e3:.2f} mS")
+    say(f"  regeneration from 50 mV to VDDA/2: (20 fF / gm) ln(1.65 V / 50 mV) = {regeneration * 1e9:.3f} ns")
+    gate_on = d.KP_N / 2 * d.LOGIC["n"] / d.LOGIC["l"] * (VDDA - d.VTH_N) ** 2
+    slow_on = d.KP_N / 2 * d.LOGIC["n"] / d.LOGIC["l"] * (1.8 - d.VTH_N) ** 2
+    gate = 15e-15 * VDDA / gate_on
+    slow = 15e-15 * 1.8 / slow_on
+    shifter = 4 * gate
+    decision = shifter + 2 * gate + regeneration + 4 * gate + 2 * slow
+    say(f"  gate delay C VDD / I_on with 15 fF of gate, drain and wire: {gate * 1e9:.3f} ns on VDDA,"
+        f" {slow * 1e9:.3f} ns on VCCD")
+    say(f"  decision at 50 mV = up-shifter (4 gates) + 2 clock gates + regeneration + 4 gates + 2 gates on VCCD"
+        f" = {decision * 1e9:.2f} ns")
 
     resistance = d.SLOPE_FACTOR * d.THERMAL_VOLTAGE * math.log(s["bias_ratio"]) / s["bias_current"]
     say("bias")
@@ -114,7 +128,14 @@ def record(sizes):
     say("clock")
     say(f"  delay = C (VDDA / 2) / I with C = {delay_c * 1e15:.0f} fF and I = {s['bias_current'] * 1e6:g} uA:"
         f" {delay_c * VDDA / 2 / s['bias_current'] * 1e9:.0f} ns ({s['delay'] * 1e9:.0f} ns asked)")
-    return lines, resistance
+    reset_c = d.mim_capacitance(s["reset_cap"], s["reset_cap"]) + 8e-15
+    say(f"  preamplifier reset = (C + 8 fF of gates) (VDDA / 2) / I = {reset_c * VDDA / 2 / s['bias_current'] * 1e9:.0f} ns"
+        f" of the 300 ns auto-zero at 1 MHz")
+    return lines, resistance, decision
+
+
+def hand_decision_ns(sizes):
+    return record(sizes)[2] * 1e9
 
 
 def comparator(s):
@@ -263,13 +284,15 @@ def window(s, resistance):
     w.instance("hv_inv", "BCM", "BCMB", "VDDA", "VSS")
     w.instance("hv_inv", "BCMB", "bcm_d", "VDDA", "VSS")
 
-    w.comment("preamplifier reset: from the start of auto-zero until a slow copy of BAZ has risen")
-    w.pfet("baz_slow_b", "BAZ", "VDDA", 0.42, l)
-    w.nfet("baz_slow_b", "BAZ", "baz_slow_m", 0.42, 20.0)
-    w.nfet("baz_slow_m", "BAZ", "VSS", 0.42, 20.0)
-    w.mim("baz_slow_b", "VSS", 8.0, 8.0)
-    w.instance("hv_inv", "baz_slow_b", "baz_slow", "VDDA", "VSS")
-    w.instance("hv_nor2", "SAZB", "baz_slow", "PRST", "VDDA", "VSS")
+    w.comment("preamplifier reset: the first part of auto-zero, timed by the bias current so that it does not shrink")
+    w.comment("at high VDDA while the bottom plates still swing")
+    w.pfet("prs", "SAZB", "prs_src", 1.0, l)
+    w.pfet("prs_src", "bp", "VDDA", p_w, p_l)
+    w.nfet("prs", "SAZB", "VSS", 1.0, l)
+    w.mim("prs", "VSS", s["reset_cap"], s["reset_cap"])
+    w.instance("hv_inv", "prs", "prs_b", "VDDA", "VSS")
+    w.instance("hv_inv", "prs_b", "prs_done", "VDDA", "VSS")
+    w.instance("hv_nor2", "SAZB", "prs_done", "PRST", "VDDA", "VSS")
     w.instance("hv_inv", "PRST", "PRSTB", "VDDA", "VSS")
 
     w.comment("comparators")
@@ -303,7 +326,7 @@ def netlists(sizes):
         cell = comparator(values)
         cell.name = f"comparator_{side}"
         cells.append(cell)
-    lines, resistance = record(sizes)
+    lines, resistance, _ = record(sizes)
     cells.append(window(sizes, resistance))
     return cells, lines
 
