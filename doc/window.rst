@@ -122,7 +122,7 @@ Results on the schematic
 
 The overdrive bench was run at every corner on the schematic with
 ``signoff sim signoff/window.toml overdrive --schematic --samples 0``, from the netlist that the sizing script of
-commit RUNCOMMIT writes. Its search first finds both trip points, which it reports against VREF (1 + k) of the drawn
+commit 5b65f2c writes. Its search first finds both trip points, which it reports against VREF (1 + k) of the drawn
 units.
 
 .. list-table::
@@ -220,7 +220,7 @@ run decks that signoff wrote.
      - no, the fault cannot fail its row
 
 The offset run was measured on the netlist of commit 9ff0e9f, with the preamplifier reset timed by BAZ, the overdrive
-run on that of commit RUNCOMMIT. The plan's budget is 30 s for one offset sample, and a run here takes ten times that,
+run on that of commit 5b65f2c. The plan's budget is 30 s for one offset sample, and a run here takes ten times that,
 most of it spent in about 365 transistors at 0.5 ms to 1 ms of CPU per time point. The Monte Carlo rows and their
 fault alone would take about 7 hours of CPU. Until the block simulates faster, the thresholds and offset benches are
 configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for
