@@ -64,3 +64,31 @@ def test_hand_rows_of_the_configuration_follow_the_estimate():
     row = next(spec for spec in config["spec"] if spec["name"] == "hand_decision")
     estimate = hand_decision_ns(SIZES)
     assert abs(row["min"] - estimate / 2) < 0.05 and abs(row["max"] - estimate * 2) < 0.05
+
+
+def patched_sizes(tmp_path, name):
+    import ast
+    import pathlib
+    import shutil
+    import subprocess
+
+    root = pathlib.Path(__file__).parent.parent
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "abelock", copy / "abelock", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = (root / "tests" / "faults" / f"{name}.patch").read_text()
+    assert patch.splitlines()[0].startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "--quiet"], input=patch, text=True, cwd=copy, check=True)
+    tree = ast.parse((copy / "abelock" / "sizing" / "window.py").read_text())
+    node = next(node.value for node in tree.body if isinstance(node, ast.Assign) and node.targets[0].id == "SIZES")
+    return ast.literal_eval(node)
+
+
+def test_sizing_faults_change_what_they_say(tmp_path):
+    cut = patched_sizes(tmp_path / "cap", "az_cap_eighth")
+    assert abs((cut["offset_cap"] / SIZES["offset_cap"]) ** 2 - 1 / 8) < 0.005
+    tail = patched_sizes(tmp_path / "tail", "latch_tail")
+    assert tail["latch_tail_l"] == 10 * SIZES["latch_tail_l"]
+    ladder = patched_sizes(tmp_path / "ladder", "ladder_unit")
+    assert ladder["c_th_upper"] == SIZES["c_th_upper"] - 1
+    for sizes in (cut, tail, ladder):
+        assert {key for key in sizes if sizes[key] != SIZES[key]} <= {"offset_cap", "latch_tail_l", "c_th_upper"}

@@ -202,6 +202,17 @@ def comparator(s):
     return c
 
 
+def timer(w, s, node, enable_b, cap):
+    """A node charged by a copy of the bias current while enable_b is low, emptied while it is high, and read."""
+    l = d.LOGIC["l"]
+    w.pfet(node, enable_b, f"{node}_src", 1.0, l)
+    w.pfet(f"{node}_src", "bp", "VDDA", s["bias_p_w"], s["bias_p_l"])
+    w.nfet(node, enable_b, "VSS", 1.0, l)
+    w.mim(node, "VSS", cap, cap)
+    w.instance("hv_inv", node, f"{node}_b", "VDDA", "VSS")
+    w.instance("hv_inv", f"{node}_b", f"{node}_done", "VDDA", "VSS")
+
+
 def window(s, resistance):
     w = Netlist("window", "VPK VREF CLK PD UP DOWN VDDA VCCD VSS")
     l = d.LOGIC["l"]
@@ -260,12 +271,7 @@ def window(s, resistance):
 
     w.comment("clock generator: latch phase of one delay, auto-zero for the rest of CLK high, non-overlapping phases")
     w.instance("hv_inv", "CLK_h", "ck_b", "VDDA", "VSS")
-    w.pfet("dly", "ck_b", "dly_src", 1.0, l)
-    w.pfet("dly_src", "bp", "VDDA", p_w, p_l)
-    w.nfet("dly", "ck_b", "VSS", 1.0, l)
-    w.mim("dly", "VSS", s["delay_cap"], s["delay_cap"])
-    w.instance("hv_inv", "dly", "dly_b", "VDDA", "VSS")
-    w.instance("hv_inv", "dly_b", "dly_done", "VDDA", "VSS")
+    timer(w, s, "dly", "ck_b", s["delay_cap"])
     w.instance("hv_nand2", "CLK_h", "dly_done", "az_b", "VDDA", "VSS")
     w.instance("hv_inv", "az_b", "SAZ", "VDDA", "VSS")
     w.instance("hv_inv", "SAZ", "SAZB", "VDDA", "VSS")
@@ -286,12 +292,7 @@ def window(s, resistance):
 
     w.comment("preamplifier reset: the first part of auto-zero, timed by the bias current so that it does not shrink")
     w.comment("at high VDDA while the bottom plates still swing")
-    w.pfet("prs", "SAZB", "prs_src", 1.0, l)
-    w.pfet("prs_src", "bp", "VDDA", p_w, p_l)
-    w.nfet("prs", "SAZB", "VSS", 1.0, l)
-    w.mim("prs", "VSS", s["reset_cap"], s["reset_cap"])
-    w.instance("hv_inv", "prs", "prs_b", "VDDA", "VSS")
-    w.instance("hv_inv", "prs_b", "prs_done", "VDDA", "VSS")
+    timer(w, s, "prs", "SAZB", s["reset_cap"])
     w.instance("hv_nor2", "SAZB", "prs_done", "PRST", "VDDA", "VSS")
     w.instance("hv_inv", "PRST", "PRSTB", "VDDA", "VSS")
 

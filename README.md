@@ -3,12 +3,13 @@
 abelock is a library of layout primitives for the 5 V thick-oxide devices of the SkyWater 130 nm process
 (sky130A), drawn with gdstk, and the window comparator of an audio AGC loop built from them. The primitives are
 nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, a deep n-well ring, a common-centroid pair with
-dummy fingers, a cascoded current mirror, and an array of unit MIM capacitors under a metal-5 shield. Each returns its cell, its port positions and its netlist lines, and each is
-signed off through a set of test cells.
+dummy fingers, a cascoded current mirror, and an array of unit MIM capacitors under a metal-5 shield. Each returns
+its cell, its port positions and its netlist lines, and each is signed off through a set of test cells.
 
-The comparator, its threshold ladder and level shifters are planned in the architecture and are not built yet. The
-thresholds, offset and overdrive benches are built and tested on a behavioural stand-in of the block
-(doc/benches.rst). signoff/pending lists everything that is still open.
+The window block exists as a schematic, written by the sizing script ``abelock.sizing.window`` (doc/window.rst), and
+has no layout yet. The thresholds, offset and overdrive benches (doc/benches.rst) run on it; CI runs the overdrive
+bench, and the other two run through signoff/design.toml while designing, because they do not fit the CI budget yet.
+signoff/pending lists everything that is still open.
 
 ## Set-up
 
