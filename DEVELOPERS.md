@@ -39,3 +39,14 @@ built, run with `-D counter=tests/cases/counter_ideal.spice`. To try a bench on 
 stand-in, copy signoff/window.toml outside signoff/ (for example to build/scratch/), list `window` there with
 `schematic = "tests/cases/window_ideal.spice"` and `layout = ""`, and call `signoff sim` on that copy with
 `--schematic`.
+
+## Window schematic and benches
+
+`python -m abelock.sizing.window` (`make netlists`) writes the window netlist, the threshold ratios the benches read
+and the sizing record with its equations, all from `SIZES`. A fault of the window is a patch to `SIZES`, so that the
+netlist, and later the layout, follow it. Every simulation of the block runs with `reltol=1e-4` and gear integration
+from `[spice] options`, because the summing nodes float through the compare phase.
+
+CI runs the overdrive bench through signoff/window.toml. The thresholds and offset benches do not fit the CI budget
+yet and are run while designing with `signoff sim signoff/design.toml BENCH --schematic`, which includes the CI
+configuration and adds them.
