@@ -210,17 +210,17 @@ run decks that signoff wrote.
      - no
    * - decision_time and the hand rows (overdrive bench, 5 corners)
      - 5
-     - OVERDRIVE_S
-     - OVERDRIVE_T
+     - 395
+     - 1,975
      - yes
    * - latch_tail (overdrive bench again)
      - 5
-     - OVERDRIVE_S
-     - OVERDRIVE_T
+     - 395
+     - 1,975
      - no, the fault cannot fail its row
 
 The offset run was measured on the netlist of commit 9ff0e9f, with the preamplifier reset timed by BAZ, the overdrive
-run on that of commit 5b65f2c. The plan's budget is 30 s for one offset sample, and a run here takes ten times that,
+run on that of commit 5b65f2c, both while other simulations ran on the machine. The plan's budget is 30 s for one offset sample, and a run here takes ten times that,
 most of it spent in about 365 transistors at 0.5 ms to 1 ms of CPU per time point. The Monte Carlo rows and their
 fault alone would take about 7 hours of CPU. Until the block simulates faster, the thresholds and offset benches are
 configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for
