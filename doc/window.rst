@@ -165,10 +165,23 @@ units.
      -
      -
 
-At both corners with VDDA at 3.6 V the search did not close: after the bisection the ramp found the flag already
-high, or never rising, so the comparator's decision depends on the VPK values it saw in the periods before. This is
-open as window:spec:decision_time/schematic. At ss_hot_low both trip points lie 2.4 to 2.5 mV below VREF (1 + k)
+At both corners with VDDA at 3.6 V the search did not close. At ff_cold_high the upper comparator raised DOWN at its
+nominal trip point after the 18 periods of wake-up there, yet did not raise it 0.05 mV above that point 30 periods
+later, after the bisection had held VPK up to 64 mV lower, and it did at 1.025 mV. The trip point therefore moves by
+more than a ramp step with the VPK of earlier periods. A direct transient of the same netlist at ff_cold_high, with
+VPK stepped 39 mV away for one period and back, gave the same latch input to 0.01 mV before and after the step, so
+the effect needs a longer history, and its cause is not found yet. This is open as
+window:spec:decision_time/schematic. At ss_hot_low both trip points lie 2.4 to 2.5 mV below VREF (1 + k)
 without mismatch, close to the 3 mV limit of the corner rows, and the cause is not known yet.
+
+The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, was
+run at tt with ``signoff sim signoff/design.toml thresholds --schematic --corner tt --samples 0`` on the netlist of
+commit 5b65f2c. At 1 MHz it gave -0.175 mV and -0.275 mV and 1.5865 dB, the same as without the counter, and at
+100 kHz its search did not close in the same way as at VDDA 3.6 V. Six Monte Carlo samples of the offset bench at tt
+(``signoff sim signoff/design.toml offset --schematic --corner tt --samples 6``, netlist of commit 9ff0e9f) gave
+upper offsets of -0.92, 0.52, -0.02 and -0.72 mV and lower offsets of 0.13, 0.23, 0.43 and -1.02 mV, and two samples
+gave no value because their searches did not close. Four samples are too few for a sigma, and their spread is of the
+order of the 0.65 mV that the capacitor mismatch alone gives.
 
 The drawn ratio is 1.584 dB. The hand figures of the sizing record agree: the trip points lie within 0.3 mV of
 VREF (1 + k) at tt, and the decision at 50 mV took 2.80 ns against the estimate of 3.00 ns. The project rows
@@ -200,13 +213,13 @@ run decks that signoff wrote.
      - no
    * - offset and window_ratio corners (thresholds bench with the counter, 5 corners by 2 clocks)
      - 10
-     - not measured
-     -
+     - about 1,000
+     - about 10,000
      - no
    * - ladder_unit (thresholds bench again)
      - 10
-     - not measured
-     -
+     - about 1,000
+     - about 10,000
      - no
    * - decision_time and the hand rows (overdrive bench, 5 corners)
      - 5
@@ -220,7 +233,8 @@ run decks that signoff wrote.
      - no, the fault cannot fail its row
 
 The offset run was measured on the netlist of commit 9ff0e9f, with the preamplifier reset timed by BAZ, the overdrive
-run on that of commit 5b65f2c, both while other simulations ran on the machine. The plan's budget is 30 s for one offset sample, and a run here takes ten times that,
+run on that of commit 5b65f2c, both while other simulations ran on the machine. The thresholds figure is the user
+time of signoff sim for its two tt runs at commit 5b65f2c (2,037 s for both), not a pinned run. The plan's budget is 30 s for one offset sample, and a run here takes ten times that,
 most of it spent in about 365 transistors at 0.5 ms to 1 ms of CPU per time point. The Monte Carlo rows and their
 fault alone would take about 7 hours of CPU. Until the block simulates faster, the thresholds and offset benches are
 configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for
