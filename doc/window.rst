@@ -178,7 +178,7 @@ The thresholds bench, with the testbench counter stepping between codes 31 and 3
 run at tt with ``signoff sim signoff/design.toml thresholds --schematic --corner tt --samples 0`` on the netlist of
 commit 5b65f2c. At 1 MHz it gave -0.175 mV and -0.275 mV and 1.5865 dB, the same as without the counter, and at
 100 kHz its search did not close in the same way as at VDDA 3.6 V. Six Monte Carlo samples of the offset bench at tt
-(``signoff sim signoff/design.toml offset --schematic --corner tt --samples 6``, netlist of commit 9ff0e9f) gave
+(``signoff sim signoff/design.toml offset --schematic --corner tt --samples 6``, netlist of commit 5b65f2c) gave
 upper offsets of -0.92, 0.52, -0.02 and -0.72 mV and lower offsets of 0.13, 0.23, 0.43 and -1.02 mV, and two samples
 gave no value because their searches did not close. Four samples are too few for a sigma, and their spread is of the
 order of the 0.65 mV that the capacitor mismatch alone gives.
