@@ -59,8 +59,9 @@ VREF (1 + k) with k = C_th / C_in. The preamplifier is an NMOS pair with diode l
 0.8 times their width, for a gain near 20. Its outputs reach the latch through the offset capacitors, whose latch
 side is held on VREF during auto-zero, so the preamplifier's offset is stored and the latch sees only the change.
 
-The preamplifier outputs are shorted together from the start of auto-zero until a slow copy of BAZ has risen (PRST),
-about 60 ns. While the bottom plates swing from VREF to VPK and VSS, the positive summing node is pulled back to VREF
+The preamplifier outputs are shorted together for the first part of auto-zero (PRST), about 95 ns by the record,
+timed by a copy of the bias current charging a 2.6 um MIM capacitor. A first version ended the short on a slow copy
+of BAZ, which shrank at VDDA 3.6 V. While the bottom plates swing from VREF to VPK and VSS, the positive summing node is pulled back to VREF
 through its switch, and without the short that transient drove the preamplifier to its rails. It did not recover
 within the 300 ns of auto-zero at 1 MHz, and the cold corners then decided wrongly by several mV.
 
