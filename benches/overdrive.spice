@@ -13,7 +13,10 @@ Rvccd vccd_board vccd 0.5
 Rvss 0 vss 0.5
 
 * inputs referred to the die's VSS
-Bclk clk vss V = v(clock)*v(vccd_board)
+* CLK drives its pin through 100 Ohm: driven straight from the source, the run at ff_cold_high stopped with a time
+* step too small on that source
+Bclk clk_drive vss V = v(clock)*v(vccd_board)
+Rclk clk_drive clk 100
 Vpd pd vss 0
 Vref vref vss {vref}
 Xsearch vpk vref up down vccd vss mark thu thl done search

@@ -13,7 +13,9 @@ Vclock_corner clock_corner 0 PULSE(0 1 {0.5/fclk + tedge/2} {tedge} {tedge} {0.5
 .param wake = 18
 .param decisions = 8
 .param span = 256m
-.param steps = 22
+* the ramp reaches 0.25 mV past each end of the bracket, because the latch held its last decision against at least
+* 0.6 mV at its input (some 30 uV at VPK) on the schematic, and a trip point by the bracket's edge was missed
+.param steps = 30
 .param step = 50u
 .param tread = 250n
 .param slots = {decisions + steps + 1 + 15*overdrive}

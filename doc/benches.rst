@@ -83,11 +83,15 @@ is held for at least 230 ns of auto-zero before the next sample at 1 MHz. Each r
      - halving steps from 64 mV to 1 mV towards the trip point, then the start of the ramp, once the eighth read has
        closed a 1 mV bracket inside a 256 mV span
    * - ramp
-     - 2 to 23
-     - from 0.05 mV short of the bracket to 0.05 mV past it in steps of 0.05 mV, until the flag rises
+     - 2 to 31
+     - from 0.25 mV short of the bracket to 0.25 mV past it in steps of 0.05 mV, until the flag rises
    * - overdrive
      - 15
      - each level below, above and below the trip point (overdrive bench only)
+
+The ramp reaches past the bracket because the latch holds its last decision against a small input. On the window
+schematic at ff_cold_high the latch repeated its previous decision against inputs of +0.6 mV and -0.4 mV, about
+30 uV and 20 uV at VPK, and followed the input at 20 mV. With a ramp of only 0.05 mV past the bracket, a trip point by the bracket's edge was missed.
 
 The ramp moves outward, up for the upper comparator and down for the lower one, so the flag of the comparator
 (DOWN or UP) rises at its trip point. A read on which the flag has risen ends the ramp. The next read starts the

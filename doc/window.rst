@@ -123,7 +123,7 @@ Results on the schematic
 
 The overdrive bench was run at every corner on the schematic with
 ``signoff sim signoff/window.toml overdrive --schematic --samples 0``, from the netlist that the sizing script of
-commit 5b65f2c writes. Its search first finds both trip points, which it reports against VREF (1 + k) of the drawn
+commit 5b65f2c writes, and with the bench as at commit BENCHCOMMIT. Its search first finds both trip points, which it reports against VREF (1 + k) of the drawn
 units.
 
 .. list-table::
@@ -160,19 +160,17 @@ units.
      -
      -
    * - fs_hot_high
-     - no value
-     - no value
-     -
-     -
-     -
+     - 0.075
+     - -0.275
+     - 1.5911
+     - 3.66
+     - 3.21
 
-At both corners with VDDA at 3.6 V the search did not close. At ff_cold_high the upper comparator raised DOWN at its
-nominal trip point after the 18 periods of wake-up there, yet did not raise it 0.05 mV above that point 30 periods
-later, after the bisection had held VPK up to 64 mV lower, and it did at 1.025 mV. The trip point therefore moves by
-more than a ramp step with the VPK of earlier periods. A direct transient of the same netlist at ff_cold_high, with
-VPK stepped 39 mV away for one period and back, gave the same latch input to 0.01 mV before and after the step, so
-the effect needs a longer history, and its cause is not found yet. This is open as
-window:spec:decision_time/schematic. At ss_hot_low both trip points lie 2.4 to 2.5 mV below VREF (1 + k)
+At both corners with VDDA at 3.6 V the search first did not close. Probed at ff_cold_high, the latch repeated its
+previous decision against inputs of +0.6 mV and -0.4 mV (about 30 uV and 20 uV at VPK) and followed the input at
+20 mV, so a trip point within 30 uV of the bisection's bracket was missed by a ramp that reached only 0.05 mV past
+it. The ramp now reaches 0.25 mV past each end, and fs_hot_high closes. The run at ff_cold_high then stopped with
+a time step too small on the bench's CLK source, which drives its pin through 100 Ohm since. ROWFF At ss_hot_low both trip points lie 2.4 to 2.5 mV below VREF (1 + k)
 without mismatch, close to the 3 mV limit of the corner rows, and the cause is not known yet.
 
 The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, was

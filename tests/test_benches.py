@@ -136,7 +136,7 @@ def test_one_read_a_period_and_the_run_stops_after_the_last(tmp_path):
     for comparator in ("upper", "lower"):
         assert phases.count((comparator, "bisection")) == 8
         assert phases.count((comparator, "overdrive")) == 15
-        assert 2 <= phases.count((comparator, "ramp")) <= 23
+        assert 2 <= phases.count((comparator, "ramp")) <= 31
 
 
 # decision time
