@@ -123,8 +123,8 @@ Results on the schematic
 
 The overdrive bench was run at every corner on the schematic with
 ``signoff sim signoff/window.toml overdrive --schematic --samples 0``, from the netlist that the sizing script of
-commit 5b65f2c writes, and with the bench as at commit BENCHCOMMIT. Its search first finds both trip points, which it reports against VREF (1 + k) of the drawn
-units.
+commit 5b65f2c writes, with the benches of commit b0311b8. Its search first finds both trip points, which it
+reports against VREF (1 + k) of the drawn units.
 
 .. list-table::
    :header-rows: 1
@@ -154,11 +154,11 @@ units.
      - 3.11
      - 2.87
    * - ff_cold_high
-     - no value
-     - no value
-     -
-     -
-     -
+     - 0.075
+     - -0.025
+     - 1.5856
+     - 2.31
+     - 2.01
    * - fs_hot_high
      - 0.075
      - -0.275
@@ -169,15 +169,17 @@ units.
 At both corners with VDDA at 3.6 V the search first did not close. Probed at ff_cold_high, the latch repeated its
 previous decision against inputs of +0.6 mV and -0.4 mV (about 30 uV and 20 uV at VPK) and followed the input at
 20 mV, so a trip point within 30 uV of the bisection's bracket was missed by a ramp that reached only 0.05 mV past
-it. The ramp now reaches 0.25 mV past each end, and fs_hot_high closes. The run at ff_cold_high then stopped with
-a time step too small on the bench's CLK source, which drives its pin through 100 Ohm since. ROWFF At ss_hot_low both trip points lie 2.4 to 2.5 mV below VREF (1 + k)
-without mismatch, close to the 3 mV limit of the corner rows, and the cause is not known yet.
+it. The ramp now reaches 0.25 mV past each end. The run at ff_cold_high then stopped once with a time step too small
+on the bench's CLK source, which drives its pin through 100 Ohm since, and every corner closes.
+
+At ss_hot_low both trip points lie 2.4 to 2.5 mV below VREF (1 + k) without mismatch, close to the 3 mV limit of
+the corner rows, and the cause is not known yet.
 
 The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, was
-run at tt with ``signoff sim signoff/design.toml thresholds --schematic --corner tt --samples 0`` on the netlist of
-commit 5b65f2c. At 1 MHz it gave -0.175 mV and -0.275 mV and 1.5865 dB, the same as without the counter, and at
-100 kHz its search did not close in the same way as at VDDA 3.6 V. Six Monte Carlo samples of the offset bench at tt
-(``signoff sim signoff/design.toml offset --schematic --corner tt --samples 6``, netlist of commit 5b65f2c) gave
+run at tt with ``signoff sim signoff/design.toml thresholds --schematic --corner tt --samples 0`` at commit 5b65f2c,
+whose ramp reached only 0.05 mV past the bracket. At 1 MHz it gave -0.175 mV and -0.275 mV and 1.5865 dB, the same
+as without the counter, and at 100 kHz its search did not close in the way described above. Six Monte Carlo samples of the offset bench at tt
+(``signoff sim signoff/design.toml offset --schematic --corner tt --samples 6``, commit 5b65f2c) gave
 upper offsets of -0.92, 0.52, -0.02 and -0.72 mV and lower offsets of 0.13, 0.23, 0.43 and -1.02 mV, and two samples
 gave no value because their searches did not close. Four samples are too few for a sigma, and their spread is of the
 order of the 0.65 mV that the capacitor mismatch alone gives.
