@@ -149,7 +149,8 @@ the positive node back to VREF. The transient drove the preamplifier to its rail
 cross-coupled pair it did not recover within the 300 ns of auto-zero at 1 MHz. The unsettled state was stored on the
 offset capacitors, and at sf_cold_low a VPK 2.4 mV below the upper trip point was decided as above it. The
 preamplifier outputs are now shorted for the first part of auto-zero, timed by the bias current, and the overdrive
-bench finds trip points within 1 mV of VREF (1 + k) at the corners listed in doc/window.rst.
+bench finds the trip points within 0.3 mV of VREF (1 + k) at tt, ff_cold_high, sf_cold_low and fs_hot_high. At
+ss_hot_low they lie 2.5 mV below it, for a reason not found yet (doc/window.rst).
 
 The summing nodes float through the compare phase, and with ngspice's default relative tolerance of 1e-3 their charge
 drifted by about a millivolt over a 5 us phase, which flipped decisions 3 mV from the trip point at 100 kHz. Every
