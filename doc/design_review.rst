@@ -149,12 +149,26 @@ the positive node back to VREF. The transient drove the preamplifier to its rail
 cross-coupled pair it did not recover within the 300 ns of auto-zero at 1 MHz. The unsettled state was stored on the
 offset capacitors, and at sf_cold_low a VPK 2.4 mV below the upper trip point was decided as above it. The
 preamplifier outputs are now shorted for the first part of auto-zero, timed by the bias current, and the overdrive
-bench finds the trip points within 0.3 mV of VREF (1 + k) at tt, ff_cold_high, sf_cold_low and fs_hot_high. At
-ss_hot_low they lie 2.5 mV below it, for a reason not found yet (doc/window.rst).
+bench finds the trip points within 0.3 mV of VREF (1 + k) at tt, ff_cold_high, sf_cold_low and fs_hot_high.
+
+At ss_hot_low both trip points then lay 2.4 to 2.5 mV below VREF (1 + k). Probed there, the positive summing node
+still differed from the negative one by 0.6 to 0.9 mV at the end of auto-zero, and the preamplifier outputs by 50 to
+67 mV, because the summing-node switches (W 1 and 2 um) settled the node with a time constant of about 60 ns at
+VDDA 3.0 V and 125 C. Each decision then also depended on the VPK of the period before. The switches are now as wide
+as the bottom-plate switches (4 and 8 um), the sizing record asks for ten time constants of the summing node within
+the preamplifier reset at VDDA 3.0 V, and the overdrive bench put the trip points at ss_hot_low 0.475 mV and
+0.175 mV above VREF (1 + k). The record's equation gives 27 ns for the old switches where about 60 ns was seen, so it
+leaves out the body effect and the hot corner by about a factor of two.
 
 The summing nodes float through the compare phase, and with ngspice's default relative tolerance of 1e-3 their charge
 drifted by about a millivolt over a 5 us phase, which flipped decisions 3 mV from the trip point at 100 kHz. Every
 simulation of the block runs with reltol = 1e-4 and gear integration, set once in ``[spice] options``.
+
+ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck that holds XSPICE devices, as the search's
+index register does, so every bench so far ran at trtol = 1. A search without XSPICE ran at the default of 7 and
+took half the time points, but at ss_hot_low and fs_hot_high a StrongARM latch and the SR latch behind it changed
+state within one 1.65 ns time step, 220 ns into a latch phase in which nothing drove them, and the searches did not
+close. The options now set trtol = 1 for every bench.
 
 The latch_tail fault of the plan (the StrongARM tail ten times its design length) cannot fail decision_time. The
 latch resolves in well under a nanosecond and the decision time is set by the clock and flag logic, so the patched

@@ -109,6 +109,9 @@ The main values of the record, and what they give by the record's equations:
    * - preamplifier
      - 2.4 uA tail, input W/L 4/1, loads 1.2/2 with 0.96/2 cross-coupled
      - gm 21 uS, gain 20, settling tau 69 ns with 53 fF offset capacitors
+   * - summing-node switches
+     - NMOS 4/0.5 and PMOS 8/0.5 on each summing node
+     - tau 4.8 ns at VDDA 3.3 V and 6.8 ns at 3.0 V, 14 or more within the 95 ns preamplifier reset
    * - latch
      - input W/L 8/1, tail 4/0.5
      - decision at 50 mV about 3.0 ns, most of it in the logic

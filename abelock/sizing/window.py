@@ -9,6 +9,7 @@ from .devices import Netlist
 
 VREF = 1.65
 VDDA = 3.3
+VDDA_LOW = 3.0
 TEMPERATURE = 300.15
 
 # the record every generator reads: device sizes in um, capacitor units in counts
@@ -26,7 +27,7 @@ SIZES = {
     # tail mirror: reference units and output units, unit w and l, cascode l
     "tail_w": 1.0, "tail_l": 4.0, "tail_cascode_l": 1.0, "tail_ratio": 6,
     # switches
-    "sum_switch_n": 1.0, "sum_switch_p": 2.0,
+    "sum_switch_n": 4.0, "sum_switch_p": 8.0,
     "bottom_switch_n": 4.0, "bottom_switch_p": 8.0,
     "latch_switch_n": 1.0, "latch_switch_p": 2.0,
     "switch_l": 0.5,
@@ -100,6 +101,13 @@ def record(sizes):
     ron = 1 / (d.KP_N * s["bottom_switch_n"] / s["switch_l"] * (VDDA - VREF - d.VTH_N))
     say("switches")
     say(f"  bottom plate: Ron < 1 / (KP W/L (VDDA - VREF - Vth)) = {ron / 1e3:.2f} kOhm; tau with C_in = {ron * s['c_in'] * unit_c * 1e9:.1f} ns")
+    reset_time = (d.mim_capacitance(s["reset_cap"], s["reset_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
+    for supply in (VDDA, VDDA_LOW):
+        ron_n = 1 / (d.KP_N * s["sum_switch_n"] / s["switch_l"] * (supply - VREF - d.VTH_N))
+        ron_p = 1 / (d.KP_P * s["sum_switch_p"] / s["switch_l"] * (VREF - d.VTH_P))
+        settle = ron_n * ron_p / (ron_n + ron_p) * c_sum
+        say(f"  summing node at VDDA {supply:g} V: tau = (Ron_n || Ron_p) C_sum = {settle * 1e9:.1f} ns,"
+            f" {reset_time / settle:.0f} tau in the {reset_time * 1e9:.0f} ns preamplifier reset (at least 10 asked)")
     charge = s["sum_switch_n"] * s["switch_l"] * 1e-12 * d.COX * (VDDA - VREF - d.VTH_N) / 2
     say(f"  summing-node NMOS charge W L Cox Vov / 2 = {charge * 1e15:.2f} fC, {charge / c_sum * 1e3:.3f} mV on C_sum (common mode on both nodes)")
 
