@@ -89,6 +89,16 @@ def opened(layer, x0, y0, x1, y1):
     return cell
 
 
+def uncovered(kind, layer, side):
+    """A ring whose implant or n-well is cut away along the whole of one side."""
+    cell = guard_ring(kind, WIDTH, HEIGHT).cell
+    far = 5.0
+    window = {"bottom": (-far, -far, WIDTH + far, 0), "top": (-far, HEIGHT, WIDTH + far, HEIGHT + far),
+              "left": (-far, -far, 0, HEIGHT + far), "right": (WIDTH, -far, WIDTH + far, HEIGHT + far)}[side]
+    cut(cell, layer, *window)
+    return cell
+
+
 def no_ring():
     cell = gdstk.Cell("tapbar_only")
     rect(cell, rules.TAP, 0, 0, WIDTH, 0.29)
@@ -106,6 +116,10 @@ CASES = {
     "worse_left": lambda: worse_on("left", "right"),
     "worse_right": lambda: worse_on("right", "left"),
     "no_ring": no_ring,
+    "n_ring_ok": lambda: guard_ring("n", WIDTH, HEIGHT).cell,
+    "psdm_off_left": lambda: uncovered("p", rules.PSDM, "left"),
+    "nsdm_off_top": lambda: uncovered("n", rules.NSDM, "top"),
+    "nwell_off_right": lambda: uncovered("n", rules.NWELL, "right"),
 }
 
 
