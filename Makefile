@@ -46,7 +46,7 @@ build/counter.json: rtl/counter.v rtl/counter.tcl
 build/netlist/counter.spice: build/counter.json abelock/digital.py $(VENV)/.installed
 	$(PY) -m abelock.digital build/counter.json --top counter --out $@
 
-# guard rings, pair dummies and mim shields, then the kit's full deck with its thick-oxide rules, which the sign-off's deck lacks
+# guard rings, pair dummies and mim shields, then the front-end rules of the kit's KLayout deck, whose thick-oxide rules the sign-off's deck lacks
 check-layout: build/.layouts
 	$(PY) -m abelock.checks.guard_ring $(RING_CELLS:%=build/gds/%.gds)
 	$(PY) -m abelock.checks.dummy_fingers $(PAIR_CELLS:%=build/gds/%.gds)

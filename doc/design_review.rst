@@ -129,6 +129,14 @@ hvdifftap.20 (0.43 um). The ring generator now keeps 1.24 um from the hole's edg
 deck on every built GDS, and tests/test_kit_deck.py holds a case 0.005 um inside the rule that must fail. The sign-off
 gap stays in signoff/pending as abelock:tool:hvdifftap.
 
+A review of the landed primitives removed the psdm or nsdm over one whole side of a built ring. Tap, li1, metal 1
+and both contact rows stayed, LVS still matched through the other three sides, and the guard-ring check passed every
+such cell, although a tap without its implant is no p+ or n+ contact and the ring is open to substrate current on
+that side. The cases ``psdm_off_left``, ``nsdm_off_top`` and ``nwell_off_right`` of tests/cases/make_ring_cases.py
+(an implant or the n-well cut away along one side) passed the check of commit 1f46d82. The check now requires the
+implant, and for an n+ ring the n-well, over the whole tap loop, and names the layer and the side of each bare part.
+The ring of a pair or a mirror carries its kind in its name since.
+
 The capm section of the kit's sky130A.lydrc checks capm.2b, capm.3, capm.4, capm.5, capm.8 and capm.11 against metal
 2, via2 and via1, while a cap_mim_m3_1's bottom plate is metal 3 and its contacts are via3. On the MIM test cells it
 reported capm.2b between metal-2 lines of the bottom nets under the array. The stand-in leaves these six rules out and

@@ -85,7 +85,9 @@ reaches 0.81 um into the hole, the clearance is 1.24 um, well above the 0.76 um 
    * - well
      - n-well of an n+ ring, ``"filled"`` or ``"ring"``
 
-Every ring cell is named ``guardring_KIND_WxH_ROWS``. The guard-ring check finds rings by that prefix.
+Every ring cell is named ``guardring_KIND_WxH_ROWS``, and the ring of a pair or a mirror ``guardring_KIND_CELL``,
+where KIND is ``p``, ``n`` or ``dnw``. The guard-ring check finds rings by the prefix and reads the ring's kind from
+the name.
 
 Common-centroid pair
 --------------------
@@ -536,12 +538,15 @@ Guard-ring check
 
 ``python -m abelock.checks.guard_ring FILE...`` (``make check-layout``) passes a ring when its tap, li1 and metal-1
 each merge to one polygon with one hole around the ring's hole, and when along every side, between the two inner
-corners, no stretch longer than 0.6 um lacks a licon (inside tap and li1) or an mcon (inside li1 and metal 1). It
-prints one line for each ring and fails a file that is missing, unreadable or holds no ring.
+corners, no stretch longer than 0.6 um lacks a licon (inside tap and li1) or an mcon (inside li1 and metal 1). The
+implant must cover the whole tap loop, psdm for a p+ ring and nsdm for an n+ ring, and so must the n-well of an n+
+ring. A bare part of the tap is reported with the sides it lies on, or as a corner. The check prints one line for each
+ring and fails a file that is missing, unreadable or holds no ring, and a ring whose name gives no kind.
 
-``python -m abelock.checks.kit_deck FILE...``, also run by ``make check-layout`` on every built GDS, runs the kit's
-sky130A.lydrc with its front-end rules switched on. The sign-off's KLayout deck (sky130A_mr.drc) and Magic's rules lack
-the thick-oxide rule hvdifftap.20 in its full form, so this deck stands in for it. The gap is listed in
+``python -m abelock.checks.kit_deck FILE...``, also run by ``make check-layout`` on every built GDS, runs the
+front-end rules of the kit's sky130A.lydrc alone, with its back-end and off-grid groups switched off, because the
+sign-off's drc judges those. The sign-off's KLayout deck (sky130A_mr.drc) holds no hvdifftap rule, and Magic's rules
+lack hvdifftap.20 in its full form, so this deck stands in for it. The gap is listed in
 signoff/pending as a 'tool:' row. The capm section of sky130A.lydrc checks capm.2b, capm.3, capm.4, capm.5, capm.8
 and capm.11 against metal 2, via2 and via, whereas the MIM's bottom plate is metal 3 and its contacts are via3. The check
 leaves these six rules out and prints each one it left out, because sky130A_mr.drc and Magic check them on the right

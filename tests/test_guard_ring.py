@@ -21,11 +21,11 @@ def run(capsys, *paths):
     return status, capsys.readouterr().out.splitlines()
 
 
-@pytest.mark.parametrize("name", ["ring_ok", "gap_under"])
+@pytest.mark.parametrize("name", ["ring_ok", "gap_under", "n_ring_ok"])
 def test_good_ring_passes(cases, capsys, name):
     status, lines = run(capsys, cases[name])
     assert status == 0
-    assert lines[0].startswith(f"PASS {cases[name]}: guardring_p_")
+    assert lines[0].startswith(f"PASS {cases[name]}: guardring_")
     assert lines[-1] == "guard rings: 1 passed, 0 failed"
 
 
@@ -37,11 +37,17 @@ def test_good_ring_passes(cases, capsys, name):
     ("gap_over", "0.605 um without a contact along the left side"),
     ("worse_left", "along the left side"),
     ("worse_right", "along the right side"),
+    ("psdm_off_left", "psdm does not cover the tap along the left side"),
+    ("nsdm_off_top", "nsdm does not cover the tap along the top side"),
+    ("nwell_off_right", "nwell does not cover the tap along the right side"),
+    ("psdm_off_corner", "psdm does not cover the tap at a corner"),
+    ("psdm_none", "psdm does not cover the tap along the bottom, top, left and right sides"),
+    ("kind_unnamed", "cell name does not say whether the ring is p+ or n+"),
 ])
 def test_faulty_ring_fails(cases, capsys, name, words):
     status, lines = run(capsys, cases[name])
     assert status != 0
-    assert lines[0].startswith(f"FAIL {cases[name]}: guardring_p_")
+    assert lines[0].startswith(f"FAIL {cases[name]}: guardring_")
     assert words in lines[0]
     assert lines[-1] == "guard rings: 0 passed, 1 failed"
 
@@ -73,7 +79,7 @@ def test_one_bad_file_fails_the_run(cases, capsys):
 
 
 def test_built_cells_pass(tmp_path):
-    names = ["nfet_pring", "pfet_nring", "nfet_dnwring"]
+    names = ["nfet_pring", "pfet_nring", "nfet_dnwring", "pair_n1", "pair_p4", "mirror_n1to4", "mirror_p1to4"]
     for name in names:
         build.write(name, tmp_path)
     paths = [str(tmp_path / "gds" / f"{name}.gds") for name in names]
@@ -82,4 +88,4 @@ def test_built_cells_pass(tmp_path):
     lines = result.stdout.splitlines()
     assert result.returncode == 0, result.stdout
     assert sum(line.startswith(f"PASS {paths[2]}: ") for line in lines) == 2
-    assert lines[-1] == "guard rings: 4 passed, 0 failed"
+    assert lines[-1] == "guard rings: 8 passed, 0 failed"

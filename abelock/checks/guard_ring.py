@@ -1,4 +1,5 @@
-"""Check that every guard-ring cell is a closed tap, li1 and metal-1 loop with contact rows along its four sides."""
+"""Check that every guard-ring cell is a closed tap, li1 and metal-1 loop with contact rows along its four sides, and
+that its implant, and for an n+ ring its n-well, covers the whole tap loop."""
 
 import sys
 
@@ -11,6 +12,10 @@ from abelock.layout.rings import RING_PREFIX
 LOOPS = {"tap": rules.TAP, "li1": rules.LI, "met1": rules.MET1}
 CONTACTS = {"licon": (rules.LICON, "tap", "li1"), "mcon": (rules.MCON, "li1", "met1")}
 SIDES = ("bottom", "top", "left", "right")
+
+# implant of each kind of ring, by the generator's cell names
+KINDS = {"p_": "p", "n_": "n", "dnw_": "n"}
+IMPLANTS = {"p": ("psdm", rules.PSDM), "n": ("nsdm", rules.NSDM)}
 
 
 def region(layout, cell, layer):
@@ -82,6 +87,33 @@ def check_contacts(name, contacts, hole, limit, dbu):
     return None
 
 
+def ring_kind(name):
+    rest = name[len(RING_PREFIX):]
+    return next((kind for start, kind in KINDS.items() if rest.startswith(start)), None)
+
+
+def join(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def check_cover(name, cover, tap, hole):
+    """The reason a layer leaves part of the tap loop bare, naming the sides, or None."""
+    bare = db.Region(tap) - cover
+    if bare.is_empty():
+        return None
+    outer = tap.bbox()
+    bands = {
+        "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+        "top": db.Box(hole.left, hole.top, hole.right, outer.top),
+        "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+    }
+    sides = [side for side in SIDES if not (bare & db.Region(bands[side])).is_empty()]
+    if not sides:
+        return f"{name} does not cover the tap at a corner"
+    return f"{name} does not cover the tap along the {join(sides)} side{'s' if len(sides) > 1 else ''}"
+
+
 def check_ring(layout, cell):
     """Reasons the ring fails, empty when it passes."""
     shapes = {name: region(layout, cell, layer) for name, layer in LOOPS.items()}
@@ -104,6 +136,17 @@ def check_ring(layout, cell):
     for name in ("li1", "met1"):
         if loops[name] is not None and not (db.Region(hole) - db.Region(hole_of(loops[name]))).is_empty():
             reasons.append(f"{name} loop does not enclose the ring's hole")
+
+    # implant, and the n-well of an n+ ring, over the whole tap loop
+    kind = ring_kind(cell.name)
+    if kind is None:
+        reasons.append(f"cell name does not say whether the ring is p+ or n+ ({RING_PREFIX}p_, n_ or dnw_)")
+    else:
+        covers = [IMPLANTS[kind]] + ([("nwell", rules.NWELL)] if kind == "n" else [])
+        for name, layer in covers:
+            reason = check_cover(name, region(layout, cell, layer), loops["tap"], hole)
+            if reason:
+                reasons.append(reason)
 
     # contact rows
     limit = round(rules.RING_CONTACT_GAP / layout.dbu)

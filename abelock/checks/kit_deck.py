@@ -1,4 +1,4 @@
-"""Run the kit's full KLayout deck (sky130A.lydrc, front-end rules on) over built GDS files."""
+"""Run the front-end rules of the kit's KLayout deck (sky130A.lydrc) over built GDS files."""
 
 import argparse
 import collections
@@ -30,17 +30,19 @@ def deck_path():
 
 
 def runnable_deck(folder):
-    """The deck's script with the front-end rules switched on and one thread.
+    """The deck's script with its front-end rules alone and one thread.
 
     The kit ships it with FEOL = false, which leaves out the thick-oxide rules (hvdifftap.*) that the sign-off's deck
-    lacks. A copy is written outside the project because the kit is read-only.
+    lacks. Its back-end and off-grid groups are switched off, because the sign-off's drc judges those. A copy is
+    written outside the project because the kit is read-only.
     """
     text = deck_path().read_text()
     script = re.search(r"<text>(.*)</text>", text, re.S)
     if not script:
         raise RuntimeError("the kit's deck has no <text> section")
     body = html.unescape(script.group(1))
-    for old, new in (("FEOL    = false", "FEOL    = true"), ("threads(4)", "threads(1)")):
+    for old, new in (("FEOL    = false", "FEOL    = true"), ("BEOL    = true", "BEOL    = false"),
+                     ("OFFGRID = true", "OFFGRID = false"), ("threads(4)", "threads(1)")):
         if old not in body:
             raise RuntimeError(f"the kit's deck no longer holds '{old}'")
         body = body.replace(old, new)

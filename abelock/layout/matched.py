@@ -321,8 +321,9 @@ class Builder:
         if routed:
             left, bottom = min(left, routed[0]), min(bottom, routed[1])
             right, top = max(right, routed[2]), max(top, routed[3])
-        ring = guard_ring("p" if self.kind == "n" else "n", right - left, top - bottom, net=net,
-                          name=f"{RING_PREFIX}{self.cell.name}")
+        ring_kind = "p" if self.kind == "n" else "n"
+        ring = guard_ring(ring_kind, right - left, top - bottom, net=net,
+                          name=f"{RING_PREFIX}{ring_kind}_{self.cell.name}")
         self.cell.add(gdstk.Reference(ring.cell, (r.snap(left), r.snap(bottom))))
         inside = r.MET1_MCON_ENCLOSURE + r.MCON_SIZE
         ring_left, ring_right = r.snap(left - inside), r.snap(right + inside)

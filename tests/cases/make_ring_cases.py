@@ -120,6 +120,9 @@ CASES = {
     "psdm_off_left": lambda: uncovered("p", rules.PSDM, "left"),
     "nsdm_off_top": lambda: uncovered("n", rules.NSDM, "top"),
     "nwell_off_right": lambda: uncovered("n", rules.NWELL, "right"),
+    "psdm_off_corner": lambda: opened(rules.PSDM, -5.0, -5.0, 0, 0),
+    "psdm_none": lambda: opened(rules.PSDM, -5.0, -5.0, WIDTH + 5.0, HEIGHT + 5.0),
+    "kind_unnamed": lambda: guard_ring("p", WIDTH, HEIGHT, name="guardring_unnamed").cell,
 }
 
 
