@@ -25,7 +25,7 @@ SIZES = {
     "pre_load_w": 1.2, "pre_load_l": 2.0,
     "pre_cross_w": 0.96, "pre_cross_l": 2.0,
     # tail mirror: reference units and output units, unit w and l, cascode l
-    "tail_w": 1.0, "tail_l": 4.0, "tail_cascode_l": 1.0, "tail_ratio": 6,
+    "tail_w": 1.0, "tail_l": 4.0, "tail_cascode_l": 1.0, "tail_ratio": 12,
     # switches
     "sum_switch_n": 4.0, "sum_switch_p": 8.0,
     "bottom_switch_n": 4.0, "bottom_switch_p": 8.0,
@@ -44,7 +44,7 @@ SIZES = {
     # clock generator
     "delay": 200e-9,
     "delay_cap": 4.6,             # side of the delay cell's MIM capacitor
-    "reset_cap": 2.6,             # side of the preamplifier reset timer's MIM capacitor
+    "reset_cap": 2.0,             # side of the preamplifier reset timer's MIM capacitor
 }
 
 
@@ -96,12 +96,15 @@ def record(sizes):
     say(f"  load: diode with cross-coupled pair of ratio {s['pre_cross_w'] / s['pre_load_w']:.2f}, Vov = {overdrive:.3f} V,"
         f" gm_d - gm_x = {(gm_load - gm_cross) * 1e6:.2f} uS")
     say(f"  gain = gm / (gm_d - gm_x) = {gain:.1f} (at least 20 asked)")
-    say(f"  C_os = {c_os * 1e15:.1f} fF; tau = (C_os + 20 fF) / (gm_d - gm_x) = {tau * 1e9:.1f} ns, 6 tau = {6 * tau * 1e9:.0f} ns (300 ns at 1 MHz)")
+    reset_time = (d.mim_capacitance(s["reset_cap"], s["reset_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
+    settle = 300e-9 - reset_time
+    say(f"  C_os = {c_os * 1e15:.1f} fF; tau = (C_os + 20 fF) / (gm_d - gm_x) = {tau * 1e9:.1f} ns")
+    say(f"  auto-zero after the reset at 1 MHz: {settle * 1e9:.0f} ns = {settle / tau:.1f} tau, exp(-t / tau) ="
+        f" {math.exp(-settle / tau):.1%} of the preamplifier's offset left (at most 2 % asked)")
 
     ron = 1 / (d.KP_N * s["bottom_switch_n"] / s["switch_l"] * (VDDA - VREF - d.VTH_N))
     say("switches")
     say(f"  bottom plate: Ron < 1 / (KP W/L (VDDA - VREF - Vth)) = {ron / 1e3:.2f} kOhm; tau with C_in = {ron * s['c_in'] * unit_c * 1e9:.1f} ns")
-    reset_time = (d.mim_capacitance(s["reset_cap"], s["reset_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
     for supply in (VDDA, VDDA_LOW):
         ron_n = 1 / (d.KP_N * s["sum_switch_n"] / s["switch_l"] * (supply - VREF - d.VTH_N))
         ron_p = 1 / (d.KP_P * s["sum_switch_p"] / s["switch_l"] * (VREF - d.VTH_P))
