@@ -108,9 +108,9 @@ def record(sizes):
     for supply in (VDDA, VDDA_LOW):
         ron_n = 1 / (d.KP_N * s["sum_switch_n"] / s["switch_l"] * (supply - VREF - d.VTH_N))
         ron_p = 1 / (d.KP_P * s["sum_switch_p"] / s["switch_l"] * (VREF - d.VTH_P))
-        settle = ron_n * ron_p / (ron_n + ron_p) * c_sum
-        say(f"  summing node at VDDA {supply:g} V: tau = (Ron_n || Ron_p) C_sum = {settle * 1e9:.1f} ns,"
-            f" {reset_time / settle:.0f} tau in the {reset_time * 1e9:.0f} ns preamplifier reset (at least 10 asked)")
+        node_tau = ron_n * ron_p / (ron_n + ron_p) * c_sum
+        say(f"  summing node at VDDA {supply:g} V: tau = (Ron_n || Ron_p) C_sum = {node_tau * 1e9:.1f} ns,"
+            f" {reset_time / node_tau:.0f} tau in the {reset_time * 1e9:.0f} ns preamplifier reset (at least 10 asked)")
     charge = s["sum_switch_n"] * s["switch_l"] * 1e-12 * d.COX * (VDDA - VREF - d.VTH_N) / 2
     say(f"  summing-node NMOS charge W L Cox Vov / 2 = {charge * 1e15:.2f} fC, {charge / c_sum * 1e3:.3f} mV on C_sum (common mode on both nodes)")
 
@@ -139,8 +139,7 @@ def record(sizes):
     say("clock")
     say(f"  delay = C (VDDA / 2) / I with C = {delay_c * 1e15:.0f} fF and I = {s['bias_current'] * 1e6:g} uA:"
         f" {delay_c * VDDA / 2 / s['bias_current'] * 1e9:.0f} ns ({s['delay'] * 1e9:.0f} ns asked)")
-    reset_c = d.mim_capacitance(s["reset_cap"], s["reset_cap"]) + 8e-15
-    say(f"  preamplifier reset = (C + 8 fF of gates) (VDDA / 2) / I = {reset_c * VDDA / 2 / s['bias_current'] * 1e9:.0f} ns"
+    say(f"  preamplifier reset = (C + 8 fF of gates) (VDDA / 2) / I = {reset_time * 1e9:.0f} ns"
         f" of the 300 ns auto-zero at 1 MHz")
     return lines, resistance, decision
 
