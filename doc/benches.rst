@@ -100,7 +100,8 @@ next phase, and the run stops after the lower comparator's last read.
 VPK is the nominal trip point plus the voltage of an ideal 1 nF capacitor, which takes one packet of charge from a
 behavioural current in each read window. The window has 10 ps edges whose corners are kept as breakpoints, so each
 step is exact to far below a microvolt. The read index is a 7-bit XSPICE register, clocked once a period just after
-the read window.
+the read window. A deck with XSPICE devices runs at trtol 1 in ngspice, which the sign-off options also set for every
+bench, because the schematic's latches changed state within one time step at the default of 7.
 
 Measurement
 -----------
@@ -196,8 +197,8 @@ and post script together, on one thread.
      - 110
      - 0.9 s
 
-At roughly 1 s of CPU per simulated period, a run on the transistor-level block takes about a minute for thresholds
-and offset and a minute and a half for overdrive, at either clock rate.
+On the window schematic a period takes 4 s to 6 s of CPU, so a run takes minutes (doc/window.rst gives the measured
+times).
 
 Stand-ins
 ---------

@@ -168,6 +168,22 @@ the preamplifier reset at VDDA 3.0 V, and the overdrive bench put the trip point
 0.175 mV above VREF (1 + k). The record's equation gives 27 ns for the old switches where about 60 ns was seen, so it
 leaves out the body effect and the hot corner by about a factor of two.
 
+The first 20 samples of ``signoff sim signoff/design.toml offset --schematic --samples 40`` at commit 5ae14ed (the
+run was stopped there) gave the upper trip point a sigma of 3.1 mV with one sample at -10.0 mV, and the lower one a
+sigma of 1.7 mV, where the capacitors alone give about 0.65 mV. A 10 mV source in series with each preamplifier's
+positive input moved both trip points by 3.3 mV at tt. The preamplifier outputs settle with a time constant of some
+130 ns, where the record's equation gives 69 ns, and had about 200 ns after the reset, so a third of the amplified
+offset was never stored. With the tail current doubled to 4.8 uA and the reset shortened to 70 ns, which the faster
+summing nodes allow, 0.25 mV of the 10 mV was left (commit 7d75d37). The record prints the share of the offset that
+auto-zero leaves, and its equation is about a factor of two optimistic here too.
+
+On that netlist the sample of seed 9 still put the trip points 3.7 mV and 1.8 mV from nominal. The same draw with
+the cross-coupled loads at 0.7 of the diode loads instead of 0.8 gave 0.4 mV and -0.6 mV, and at 0.6 it gave 1.5 mV
+and -1.1 mV, where the lower gain lets more of the latch offset through. At 0.8 the amplified offset of that sample
+was not stored linearly. The ratio is now 0.7 (commit 4d5906a), and the record's gain is 18 against the plan's 20.
+A tail of 6.4 uA would restore 21, but the block then drew 25.8 uA from VDDA at fs_hot_high, 3.6 V and 1 MHz
+(22.1 uA with the tail of 4.8 uA and 16.5 uA with 2.4 uA), against the 20 uA of supply_current at 3.3 V and 100 kHz.
+
 The summing nodes float through the compare phase, and with ngspice's default relative tolerance of 1e-3 their charge
 drifted by about a millivolt over a 5 us phase, which flipped decisions 3 mV from the trip point at 100 kHz. Every
 simulation of the block runs with reltol = 1e-4 and gear integration, set once in ``[spice] options``.
@@ -187,3 +203,42 @@ One offset sample of the window schematic takes minutes of CPU, not the 30 s of 
 Monte Carlo samples and the threshold corners do not fit a 60-minute CI on two cores. CI runs the overdrive bench at
 every corner, and the thresholds and offset benches run through ``signoff/design.toml`` outside CI until the block
 simulates within budget (abelock:study:ci_budget).
+
+Found while planning the comparator layout
+------------------------------------------
+
+The plan gives each comparator 90 um by 100 um, of which 45 um by 45 um for the unit array, and the specification
+limits comparator_pair to 20,000 um2. The offset rows need the capacitor areas found above, which the sizing record
+holds as 6 (upper) and 21 units of 9 um, and the plan's dummy on the negative summing node, equal to C_in plus C_th,
+doubles them. The MIM primitive, with one ring of dummy units and rows of nine, draws these arrays (``python -m
+abelock.layout.floorplan`` at commit 983a328):
+
+.. list-table::
+   :header-rows: 1
+
+   * - dummy on the negative node
+     - map
+     - array (um)
+     - area (um2)
+   * - none
+     - 3 by 9 units
+     - 123.1 by 56.4
+     - 6,944
+   * - 9 units, a third of C_in + C_th
+     - 4 by 9 units
+     - 125.2 by 68.5
+     - 8,571
+   * - 27 units, as the plan has it
+     - 6 by 9 units
+     - 125.2 by 89.4
+     - 11,194
+
+With the plan's dummy two arrays alone exceed the pair's limit, and with a third of it they leave about 3,000 um2
+for the transistors, switches, latches and rings of both comparators. The dummy has to leave the unit array. Two
+forms keep its purpose, charge injection arriving as common mode. A MIM dummy of a third of C_in + C_th beside the
+array, with summing-node switches of a third of the width on the negative node, keeps the injected charge over the
+node capacitance and the settling time constant equal, and raises the negative node's sampled noise referred to
+VPK from 39 uVrms to 67 uVrms (78 uVrms for both nodes, against 200 uVrms in the input_noise stretch row). A
+thick-oxide NMOS capacitor of the full C_in + C_th (about 1,500 um2 of gate) is inverted by VREF only over VSS, so
+its bottom plate would be VSS, not VREF. Neither is chosen yet, because each needs the offset and ripple benches on
+the changed schematic. The comparator stays listed as abelock:cell:comparator.

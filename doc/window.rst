@@ -56,11 +56,12 @@ storage, followed by a StrongARM latch and an SR latch.
 The positive summing node carries C_in and C_th, the negative one a dummy of C_in + C_th units with its bottom plate
 on VREF. At the compare step the positive node moves by C_in (VREF (1 + k) - VPK) / C_sum, so the trip point is
 VREF (1 + k) with k = C_th / C_in. The preamplifier is an NMOS pair with diode loads and a cross-coupled PMOS pair of
-0.8 times their width, for a gain near 20. Its outputs reach the latch through the offset capacitors, whose latch
-side is held on VREF during auto-zero, so the preamplifier's offset is stored and the latch sees only the change.
+0.7 times their width, for a gain near 18 by the record. Its outputs reach the latch through the offset capacitors,
+whose latch side is held on VREF during auto-zero, so the preamplifier's offset is stored and the latch sees only the
+change.
 
-The preamplifier outputs are shorted together for the first part of auto-zero (PRST), about 95 ns by the record,
-timed by a copy of the bias current charging a 2.6 um MIM capacitor. A first version ended the short on a slow copy
+The preamplifier outputs are shorted together for the first part of auto-zero (PRST), about 70 ns by the record,
+timed by a copy of the bias current charging a 2 um MIM capacitor. A first version ended the short on a slow copy
 of BAZ, which shrank at VDDA 3.6 V. While the bottom plates swing from VREF to VPK and VSS, the positive summing node is pulled back to VREF
 through its switch, and without the short that transient drove the preamplifier to its rails. It did not recover
 within the 300 ns of auto-zero at 1 MHz, and the cold corners then decided wrongly by several mV.
@@ -73,7 +74,7 @@ Block
 
 A beta multiplier (K = 4, 34.3 um of xhigh_po) makes the 0.4 uA reference. A pulse at the end of every reset pulls
 its PMOS gates down to start it, and no current flows in the start-up path after the pulse. PD, or VCCD lost, pulls
-the bias gates to their rails. The reference feeds a low-voltage cascode mirror of ratio 6 for each preamplifier
+the bias gates to their rails. The reference feeds a low-voltage cascode mirror of ratio 12 for each preamplifier
 tail, with its cascode bias from a long diode-connected NMOS.
 
 The clock generator shifts CLK up, times the latch phase with a 0.4 uA current charging a 4.6 um MIM capacitor
@@ -107,11 +108,11 @@ The main values of the record, and what they give by the record's equations:
      - 2.8 % / sqrt(area in um2) per unit
      - trip sigma 0.683 mV (upper) and 0.612 mV (lower)
    * - preamplifier
-     - 2.4 uA tail, input W/L 4/1, loads 1.2/2 with 0.96/2 cross-coupled
-     - gm 21 uS, gain 20, settling tau 69 ns with 53 fF offset capacitors
+     - 4.8 uA tail, input W/L 4/1, loads 1.2/2 with 0.84/2 cross-coupled
+     - gm 43 uS, gain 18, settling tau 32 ns with 53 fF offset capacitors, 7.3 tau after the reset
    * - summing-node switches
      - NMOS 4/0.5 and PMOS 8/0.5 on each summing node
-     - tau 4.8 ns at VDDA 3.3 V and 6.8 ns at 3.0 V, 14 or more within the 95 ns preamplifier reset
+     - tau 4.8 ns at VDDA 3.3 V and 6.8 ns at 3.0 V, 10 or more within the 70 ns preamplifier reset
    * - latch
      - input W/L 8/1, tail 4/0.5
      - decision at 50 mV about 3.0 ns, most of it in the logic
@@ -126,8 +127,8 @@ Results on the schematic
 
 The overdrive bench was run at every corner on the schematic with
 ``signoff sim signoff/window.toml overdrive --schematic --samples 0``, from the netlist that the sizing script of
-commit 5b65f2c writes, with the benches of commit b0311b8. Its search first finds both trip points, which it
-reports against VREF (1 + k) of the drawn units.
+commit 4d5906a writes. Its search first finds both trip points, which it reports against VREF (1 + k) of the drawn
+units.
 
 .. list-table::
    :header-rows: 1
@@ -139,63 +140,96 @@ reports against VREF (1 + k) of the drawn units.
      - decision at 5 mV (ns)
      - decision at 50 mV (ns)
    * - tt
-     - -0.175
-     - -0.275
-     - 1.5865
-     - 3.17
+     - 0.625
+     - 0.375
+     - 1.5868
+     - 3.20
      - 2.80
    * - ss_hot_low
-     - -2.525
-     - -2.375
-     - 1.5896
-     - 4.52
-     - 4.13
+     - 0.625
+     - 0.225
+     - 1.5902
+     - 4.55
+     - 4.16
    * - sf_cold_low
-     - -0.275
-     - -0.275
-     - 1.5846
-     - 3.11
+     - 0.325
+     - 0.125
+     - 1.5869
+     - 3.16
      - 2.87
    * - ff_cold_high
-     - 0.075
-     - -0.025
-     - 1.5856
-     - 2.31
+     - 0.575
+     - 0.375
+     - 1.5859
+     - 2.38
      - 2.01
    * - fs_hot_high
-     - 0.075
-     - -0.275
+     - 0.975
+     - 0.475
      - 1.5911
-     - 3.66
-     - 3.21
+     - 3.67
+     - 3.25
 
 At both corners with VDDA at 3.6 V the search first did not close. Probed at ff_cold_high, the latch repeated its
 previous decision against inputs of +0.6 mV and -0.4 mV (about 30 uV and 20 uV at VPK) and followed the input at
 20 mV, so a trip point within 30 uV of the bisection's bracket was missed by a ramp that reached only 0.05 mV past
-it. The ramp now reaches 0.25 mV past each end. The run at ff_cold_high then stopped once with a time step too small
-on the bench's CLK source, which drives its pin through 100 Ohm since, and every corner closes.
+it. The ramp now reaches 0.25 mV past each end.
 
-At ss_hot_low both trip points lie 2.4 to 2.5 mV below VREF (1 + k) without mismatch, close to the 3 mV limit of
-the corner rows, and the cause is not known yet.
+With the summing-node switches of W 1 and 2 um (commit 1f46d82) both trip points lay 2.4 to 2.5 mV below
+VREF (1 + k) at ss_hot_low, because auto-zero left 0.6 to 0.9 mV on the summing nodes there. With the switches of
+4 and 8 um, the tail current doubled, the shorter reset and the cross-coupled ratio of 0.7, every corner lies between
+0.125 mV and 0.975 mV above it. The design review gives the steps and the runs that led to them.
 
 The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, was
-run at tt with ``signoff sim signoff/design.toml thresholds --schematic --corner tt --samples 0`` at commit 5b65f2c,
-whose ramp reached only 0.05 mV past the bracket. At 1 MHz it gave -0.175 mV and -0.275 mV and 1.5865 dB, the same
-as without the counter, and at 100 kHz its search did not close in the way described above. Six Monte Carlo samples of the offset bench at tt
-(``signoff sim signoff/design.toml offset --schematic --corner tt --samples 6``, commit 5b65f2c) gave
-upper offsets of -0.92, 0.52, -0.02 and -0.72 mV and lower offsets of 0.13, 0.23, 0.43 and -1.02 mV, and two samples
-gave no value because their searches did not close. Four samples are too few for a sigma, and their spread is of the
-order of the 0.65 mV that the capacitor mismatch alone gives.
+run with ``signoff sim signoff/design.toml thresholds --schematic --samples 0`` at commit 5ae14ed and stopped after
+two of its ten runs. It gave 0.575 mV, 0.375 mV and 1.586 dB at tt and 1 MHz, the same as the overdrive bench without
+the counter on that netlist, and 0.575 mV, 0.275 mV and 1.588 dB at ss_hot_low and 100 kHz. It has not been run on
+a later netlist.
 
-The drawn ratio is 1.584 dB. The hand figures of the sizing record agree: the trip points lie within 0.3 mV of
+Forty Monte Carlo samples of the offset bench at tt (``signoff sim signoff/design.toml offset --schematic --samples
+40``, commit 4d5906a) gave 38 values. In sample 2 the lower comparator's flag was already high at the start of its
+ramp, so a decision inside the bracket differed from one 0.25 mV outside it, and in sample 29 ngspice stopped at
+57.5 us with a time step too small on the bench's VPK source. signoff therefore reports the three rows as not
+measured. The other 38 samples give these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+     - limits
+   * - upper trip point (mV)
+     - 0.575
+     - 0.613
+     - -1.263
+     - 2.413
+     - -3 to 3
+   * - lower trip point (mV)
+     - 0.281
+     - 0.680
+     - -1.760
+     - 2.321
+     - -3 to 3
+   * - window ratio (dB)
+     - 1.588
+     - 0.016
+     - 1.539
+     - 1.637
+     - 1.3 to 1.7
+
+The sigmas are close to the 0.68 mV and 0.61 mV that the capacitor mismatch alone gives by the record.
+
+The drawn ratio is 1.584 dB. The hand figures of the sizing record agree: the trip points lie within 0.7 mV of
 VREF (1 + k) at tt, and the decision at 50 mV took 2.80 ns against the estimate of 3.00 ns. The project rows
 hand_trip_upper, hand_trip_lower and hand_decision hold these at tt in every sign-off run.
 
 CI budget
 ---------
 
-The times are the CPU seconds of one ngspice run of the schematic at tt, measured with ``taskset -c 0,1`` on the
-run decks that signoff wrote.
+The times are the CPU seconds of one run of the schematic, measured under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -207,13 +241,13 @@ run decks that signoff wrote.
      - in CI
    * - offset_upper_mc, offset_lower_mc, window_ratio_mc (offset bench, 40 samples)
      - 40
-     - 318
-     - 12,720
+     - 274
+     - 10,960
      - no
    * - az_cap_eighth (offset bench again)
      - 40
-     - 318
-     - 12,720
+     - 274
+     - 10,960
      - no
    * - offset and window_ratio corners (thresholds bench with the counter, 5 corners by 2 clocks)
      - 10
@@ -227,19 +261,67 @@ run decks that signoff wrote.
      - no
    * - decision_time and the hand rows (overdrive bench, 5 corners)
      - 5
-     - 395
-     - 1,975
+     - 475
+     - 2,375
      - yes
    * - latch_tail (overdrive bench again)
      - 5
-     - 395
-     - 1,975
+     - 475
+     - 2,375
      - no, the fault cannot fail its row
 
-The offset run was measured on the netlist of commit 9ff0e9f, with the preamplifier reset timed by BAZ, the overdrive
-run on that of commit 5b65f2c, both while other simulations ran on the machine. The thresholds figure is the user
-time of signoff sim for its two tt runs at commit 5b65f2c (2,037 s for both), not a pinned run. The plan's budget is 30 s for one offset sample, and a run here takes ten times that,
-most of it spent in about 365 transistors at 0.5 ms to 1 ms of CPU per time point. The Monte Carlo rows and their
-fault alone would take about 7 hours of CPU. Until the block simulates faster, the thresholds and offset benches are
-configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for
-``signoff sim signoff/design.toml BENCH`` while designing.
+The offset figure is ``signoff sim signoff/design.toml offset --schematic --samples 2 -j 1`` at commit 5ae14ed,
+547 s of user time for both samples. The overdrive figure is the mean of the five runs of ``signoff sim
+signoff/window.toml overdrive --schematic --samples 0 -j 2`` at commit 7d75d37, 456 s to 497 s each. Both ran while
+other simulations used the remaining six cores. The thresholds figure is the user time of signoff sim for its two tt
+runs at commit 5b65f2c (2,037 s for both), not a pinned run; at commit 5ae14ed a thresholds run took 1,700 s to
+1,770 s of wall time on a loaded machine. The plan's budget is 30 s for one offset sample, and a run here takes nine
+times that, most of it spent in about 365 transistors at 0.5 ms to 1 ms of CPU per time point. The Monte Carlo rows
+and their fault alone would take about 6 hours of CPU. The whole of ``bash .ci/run`` took 2,009 s under
+``taskset -c 0,1`` on a clean clone of commit 3ce3349, while other simulations ran. Until the block simulates
+faster, the thresholds and offset benches are configured in ``signoff/design.toml``, which includes
+``signoff/window.toml`` and adds them, for ``signoff sim signoff/design.toml BENCH`` while designing.
+
+Shorter runs
+~~~~~~~~~~~~
+
+Each setting below was tried on the first 30 us of the offset deck at tt (18 periods of wake-up and 12 of search),
+on the netlist of commit 1f46d82 with ngspice 45 on one thread. The first line is the setting that every bench uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - accepted time points
+     - CPU (s)
+     - outcome
+   * - reltol 1e-4, gear, trtol 1 (which the search's XSPICE register forces)
+     - 28,923
+     - 135
+     - reference
+   * - the same with the KLU solver
+     - 2,297
+     - 49
+     - stopped at 1.5 us with a time step too small on VDDA
+   * - the same with device bypass
+     - 30,183
+     - 149
+     - stopped at 29.75 us with a time step too small
+   * - trtol 7, from a search without XSPICE
+     - 15,567
+     - 91
+     - a StrongARM and its SR latch changed state within one time step at ss_hot_low and fs_hot_high
+   * - trtol 7 and trapezoidal integration
+     - 11,569
+     - 73
+     - the same at ss_hot_low
+   * - trtol 7 and reltol 1e-3
+     - 6,612
+     - 42
+     - the search did not close at 100 kHz, as with the drift described in the design review
+
+trtol 3, and trtol 7 with a 5 ns largest step, also failed at ss_hot_low in the full overdrive run. With trtol 7,
+reltol 1e-3 and chgtol 1e-16 or 1e-17, the trip points at tt came out as with reltol 1e-4 at both clock rates, but a
+full offset run took 217 s to 285 s against 210 s with reltol 1e-4, and the latches still changed state at
+ss_hot_low. No setting that keeps the figures right ran
+faster than the reference, so the runs of the offset and thresholds benches stay about ten times the plan's budget.
