@@ -183,8 +183,9 @@ VREF (1 + k) at ss_hot_low, because auto-zero left 0.6 to 0.9 mV on the summing 
 The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, was
 run with ``signoff sim signoff/design.toml thresholds --schematic --samples 0`` at commit 5ae14ed and stopped after
 two of its ten runs. It gave 0.575 mV, 0.375 mV and 1.586 dB at tt and 1 MHz, the same as the overdrive bench without
-the counter on that netlist, and 0.575 mV, 0.275 mV and 1.588 dB at ss_hot_low and 100 kHz. It has not been run on
-a later netlist.
+the counter on that netlist, and 0.575 mV, 0.275 mV and 1.588 dB at ss_hot_low and 100 kHz. At commit 4d5906a it
+was run at tt alone (``--corner tt``) and gave 0.625 mV, 0.375 mV and 1.587 dB at both 100 kHz and 1 MHz, again the
+figures of the overdrive bench. The other four corners have not been run on that netlist.
 
 Forty Monte Carlo samples of the offset bench at tt (``signoff sim signoff/design.toml offset --schematic --samples
 40``, commit 4d5906a) gave 38 values. In sample 2 the lower comparator's flag was already high at the start of its
