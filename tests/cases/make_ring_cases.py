@@ -83,20 +83,16 @@ def stripped(layer, side):
     return cell
 
 
-def opened(layer, x0, y0, x1, y1):
-    cell = ring()
+def opened(layer, x0, y0, x1, y1, kind="p"):
+    cell = guard_ring(kind, WIDTH, HEIGHT).cell
     cut(cell, layer, x0, y0, x1, y1)
     return cell
 
 
-def uncovered(kind, layer, side):
-    """A ring whose implant or n-well is cut away along the whole of one side."""
-    cell = guard_ring(kind, WIDTH, HEIGHT).cell
-    far = 5.0
-    window = {"bottom": (-far, -far, WIDTH + far, 0), "top": (-far, HEIGHT, WIDTH + far, HEIGHT + far),
-              "left": (-far, -far, 0, HEIGHT + far), "right": (WIDTH, -far, WIDTH + far, HEIGHT + far)}[side]
-    cut(cell, layer, *window)
-    return cell
+# windows that take a layer away along the whole of one side of the ring
+FAR = 5.0
+SIDE_WINDOWS = {"bottom": (-FAR, -FAR, WIDTH + FAR, 0), "top": (-FAR, HEIGHT, WIDTH + FAR, HEIGHT + FAR),
+                "left": (-FAR, -FAR, 0, HEIGHT + FAR), "right": (WIDTH, -FAR, WIDTH + FAR, HEIGHT + FAR)}
 
 
 def no_ring():
@@ -117,11 +113,11 @@ CASES = {
     "worse_right": lambda: worse_on("right", "left"),
     "no_ring": no_ring,
     "n_ring_ok": lambda: guard_ring("n", WIDTH, HEIGHT).cell,
-    "psdm_off_left": lambda: uncovered("p", rules.PSDM, "left"),
-    "nsdm_off_top": lambda: uncovered("n", rules.NSDM, "top"),
-    "nwell_off_right": lambda: uncovered("n", rules.NWELL, "right"),
-    "psdm_off_corner": lambda: opened(rules.PSDM, -5.0, -5.0, 0, 0),
-    "psdm_none": lambda: opened(rules.PSDM, -5.0, -5.0, WIDTH + 5.0, HEIGHT + 5.0),
+    "psdm_off_left": lambda: opened(rules.PSDM, *SIDE_WINDOWS["left"]),
+    "nsdm_off_top": lambda: opened(rules.NSDM, *SIDE_WINDOWS["top"], kind="n"),
+    "nwell_off_right": lambda: opened(rules.NWELL, *SIDE_WINDOWS["right"], kind="n"),
+    "psdm_off_corner": lambda: opened(rules.PSDM, -FAR, -FAR, 0, 0),
+    "psdm_none": lambda: opened(rules.PSDM, -FAR, -FAR, WIDTH + FAR, HEIGHT + FAR),
     "kind_unnamed": lambda: guard_ring("p", WIDTH, HEIGHT, name="guardring_unnamed").cell,
 }
 
