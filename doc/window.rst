@@ -287,7 +287,8 @@ Shorter runs
 ~~~~~~~~~~~~
 
 Each setting below was tried on the first 30 us of the offset deck at tt (18 periods of wake-up and 12 of search),
-on the netlist of commit 1f46d82 with ngspice 45 on one thread. The first line is the setting that every bench uses.
+on the netlist of commit 1f46d82 with ngspice 45 on one thread, as copies of the run deck that signoff wrote with
+the options edited by hand. The first line is the setting that every bench uses.
 
 .. list-table::
    :header-rows: 1
