@@ -3,9 +3,11 @@ VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 LAYOUT_SOURCES := $(wildcard abelock/layout/*.py)
 SIZING_SOURCES := $(wildcard abelock/sizing/*.py)
-RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 mirror_n1to1 mirror_n1to4 mirror_p1to4
-PAIR_CELLS := pair_n1 pair_n4 pair_p4
-MIM_CELLS := mim_2x2 mim_8x8
+COMPARATOR_CELLS := comparator_upper comparator_lower comparator_pair
+RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 mirror_n1to1 mirror_n1to4 mirror_p1to4 \
+	$(COMPARATOR_CELLS)
+PAIR_CELLS := pair_n1 pair_n4 pair_p4 $(COMPARATOR_CELLS)
+MIM_CELLS := mim_2x2 mim_8x8 mim_edge $(COMPARATOR_CELLS)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
@@ -22,14 +24,15 @@ $(VENV)/.installed:
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-# every test cell's GDS and schematic netlist
+# every test cell's GDS and schematic netlist, and the comparators drawn from the sizing record
 layouts: build/.layouts
 
-build/.layouts: $(LAYOUT_SOURCES) $(VENV)/.installed
+build/.layouts: $(LAYOUT_SOURCES) $(SIZING_SOURCES) $(VENV)/.installed
 	$(PY) -m abelock.layout.build --out build
+	$(PY) -m abelock.layout.comparator --out build/gds
 	touch $@
 
-# schematic netlists of the window block from the sizing record
+# schematic netlists of the window block and its comparators from the sizing record
 netlists: build/.netlists
 
 build/.netlists: $(SIZING_SOURCES) $(VENV)/.installed

@@ -53,8 +53,11 @@ storage, followed by a StrongARM latch and an SR latch.
      - first delay of high
      - everything held, the StrongARM regenerates (LATCH)
 
-The positive summing node carries C_in and C_th, the negative one a dummy of C_in + C_th units with its bottom plate
-on VREF. At the compare step the positive node moves by C_in (VREF (1 + k) - VPK) / C_sum, so the trip point is
+The positive summing node carries C_in and C_th, the negative one a dummy of a ninth of their units (3) with its
+bottom plate on VREF. The negative node's switches are a ninth of the positive node's as well (one finger against
+nine), so the charge they inject and the node's settling time constant match the positive node's, and injection
+still arrives as common mode. The dummy takes 3 units instead of the 27 of the plan, because the plan's dummy would
+have made the two capacitor arrays alone larger than the pair's area limit. At the compare step the positive node moves by C_in (VREF (1 + k) - VPK) / C_sum, so the trip point is
 VREF (1 + k) with k = C_th / C_in. The preamplifier is an NMOS pair with diode loads and a cross-coupled PMOS pair of
 0.7 times their width, for a gain near 18 by the record. Its outputs reach the latch through the offset capacitors,
 whose latch side is held on VREF during auto-zero, so the preamplifier's offset is stored and the latch sees only the
@@ -109,10 +112,13 @@ The main values of the record, and what they give by the record's equations:
      - trip sigma 0.683 mV (upper) and 0.612 mV (lower)
    * - preamplifier
      - 4.8 uA tail, input W/L 4/1, loads 1.2/2 with 0.84/2 cross-coupled
-     - gm 43 uS, gain 18, settling tau 32 ns with 53 fF offset capacitors, 7.3 tau after the reset
+     - gm 43 uS, gain 18, settling tau 34 ns with 59 fF offset capacitors (5.3 um), 6.7 tau after the reset
    * - summing-node switches
-     - NMOS 4/0.5 and PMOS 8/0.5 on each summing node
-     - tau 4.8 ns at VDDA 3.3 V and 6.8 ns at 3.0 V, 10 or more within the 70 ns preamplifier reset
+     - nine fingers of NMOS 0.45/0.5 and PMOS 0.9/0.5 on the positive node, one of each on the negative node
+     - tau 4.8 ns at VDDA 3.3 V and 6.7 ns at 3.0 V on both nodes, 10 or more within the 70 ns preamplifier reset
+   * - negative-node dummy
+     - 3 units
+     - 0.50 pF, sampled noise 117 uVrms referred to VPK against 39 uVrms on the positive node
    * - latch
      - input W/L 8/1, tail 4/0.5
      - decision at 50 mV about 3.0 ns, most of it in the logic
@@ -121,6 +127,58 @@ The unit size is set by the offset rows. The kit's model gives a unit a relative
 square root of its area, and the trip point moves by VREF k times the relative error of k. Units of 9 um keep the
 capacitor part near 0.65 mV sigma, which leaves room for the latch offset divided by the preamplifier gain within
 3 mV at three sigma.
+
+Layout
+------
+
+``python -m abelock.layout.comparator`` (part of ``make``) draws ``comparator_upper``, ``comparator_lower`` and
+``comparator_pair`` into build/gds from the same record that writes their schematics. ``comparator_parts`` in the
+sizing script lists every device of a comparator with its nets, finger width, length and finger count, and the two
+matched pairs, and ``capacitor_map`` gives the unit map of the summing-node array. The schematic of each comparator
+is written finger by finger from that list, with the dummy fingers of its pairs and the dummy units of its arrays as
+the primitives draw them, so it is the LVS schematic of the layout and a change of size moves both (the latch_tail
+patch gives the tail fingers an L of 5 um in the netlist and in the drawn poly alike).
+
+.. figure:: comparator_pair.svg
+
+   Floorplan of ``comparator_pair``, drawn by ``doc/floorplan.py`` from build/gds/comparator_pair.gds.
+
+Each comparator has its summing-node array on top and its devices below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - contents
+   * - summing-node array
+     - 9 um units in 3 rows of 9 holding C_th and C_in point-symmetric about the centre, a tenth column holding
+       the negative node's dummy, a ring of 2.1 um dummy units, the metal-5 shield on VSS and the metal-4 side ring.
+       Both summing nodes leave on metal-3 buses above the array and come down on metal 4 at its right side.
+   * - offset capacitors
+     - two 5.3 um units side by side (COSP, COSN) in their own ring of 2.1 um dummies under their own shield
+   * - nfet row
+     - the NMOS switches, the StrongARM tail and cross-coupled pair and the SR latch's NMOS, in one p+ ring
+   * - pfet row
+     - the PMOS switches, the preamplifier loads, the StrongARM's PMOS and reset devices and the SR latch's PMOS,
+       in one n+ ring in n-well
+   * - preamplifier and latch pairs
+     - the common-centroid primitive (ABBA, one dummy finger at each end) in its own p+ ring, W 1 um and 2 um a
+       finger
+
+Every single device is drawn by the fet primitive with its gate contact at the top. A via1 pad on its gate, drain
+and source takes a metal-2 stub up into the channel above its row, where each net has a metal-3 track, and tracks
+of nets that do not overlap share a lane. Nets that reach both channels, the pairs' tracks, the arrays' terminals
+and the ports run on metal-4 columns. Every port of a comparator has a column down to the cell's lower edge, where
+it is labelled.
+
+In ``comparator_pair`` the lower comparator is mirrored top to bottom, so both comparators' port columns meet in a
+0.4 um gap at the pair's centre. The shared ports bridge the gap on metal 4, and Q, QB and TAIL of each comparator
+end on either side of it (Q_UPPER, Q_LOWER and so on). A p+ ring on VSS, tied to the ground column by metal 1 along
+the gap, encloses both.
+
+The two halves of each pair are routed symmetrically inside the primitive. The channels are not mirror images of
+each other: the preamplifier loads and the StrongARM devices are placed in mirrored order in their rows, but their
+stubs land on tracks in the order the channel assigns them, so the wiring of the two halves differs in length.
 
 Results on the schematic
 ------------------------

@@ -1,11 +1,19 @@
+import collections
+import hashlib
+
 import klayout.db as db
 import pytest
 from shapes import region
 
-from abelock.layout import rules
-from abelock.layout.mim import EIGHT, centroid, common_centroid, mim_array, pitch
+from abelock.checks import mim_shield
+from abelock.layout import build, rules
+from abelock.layout.mim import EIGHT, LEAST_W, MIM_PREFIX, TEST_CELLS, centroid, common_centroid, mim_array, pitch
 
 PAIR = {"A": ("CA", "TOPA", "BOTA"), "B": ("CB", "TOPB", "BOTB")}
+SUM = {"T": ("CTH", "SUM", "TH"), "I": ("CIN", "SUM", "IN")}
+
+# shapes, labels and netlists of the test cells with a ring of whole units, as digests
+DRAWN = {"mim_2x2": "8e2bba37ef72a4be", "mim_8x8": "7d8970ee0acfb873"}
 
 
 def test_netlist_has_one_line_per_unit_with_the_top_plate_first():
@@ -83,3 +91,85 @@ def test_shield_covers_every_capm_and_via2_keeps_off_it():
     capm = region(cell, rules.CAPM)
     assert (capm - region(cell, rules.MET5)).is_empty()
     assert region(cell, rules.VIA2).interacting(capm.sized(round(rules.CAPM_VIA2_SPACE * 1000) - 1)).is_empty()
+
+
+def sizes(netlist, capacitor):
+    """Units of one capacitor by (W, L) in um."""
+    found = collections.Counter()
+    for line in netlist:
+        if line.startswith(f"X{capacitor}_"):
+            values = dict(word.split("=") for word in line.split()[4:])
+            found[float(values["W"]), float(values["L"])] += 1
+    return found
+
+
+def digest(top, netlist):
+    """Hash of a cell's shapes and labels, flattened and in nm, and of its netlist."""
+    def nm(point):
+        return round(point[0] * 1000), round(point[1] * 1000)
+
+    shapes = sorted((shape.layer, shape.datatype, tuple(sorted(map(nm, shape.points)))) for shape in top.get_polygons())
+    labels = sorted((text.text, text.layer, text.texttype, nm(text.origin)) for text in top.labels)
+    return hashlib.sha256(repr((shapes, labels, netlist)).encode()).hexdigest()[:16]
+
+
+def test_edge_ring_units_have_their_own_size():
+    array = mim_array(3, 3, ["A.", "AA"], PAIR, edge=2.5)
+    assert len(array.netlist) == 16
+    assert sizes(array.netlist, "CA") == {(3, 3): 3}
+    assert sizes(array.netlist, "DUMMY") == {(2.5, 2.5): 4, (3, 2.5): 4, (2.5, 3): 4, (3, 3): 1}
+
+
+def test_edge_ring_two_units_wide():
+    array = mim_array(9, 9, common_centroid(2, 3, (1, 2), "TI"), SUM, dummies=2, edge=2.5)
+    assert sizes(array.netlist, "CTH") == {(9, 9): 2} and sizes(array.netlist, "CIN") == {(9, 9): 4}
+    assert sizes(array.netlist, "DUMMY") == {(2.5, 2.5): 16, (9, 2.5): 12, (2.5, 9): 8}
+
+
+def test_edge_ring_shrinks_the_array():
+    full = mim_array(9, 9, common_centroid(2, 3, (1, 2), "TI"), SUM).cell.bounding_box()
+    narrow = mim_array(9, 9, common_centroid(2, 3, (1, 2), "TI"), SUM, edge=3).cell.bounding_box()
+    for box, width, height in ((full, 58.615, 45.94), (narrow, 46.615, 33.94)):
+        assert (box[1][0] - box[0][0], box[1][1] - box[0][1]) == pytest.approx((width, height))
+
+
+@pytest.mark.parametrize("edge", [1.0, LEAST_W - rules.GRID])
+def test_edge_under_the_least_dummy_is_refused(edge):
+    with pytest.raises(ValueError, match="at least"):
+        mim_array(9, 9, ["A"], PAIR, edge=edge)
+
+
+@pytest.mark.parametrize("edge", [LEAST_W, 2.0, 2.075, 3.3, 5.0])
+def test_edge_that_leaves_magic_no_top_contact_is_refused(edge):
+    with pytest.raises(ValueError, match="top contact"):
+        mim_array(9, 9, ["A"], PAIR, edge=edge)
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_cells_without_an_edge_are_drawn_as_before(name):
+    assert digest(*TEST_CELLS[name](name)) == DRAWN[name]
+
+
+def test_edge_as_wide_as_the_unit_changes_nothing():
+    plain = mim_array(3, 3, EIGHT, SUM, name="array")
+    edged = mim_array(3, 3, EIGHT, SUM, name="array", edge=3)
+    assert digest(edged.cell, edged.netlist) == digest(plain.cell, plain.netlist)
+
+
+@pytest.mark.parametrize("edge", [2.08, 3.0])
+def test_edge_ring_keeps_metal_spacing(edge):
+    cell = mim_array(9, 9, ["TI", "IT"], {"T": ("CT", "TOPT", "BT"), "I": ("CI", "TOPI", "BI")}, edge=edge).cell
+    capm, metal3 = region(cell, rules.CAPM), region(cell, rules.MET3).merged()
+    clear = round(rules.CAPM_MET3_SPACE * 1000)
+    for polygon in capm.each():
+        unit = db.Region(polygon)
+        assert (metal3 - metal3.interacting(unit)).interacting(unit.sized(clear - 1)).is_empty()
+    assert region(cell, rules.MET4).merged().space_check(round(rules.MET4_SPACE * 1000)).is_empty()
+    assert region(cell, rules.VIA4).space_check(round(rules.VIA4_SPACE * 1000)).is_empty()
+
+
+def test_shield_check_passes_an_edge_ring(tmp_path):
+    build.write("mim_edge", tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "mim_edge.gds"))
+    assert mim_shield.check_array(layout, layout.cell(f"{MIM_PREFIX}mim_edge")) == []

@@ -4,6 +4,7 @@ import re
 import pytest
 
 from abelock.sizing import devices
+from abelock.sizing import window
 from abelock.sizing.window import SIZES, netlists, record, thresholds
 
 KIT = {devices.NFET, devices.PFET, devices.MIM, devices.RES}
@@ -48,7 +49,19 @@ def test_ladders_hold_the_drawn_unit_counts(cells):
             by_plates[(words[1], words[2])] = by_plates.get((words[1], words[2]), 0) + 1
         assert by_plates[("SUMP", "BIN")] == SIZES["c_in"]
         assert by_plates[("SUMP", "BTH")] == count
-        assert by_plates[("SUMN", "VREF")] == SIZES["c_in"] + count
+        assert by_plates[("SUMN", "VREF")] * window.DUMMY_SHARE == SIZES["c_in"] + SIZES["c_th_upper"]
+
+
+def test_negative_node_switches_scale_with_its_dummy(cells):
+    for side in ("upper", "lower"):
+        width = {}
+        for line in cells[f"comparator_{side}"].lines:
+            words = line.split()
+            if words[0].startswith(("XMSUMP_", "XMSUMN_")):
+                key = (words[1], words[-3])
+                width[key] = width.get(key, 0) + float(words[-2].split("=")[1])
+        for model in (devices.NFET, devices.PFET):
+            assert width[("SUMP", model)] == pytest.approx(window.DUMMY_SHARE * width[("SUMN", model)])
 
 
 def test_window_has_the_pins_of_the_block(cells):

@@ -82,8 +82,28 @@ def _cuts(start, end, size, space):
     count = int((end - start + space) / (size + space) + 1e-6)
     if count < 1:
         raise ValueError(f"no cut of {size} um fits between {start:g} and {end:g}")
-    first = (start + end) / 2 - (count - 1) * (size + space) / 2
+    # snap the first centre alone, because a centre halfway between grid points rounds either way from cut to cut
+    first = r.snap((start + end) / 2 - (count - 1) * (size + space) / 2)
     return [r.snap(first + n * (size + space)) for n in range(count)]
+
+
+def _top_contact(l):
+    """Lengths of the pieces of a dummy's top contact that Magic keeps, from the bottom up.
+
+    Magic cannot stack via4 on a MIM cap contact and reads the via4, grown to the pad, in its place, so only the
+    parts of the contact column between the pad's via4 cuts are left. Magic grows the via3 cuts by via3.4.
+    """
+    grown = r.VIA3_SIZE / 2 + r.MET3_VIA3_ENCLOSURE
+    cuts = _cuts(r.CAPM_VIA3_ENCLOSURE, l - r.CAPM_VIA3_ENCLOSURE, r.VIA3_SIZE, r.VIA3_SPACE)
+    start, end = cuts[0] - grown, cuts[-1] + grown
+    pieces = []
+    for centre in _cuts(r.MET4_VIA4_ENCLOSURE, l - r.MET4_VIA4_ENCLOSURE, r.VIA4_SIZE, r.VIA4_SPACE):
+        if centre - PAD / 2 > start:
+            pieces.append(min(centre - PAD / 2, end) - start)
+        start = max(start, centre + PAD / 2)
+    if end > start:
+        pieces.append(end - start)
+    return [r.snap(piece) for piece in pieces if piece > 1e-9]
 
 
 def _runs(column):
@@ -95,7 +115,7 @@ def _runs(column):
     return runs
 
 
-def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=None):
+def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=None, edge=None):
     """A grid of w by l cap_mim_m3_1 units inside a ring of dummies, dummies units wide, under a metal-5 shield.
 
     assignment holds the rows of the map, top row first, one character per unit, where "." is a dummy. capacitors
@@ -104,10 +124,20 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
     trunks. Top plates reach a metal-4 strap over their column. A column holds at most two runs of top nets: the
     upper run leaves upward and the lower run downward, each onto a metal-3 bus that leaves to the right under the
     side ring. Ports are the top and bottom nets on metal 3 and the shield on metal 4.
+
+    edge, when given, narrows the dummies of the ring to edge um across it: edge by l in the side columns, w by edge
+    in the top and bottom rows and edge by edge in the corners. Dummies inside the map stay w by l.
     """
     w, l = r.snap(w), r.snap(l)
     if w < LEAST_W - 1e-9 or l < LEAST_L - 1e-9:
         raise ValueError(f"a unit must be at least {LEAST_W:g} um wide and {LEAST_L:g} um long, not {w:g} by {l:g}")
+    if edge is not None:
+        edge = r.snap(edge)
+        if edge < LEAST_W - 1e-9 or edge < LEAST_L - 1e-9:
+            raise ValueError(f"a dummy of the ring must be at least {max(LEAST_W, LEAST_L):g} um across, not {edge:g}")
+        pieces = _top_contact(edge)
+        if not pieces or min(pieces) < r.VIA3_SIZE + 2 * r.MET3_VIA3_ENCLOSURE - 1e-9:
+            raise ValueError(f"the ring's dummies of {edge:g} um leave Magic no whole top contact beside their via4")
     if not assignment or not assignment[0] or len({len(line) for line in assignment}) != 1:
         raise ValueError("the map must hold rows of equal, non-zero length")
     if dummies < 0 or int(dummies) != dummies:
@@ -133,12 +163,26 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
         for column_index, symbol in enumerate(line):
             if symbol != DUMMY:
                 grid[row_index + dummies][column_index + dummies] = symbol
-    step_x, step_y = pitch(w, l)
+
+    # unit sizes and origins, the bottom row at y = 0
+    def size(index, count, inner):
+        return inner if edge is None or dummies <= index < count - dummies else edge
+
+    widths = [size(column_index, columns, w) for column_index in range(columns)]
+    heights = [size(row_index, rows, l) for row_index in range(rows)]
+    column_x = [0.0]
+    for width in widths[:-1]:
+        column_x.append(r.snap(column_x[-1] + pitch(width, l)[0]))
+    row_y = [0.0]
+    for height in reversed(heights[1:]):
+        row_y.insert(0, r.snap(row_y[0] + pitch(w, height)[1]))
 
     def origin(row_index, column_index):
-        return column_index * step_x, (rows - 1 - row_index) * step_y
+        return column_x[column_index], row_y[row_index]
 
-    name = name or f"{MIM_PREFIX}{w:g}x{l:g}_{len(assignment)}x{len(assignment[0])}".replace(".", "p")
+    if not name:
+        name = f"{MIM_PREFIX}{w:g}x{l:g}_{len(assignment)}x{len(assignment[0])}"
+        name = (name if edge is None else f"{name}_edge{edge:g}").replace(".", "p")
     cell = gdstk.Cell(name)
 
     # units, and the netlist in reading order
@@ -148,10 +192,11 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
         for column_index in range(columns):
             symbol = grid[row_index][column_index]
             x, y = origin(row_index, column_index)
-            _unit(cell, x, y, w, l, symbol is None)
+            width, height = widths[column_index], heights[row_index]
+            _unit(cell, x, y, width, height, symbol is None)
             capacitor, top, bottom = ("DUMMY", shield, shield) if symbol is None else capacitors[symbol]
             counts[capacitor] = counts.get(capacitor, 0) + 1
-            netlist.append(f"X{capacitor}_{counts[capacitor]} {top} {bottom} {MODEL} W={w:g} L={l:g}")
+            netlist.append(f"X{capacitor}_{counts[capacitor]} {top} {bottom} {MODEL} W={width:g} L={height:g}")
 
     # top nets: runs per column, buses above and below
     upper, lower = {}, {}
@@ -162,7 +207,7 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
             raise ValueError(f"column {column_index - dummies} of the map holds {len(runs)} runs of top nets; at most two can leave it")
         for direction, net in zip((upper, lower), runs):
             direction.setdefault(net, []).append(column_index)
-    capm_top = origin(0, 0)[1] + l
+    capm_top = origin(0, 0)[1] + heights[0]
     bus_pitch = BUS + TOP_SPACE
     upper_y = {net: r.snap(capm_top + r.CAPM_MET3_SPACE + BUS / 2 + n * bus_pitch) for n, net in enumerate(upper)}
     lower_y = {net: r.snap(-r.CAPM_MET3_SPACE - BUS / 2 - n * bus_pitch) for n, net in enumerate(lower)}
@@ -186,7 +231,7 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
 
     # extent of the plates and buses, and the side ring around them
     core_left = -r.MET3_CAPM_ENCLOSURE
-    core_right = origin(0, columns - 1)[0] + w + TAB
+    core_right = origin(0, columns - 1)[0] + widths[-1] + TAB
     core_bottom = -r.MET3_CAPM_ENCLOSURE
     core_top = capm_top + r.MET3_CAPM_ENCLOSURE
     inner_top = max([core_top] + [y + BUS / 2 for y in upper_y.values()]) + CLEAR
@@ -306,10 +351,10 @@ def centroid(assignment, symbol):
 LABELS = {r.MET2: r.MET2_LABEL, r.MET3: r.MET3_LABEL, r.MET4: r.MET4_LABEL, r.MET5: r.MET5_LABEL}
 
 
-def array_cell(name, assignment, capacitors, w=3.0, l=3.0):
+def array_cell(name, assignment, capacitors, w=3.0, l=3.0, edge=None):
     """A test cell holding one array with every port labelled on its metal, and its schematic."""
     top = gdstk.Cell(name)
-    array = mim_array(w, l, assignment, capacitors, name=f"{MIM_PREFIX}{name}")
+    array = mim_array(w, l, assignment, capacitors, name=f"{MIM_PREFIX}{name}", edge=edge)
     ports = place(top, array, 0, 0)
     for net, port in ports.items():
         label(top, net, LABELS[port.layer], port.x, port.y)
@@ -327,4 +372,6 @@ TEST_CELLS = {
     "mim_2x2": lambda name: array_cell(name, common_centroid(2, 2, (1, 1), "AB"),
                                        {"A": ("CA", "TOPA", "BOTA"), "B": ("CB", "TOPB", "BOTB")}),
     "mim_8x8": lambda name: array_cell(name, EIGHT, {"T": ("CTH", "SUM", "TH"), "I": ("CIN", "SUM", "IN")}),
+    "mim_edge": lambda name: array_cell(name, common_centroid(2, 3, (1, 2), "TI"),
+                                        {"T": ("CTH", "SUM", "TH"), "I": ("CIN", "SUM", "IN")}, 9.0, 9.0, 3.0),
 }

@@ -1,6 +1,7 @@
 """Size the window comparator from its equations and write the SPICE netlists of comparator and window."""
 
 import argparse
+import collections
 import math
 import pathlib
 
@@ -19,7 +20,7 @@ SIZES = {
     "c_in": 21,
     "c_th_upper": 6,
     "c_th_lower": 5,
-    "offset_cap": 5.0,            # side of each offset capacitor (one unit of its own size)
+    "offset_cap": 5.3,            # side of each offset capacitor (one unit of its own size)
     # preamplifier
     "pre_in_w": 4.0, "pre_in_l": 1.0,
     "pre_load_w": 1.2, "pre_load_l": 2.0,
@@ -27,7 +28,7 @@ SIZES = {
     # tail mirror: reference units and output units, unit w and l, cascode l
     "tail_w": 1.0, "tail_l": 4.0, "tail_cascode_l": 1.0, "tail_ratio": 12,
     # switches
-    "sum_switch_n": 4.0, "sum_switch_p": 8.0,
+    "sum_switch_n": 4.05, "sum_switch_p": 8.1,
     "bottom_switch_n": 4.0, "bottom_switch_p": 8.0,
     "latch_switch_n": 1.0, "latch_switch_p": 2.0,
     "switch_l": 0.5,
@@ -45,6 +46,10 @@ SIZES = {
     "delay": 200e-9,
     "delay_cap": 4.6,             # side of the delay cell's MIM capacitor
     "reset_cap": 2.0,             # side of the preamplifier reset timer's MIM capacitor
+    # fingers of each device of the comparator, which the widths above are shared among
+    "fingers": {"bottom_switch_n": 2, "bottom_switch_p": 4, "sum_switch": 9, "pre_load": 1, "pre_cross": 1,
+                "latch_switch_n": 1, "latch_switch_p": 2, "latch_tail": 2, "latch_n": 2, "latch_p": 2,
+                "latch_reset": 1, "nor_p": 2, "pre_in": 4, "latch_in": 4},
 }
 
 
@@ -77,9 +82,13 @@ def record(sizes):
         say(f"  {name}: sigma(trip) = VREF k sqrt(s_th^2 + s_in^2) = {VREF * k * sigma_k * 1e3:.3f} mV")
 
     c_sum = (s["c_in"] + s["c_th_upper"]) * unit_c
+    c_dummy = dummy_units(s) * unit_c
+    to_input = c_sum / (s["c_in"] * unit_c)
     say("sampling noise")
     say(f"  C_sum = (C_in + C_th) = {c_sum * 1e12:.3f} pF; sqrt(kT / C_sum) C_sum / C_in = "
-        f"{math.sqrt(d.BOLTZMANN * TEMPERATURE / c_sum) * c_sum / (s['c_in'] * unit_c) * 1e6:.1f} uVrms a side")
+        f"{math.sqrt(d.BOLTZMANN * TEMPERATURE / c_sum) * to_input * 1e6:.1f} uVrms on the positive node")
+    say(f"  C_dummy = C_sum / {DUMMY_SHARE} = {c_dummy * 1e12:.3f} pF; sqrt(kT / C_dummy) C_sum / C_in = "
+        f"{math.sqrt(d.BOLTZMANN * TEMPERATURE / c_dummy) * to_input * 1e6:.1f} uVrms on the negative node")
 
     tail = s["tail_ratio"] * s["bias_current"]
     gm = tail / 2 / (d.SLOPE_FACTOR * d.THERMAL_VOLTAGE)
@@ -148,68 +157,146 @@ def hand_decision_ns(sizes):
     return record(sizes)[2] * 1e9
 
 
-def comparator(s):
-    """One auto-zeroed comparator: its input network, preamplifier, offset capacitors, StrongARM and SR latch."""
-    c = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB")
-    sw, swp, l = s["bottom_switch_n"], s["bottom_switch_p"], s["switch_l"]
-    unit = s["unit"]
+Fet = collections.namedtuple("Fet", "name kind drain gate source w l fingers")
+Pair = collections.namedtuple("Pair", "name kind w l fingers style nets")
 
-    c.comment("input network: C_in and C_th on the positive summing node, the dummy on the negative")
-    c.mim("SUMP", "BIN", unit, unit, s["c_in"])
-    c.mim("SUMP", "BTH", unit, unit, s["c_th"])
-    c.mim("SUMN", "VREF", unit, unit, s["c_in"] + s["c_th"])
-    c.nfet("BIN", "BAZ", "VPK", sw, l)
-    c.pfet("BIN", "BAZB", "VPK", swp, l)
-    c.nfet("BIN", "BCM", "VREF", sw, l)
-    c.pfet("BIN", "BCMB", "VREF", swp, l)
-    c.nfet("BTH", "BAZ", "VSS", sw, l)
-    c.nfet("BTH", "BCM", "VREF", sw, l)
-    c.pfet("BTH", "BCMB", "VREF", swp, l)
+# the summing nodes' array: C_th and C_in in rows of this many units, and the negative node's dummy, a ninth of
+# their sum, as one more column; the ring of dummy units is this narrow
+COLUMNS = 9
+DUMMY_SHARE = 9
+EDGE = 2.1
 
-    c.comment("summing nodes held on VREF during auto-zero")
-    for node in ("SUMP", "SUMN"):
-        c.nfet(node, "SAZ", "VREF", s["sum_switch_n"], l)
-        c.pfet(node, "SAZB", "VREF", s["sum_switch_p"], l)
 
-    c.comment("preamplifier: NMOS pair, diode loads with a cross-coupled pair")
-    c.nfet("ON", "SUMP", "TAIL", s["pre_in_w"], s["pre_in_l"])
-    c.nfet("OP", "SUMN", "TAIL", s["pre_in_w"], s["pre_in_l"])
-    c.pfet("ON", "ON", "VDDA", s["pre_load_w"], s["pre_load_l"])
-    c.pfet("OP", "OP", "VDDA", s["pre_load_w"], s["pre_load_l"])
-    c.pfet("ON", "OP", "VDDA", s["pre_cross_w"], s["pre_cross_l"])
-    c.pfet("OP", "ON", "VDDA", s["pre_cross_w"], s["pre_cross_l"])
+def finger(total, fingers):
+    """Width of one finger of a device of this total width, which must fall on the grid."""
+    w = round(total / fingers, 6)
+    if abs(round(w / 0.005) * 0.005 - w) > 1e-9:
+        raise ValueError(f"{total} um in {fingers} fingers is off the 0.005 um grid")
+    return w
 
-    c.comment("preamplifier outputs shorted while the bottom plates swing at the start of auto-zero, so that the")
-    c.comment("swing cannot drive the preamplifier into a state it would not leave within the phase")
-    c.nfet("OP", "PRST", "ON", s["latch_switch_n"], l)
-    c.pfet("OP", "PRSTB", "ON", s["latch_switch_p"], l)
 
-    c.comment("offset capacitors, top plate on the latch input, which is held on VREF during auto-zero")
-    c.mim("LP", "OP", s["offset_cap"], s["offset_cap"])
-    c.mim("LN", "ON", s["offset_cap"], s["offset_cap"])
-    for node in ("LP", "LN"):
-        c.nfet(node, "SAZ", "VREF", s["latch_switch_n"], l)
-        c.pfet(node, "SAZB", "VREF", s["latch_switch_p"], l)
+def comparator_parts(s):
+    """Every device of one comparator: single fets, the two matched pairs and the capacitor counts."""
+    l, ll = s["switch_l"], s["latch_l"]
+    f = s["fingers"]
 
-    c.comment("strongarm latch, clocked by LATCH; ZP falls when LP is above LN")
-    ll = s["latch_l"]
-    c.nfet("XT", "LATCH", "VSS", s["latch_tail_w"], s["latch_tail_l"])
-    c.nfet("XP", "LP", "XT", s["latch_in_w"], s["latch_in_l"])
-    c.nfet("XN", "LN", "XT", s["latch_in_w"], s["latch_in_l"])
-    c.nfet("ZP", "ZN", "XP", s["latch_n_w"], ll)
-    c.nfet("ZN", "ZP", "XN", s["latch_n_w"], ll)
-    c.pfet("ZP", "ZN", "VDDA", s["latch_p_w"], ll)
-    c.pfet("ZN", "ZP", "VDDA", s["latch_p_w"], ll)
+    def fet(name, kind, drain, gate, source, total, length, key):
+        return Fet(name, kind, drain, gate, source, finger(total, f[key]), length, f[key])
+
+    bottom_n, bottom_p = s["bottom_switch_n"], s["bottom_switch_p"]
+    sum_n = finger(s["sum_switch_n"], f["sum_switch"])
+    sum_p = finger(s["sum_switch_p"], f["sum_switch"])
+    fets = [
+        fet("bin_vpk_n", "n", "BIN", "BAZ", "VPK", bottom_n, l, "bottom_switch_n"),
+        fet("bin_vpk_p", "p", "BIN", "BAZB", "VPK", bottom_p, l, "bottom_switch_p"),
+        fet("bin_ref_n", "n", "BIN", "BCM", "VREF", bottom_n, l, "bottom_switch_n"),
+        fet("bin_ref_p", "p", "BIN", "BCMB", "VREF", bottom_p, l, "bottom_switch_p"),
+        fet("bth_vss_n", "n", "BTH", "BAZ", "VSS", bottom_n, l, "bottom_switch_n"),
+        fet("bth_ref_n", "n", "BTH", "BCM", "VREF", bottom_n, l, "bottom_switch_n"),
+        fet("bth_ref_p", "p", "BTH", "BCMB", "VREF", bottom_p, l, "bottom_switch_p"),
+        # the negative node's switches are a ninth of the positive node's, as its dummy is, so that charge
+        # injection steps both nodes alike
+        Fet("sump_n", "n", "SUMP", "SAZ", "VREF", sum_n, l, f["sum_switch"]),
+        Fet("sump_p", "p", "SUMP", "SAZB", "VREF", sum_p, l, f["sum_switch"]),
+        Fet("sumn_n", "n", "SUMN", "SAZ", "VREF", sum_n, l, f["sum_switch"] // DUMMY_SHARE),
+        Fet("sumn_p", "p", "SUMN", "SAZB", "VREF", sum_p, l, f["sum_switch"] // DUMMY_SHARE),
+        fet("load_n", "p", "ON", "ON", "VDDA", s["pre_load_w"], s["pre_load_l"], "pre_load"),
+        fet("load_p", "p", "OP", "OP", "VDDA", s["pre_load_w"], s["pre_load_l"], "pre_load"),
+        fet("cross_n", "p", "ON", "OP", "VDDA", s["pre_cross_w"], s["pre_cross_l"], "pre_cross"),
+        fet("cross_p", "p", "OP", "ON", "VDDA", s["pre_cross_w"], s["pre_cross_l"], "pre_cross"),
+        fet("prst_n", "n", "OP", "PRST", "ON", s["latch_switch_n"], l, "latch_switch_n"),
+        fet("prst_p", "p", "OP", "PRSTB", "ON", s["latch_switch_p"], l, "latch_switch_p"),
+        fet("lp_n", "n", "LP", "SAZ", "VREF", s["latch_switch_n"], l, "latch_switch_n"),
+        fet("lp_p", "p", "LP", "SAZB", "VREF", s["latch_switch_p"], l, "latch_switch_p"),
+        fet("ln_n", "n", "LN", "SAZ", "VREF", s["latch_switch_n"], l, "latch_switch_n"),
+        fet("ln_p", "p", "LN", "SAZB", "VREF", s["latch_switch_p"], l, "latch_switch_p"),
+        fet("tail", "n", "XT", "LATCH", "VSS", s["latch_tail_w"], s["latch_tail_l"], "latch_tail"),
+        fet("regen_np", "n", "ZP", "ZN", "XP", s["latch_n_w"], ll, "latch_n"),
+        fet("regen_nn", "n", "ZN", "ZP", "XN", s["latch_n_w"], ll, "latch_n"),
+        fet("regen_pp", "p", "ZP", "ZN", "VDDA", s["latch_p_w"], ll, "latch_p"),
+        fet("regen_pn", "p", "ZN", "ZP", "VDDA", s["latch_p_w"], ll, "latch_p"),
+    ]
     for node in ("ZP", "ZN", "XP", "XN"):
-        c.pfet(node, "LATCH", "VDDA", s["latch_reset_w"], ll)
+        fets.append(fet(f"reset_{node.lower()}", "p", node, "LATCH", "VDDA", s["latch_reset_w"], ll, "latch_reset"))
 
-    c.comment("SR latch of NOR gates, set and reset only while LATCHB is low, because an output of the strongarm dips")
-    c.comment("while it resets; Q is high when the last decision had VPK below the trip point")
-    c.instance("hv_nor2", "ZP", "LATCHB", "SET", "VDDA", "VSS")
-    c.instance("hv_nor2", "ZN", "LATCHB", "RESET", "VDDA", "VSS")
-    c.instance("hv_nor2", "RESET", "QB", "Q", "VDDA", "VSS")
-    c.instance("hv_nor2", "SET", "Q", "QB", "VDDA", "VSS")
+    # sr latch of nor gates, set and reset only while LATCHB is low, because an output of the strongarm dips
+    # while it resets; Q is high when the last decision had VPK below the trip point
+    n, p, gate_l = d.LOGIC["n"], d.LOGIC["p"], d.LOGIC["l"]
+    for name, a, b, y in (("set", "ZP", "LATCHB", "SET"), ("reset", "ZN", "LATCHB", "RESET"),
+                          ("q", "RESET", "QB", "Q"), ("qb", "SET", "Q", "QB")):
+        fets += [Fet(f"{name}_pa", "p", f"{name}_m", a, "VDDA", finger(2 * p, f["nor_p"]), gate_l, f["nor_p"]),
+                 Fet(f"{name}_pb", "p", y, b, f"{name}_m", finger(2 * p, f["nor_p"]), gate_l, f["nor_p"]),
+                 Fet(f"{name}_na", "n", y, a, "VSS", n, gate_l, 1),
+                 Fet(f"{name}_nb", "n", y, b, "VSS", n, gate_l, 1)]
+
+    pairs = [
+        Pair("preamp", "n", finger(s["pre_in_w"], f["pre_in"]), s["pre_in_l"], f["pre_in"], "ABBA",
+             {"DA": "ON", "GA": "SUMP", "DB": "OP", "GB": "SUMN", "S": "TAIL", "B": "VSS"}),
+        Pair("latch", "n", finger(s["latch_in_w"], f["latch_in"]), s["latch_in_l"], f["latch_in"], "ABBA",
+             {"DA": "XP", "GA": "LP", "DB": "XN", "GB": "LN", "S": "XT", "B": "VSS"}),
+    ]
+    return fets, pairs
+
+
+def capacitor_map(s):
+    """Rows of the summing nodes' array: C_th (T) and C_in (I) point-symmetric, the dummy (D) in columns beside them."""
+    from ..layout.floorplan import symmetric_map
+    rows = -(-(s["c_in"] + s["c_th"]) // COLUMNS)
+    dummy = dummy_units(s)
+    if dummy % rows:
+        raise ValueError(f"a dummy of {dummy} units does not fill columns of {rows}")
+    return [line + "D" * (dummy // rows) for line in symmetric_map(rows, COLUMNS, {"T": s["c_th"], "I": s["c_in"]})]
+
+
+def dummy_units(s):
+    """Units of the negative node's dummy, the same in both comparators."""
+    return round((s["c_in"] + s["c_th_upper"]) / DUMMY_SHARE)
+
+
+CAPACITORS = {"T": ("CTH", "SUMP", "BTH"), "I": ("CIN", "SUMP", "BIN"), "D": ("CDUMMY", "SUMN", "VREF")}
+OFFSET_CAPACITORS = {"P": ("COSP", "LP", "OP"), "N": ("COSN", "LN", "ON")}
+
+
+def comparator(s):
+    """One auto-zeroed comparator at finger level, with the dummies of its pairs and arrays: the LVS schematic."""
+    from ..layout.matched import common_centroid_pair
+    from ..layout.mim import mim_array
+
+    c = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB")
+    fets, pairs = comparator_parts(s)
+    c.comment("summing nodes: C_in and C_th on the positive node, a ninth of their sum on the negative")
+    array = mim_array(s["unit"], s["unit"], capacitor_map(s), CAPACITORS, shield="VSS", edge=EDGE, name="sum_array")
+    c.lines += array.netlist
+    c.comment("offset capacitors, top plate on the latch input")
+    offset = mim_array(s["offset_cap"], s["offset_cap"], ["PN"], OFFSET_CAPACITORS, shield="VSS", edge=EDGE,
+                       name="offset_array")
+    c.lines += [f"XOFFSET_{line[1:]}" for line in offset.netlist]
+    c.comment("preamplifier and strongarm input pairs")
+    for pair in pairs:
+        c.lines += common_centroid_pair(pair.kind, pair.w, pair.l, pair.fingers, pair.style, nets=pair.nets,
+                                        name=f"ccpair_{pair.name}", prefix=f"M{pair.name.upper()}_").netlist
+    c.comment("switches, loads, strongarm and sr latch")
+    for fet in fets:
+        model, body = (d.NFET, "VSS") if fet.kind == "n" else (d.PFET, "VDDA")
+        c._check(fet.w, fet.l)
+        for number in range(fet.fingers):
+            c.lines.append(f"XM{fet.name.upper()}_{number + 1} {fet.drain} {fet.gate} {fet.source} {body} {model}"
+                           f" W={fet.w:g} L={fet.l:g}")
     return c
+
+
+PAIR_PORTS = ("VPK VREF Q_UPPER QB_UPPER Q_LOWER QB_LOWER TAIL_UPPER TAIL_LOWER VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB"
+              " LATCH LATCHB PRST PRSTB")
+OWN = ("Q", "QB", "TAIL")
+
+
+def comparator_pair():
+    """Both comparators, each with its own flags and tail, sharing every other port."""
+    pair = Netlist("comparator_pair", PAIR_PORTS)
+    ports = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB").ports
+    for side in ("upper", "lower"):
+        pair.instance(f"comparator_{side}", *[f"{net}_{side.upper()}" if net in OWN else net for net in ports])
+    return pair
 
 
 def timer(w, s, node, enable_b, cap):
@@ -307,9 +394,9 @@ def window(s, resistance):
     w.instance("hv_inv", "PRST", "PRSTB", "VDDA", "VSS")
 
     w.comment("comparators")
-    for side in ("upper", "lower"):
-        w.instance(f"comparator_{side}", "VPK", "VREF", f"q_{side}", f"qb_{side}", f"tail_{side}", "VDDA", "VSS",
-                   "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "PRST", "PRSTB")
+    w.instance("comparator_pair", "VPK", "VREF", "q_upper", "qb_upper", "q_lower", "qb_lower", "tail_upper",
+               "tail_lower", "VDDA", "VSS", "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "PRST",
+               "PRSTB")
 
     w.comment("wake-up count: 16 falling CLK edges after reset, then the flags are enabled")
     w.instance("hv_nor2", "CLK_h", "enable", "count_ck", "VDDA", "VSS")
@@ -337,6 +424,7 @@ def netlists(sizes):
         cell = comparator(values)
         cell.name = f"comparator_{side}"
         cells.append(cell)
+    cells.append(comparator_pair())
     lines, resistance, _ = record(sizes)
     cells.append(window(sizes, resistance))
     return cells, lines
@@ -351,6 +439,11 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     head = "* written by abelock.sizing.window from its size record; do not edit\n"
     (args.out / "window.spice").write_text(head + "\n".join(cell.text() for cell in cells))
+    by_name = {cell.name: cell for cell in cells}
+    for side in ("upper", "lower"):
+        (args.out / f"comparator_{side}.spice").write_text(head + by_name[f"comparator_{side}"].text())
+    (args.out / "comparator_pair.spice").write_text(
+        head + "".join(by_name[name].text() for name in ("comparator_upper", "comparator_lower", "comparator_pair")))
     k_upper, k_lower = thresholds(SIZES)
     (args.out / "window_thresholds.spice").write_text(
         head + f".param k_upper = {k_upper:.10g} k_lower = {k_lower:.10g}\n")
