@@ -243,5 +243,31 @@ array, with summing-node switches of a third of the width on the negative node, 
 node capacitance and the settling time constant equal, and raises the negative node's sampled noise referred to
 VPK from 39 uVrms to 67 uVrms (78 uVrms for both nodes, against 200 uVrms in the input_noise stretch row). A
 thick-oxide NMOS capacitor of the full C_in + C_th (about 1,500 um2 of gate) is inverted by VREF only over VSS, so
-its bottom plate would be VSS, not VREF. Neither is chosen yet, because each needs the offset and ripple benches on
-the changed schematic. The comparator stays listed as abelock:cell:comparator.
+its bottom plate would be VSS, not VREF. The layout took a third form, given in the next section.
+
+Found while laying out the comparator
+-------------------------------------
+
+The negative summing node's dummy is a ninth of C_in + C_th (3 units), drawn as a tenth column of the summing-node
+array, and the negative node's switches are one finger against the positive node's nine, so the charge each node
+takes from its switches over its capacitance, and its settling time constant, stay equal. A third of C_in + C_th
+would have needed a fourth row of nine units, while a ninth fills one column of the three rows that C_in and C_th
+take. The negative node's sampled noise referred to VPK rises to 117 uVrms by the record (39 uVrms on the positive
+node). The price is a node nine times as sensitive to coupling: a parasitic capacitance C from a line that moves by
+dV after SAZ opens moves the negative node by C dV / 0.50 pF, against C dV / 4.5 pF on the positive node, so every
+switched line is kept off the negative node's wiring, and the extracted comparator is compared with its schematic
+(doc/window.rst, section Layout).
+
+A full ring of 9 um dummy units took 32 of the 62 units of that array. The MIM primitive's ``edge`` parameter narrows
+the ring's dummies to 2.1 um across, which brings a comparator's array to 123.9 um by 45.8 um. Magic cannot stack
+via4 on a MIM contact and reads the dummy pad's via4 in its place, so a dummy whose length falls in one of the bands
+1.18 to 2.075 um, 3.28 to 3.675 um, 4.88 to 5.275 um and so on (every 1.6 um) keeps no whole top contact. Such a
+dummy fails Magic's drc (MiM cap contact width) or leaves its top plate open in lvs, although the KLayout deck passes
+it. The primitive refuses those lengths for every dummy it draws, in the ring and inside the map. The offset
+capacitors were 5 um, in the band, and are now 6 um (75 fF by the record), a size whose eighth (2.12 um, the
+az_cap_eighth fault) is outside every band as well.
+
+With these choices comparator_pair is 128.4 um by 149.8 um (19,235 um2), within the specification's 20,000 um2 and above the
+plan's budget of 18,000 um2. The offset capacitors' own array, 21 um tall, and the two routing channels of each
+comparator set the height below the summing-node array. The budget stays missed and is named here, not in
+signoff/pending, because it is the plan's and not a row of the specification.

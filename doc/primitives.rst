@@ -193,7 +193,7 @@ has ``dummies`` dummy fingers at each end, tied as in the pair.
 Unit MIM array
 --------------
 
-``mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=None)`` draws a grid of
+``mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=None, edge=None)`` draws a grid of
 sky130_fd_pr__cap_mim_m3_1 units of w by l um. The map holds one string for each row, top row first, with one
 character for each unit, and ``capacitors`` names the capacitor, top net and bottom net of each character. Several
 capacitors may share a top net with bottom plates of their own, as C_in and C_th share the summing node. A "." in the
@@ -220,6 +220,12 @@ and l + 1.48 um along y (4.745 um by 4.48 um for a 3 um unit). Matching is set b
 size of a unit. The kit's mismatch model gives one unit a standard deviation of 2.8 % divided by the square root of its
 area in um2, which is 0.94 % for a 3 um unit.
 
+A dummy's pad carries via4 over the column of via3 that contacts its top plate. Magic cannot stack via4 on a MIM
+contact and reads the via4 in its place, so of that column it keeps only the parts between the via4 cuts. A dummy
+whose length falls in one of the bands 1.18 to 2.075 um, 3.28 to 3.675 um, 4.88 to 5.275 um, 6.48 to 6.875 um and so
+on (every 1.6 um) keeps no part of 0.32 um or more, and Magic's drc or lvs fails it. The array refuses every dummy
+length in those bands, the unit's l wherever the array has dummies and the edge in the top and bottom rows.
+
 The netlist has one line for each unit, dummies included, with the top plate first, for example
 ``XCIN_1 SUM IN sky130_fd_pr__cap_mim_m3_1 W=3 L=3`` and ``XDUMMY_1 SHIELD SHIELD sky130_fd_pr__cap_mim_m3_1 W=3 L=3``.
 
@@ -236,6 +242,9 @@ The netlist has one line for each unit, dummies included, with the top plate fir
      - character to (capacitor name, top net, bottom net); a row holds up to six bottom nets for l = 3
    * - dummies
      - width of the dummy ring in units
+   * - edge
+     - width across the ring of the ring's dummies, which are then edge by l in the side columns, w by edge in the
+       top and bottom rows and edge by edge at the corners; None draws them as whole units
    * - shield
      - net of the shield and of both plates of every dummy
    * - name
@@ -434,7 +443,8 @@ sources.
 MIM test cells
 ~~~~~~~~~~~~~~
 
-Both test cells use 3 um units and one ring of dummies, and are signoff cells with ``parasitics = "c"``.
+mim_2x2 and mim_8x8 use 3 um units and one ring of whole dummy units, and mim_edge uses 9 um units in a ring of
+3 um dummies. All three are signoff cells with ``parasitics = "c"``.
 
 .. list-table::
    :header-rows: 1
@@ -450,6 +460,9 @@ Both test cells use 3 um units and one ring of dummies, and are signoff cells wi
      - CTH of 16 units and CIN of 48 units in the ratio 1:3, common-centroid with two CTH units in every row and
        column, sharing the top net SUM over the bottom nets TH and IN
      - 2555.2
+   * - mim_edge
+     - CTH of 2 units and CIN of 4 units of 9 um in two rows of three, common-centroid, in a ring of 3 um dummies
+     - AREA_EDGE
 
 The map of mim_8x8 is the following, with T for CTH and I for CIN. The ten by ten units with the dummies span 45.7 um
 by 43.3 um of capm, the shield 49.9 um by 48.8 um, and the trunks and bus ends outside the shield bring the cell to

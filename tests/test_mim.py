@@ -70,8 +70,20 @@ def test_array_refuses_a_bad_map(w, l, assignment, capacitors):
         mim_array(w, l, assignment, capacitors)
 
 
-def test_smallest_unit_is_drawn():
-    mim_array(1.48, 1.18, ["A"], PAIR)
+def test_smallest_unit_is_drawn_without_dummies():
+    mim_array(1.48, 1.18, ["A"], PAIR, dummies=0)
+
+
+@pytest.mark.parametrize("l, assignment, dummies", [(1.18, ["A"], 1), (2.0, ["A"], 1), (3.5, ["A."], 0),
+                                                    (5.0, ["A"], 1)])
+def test_dummy_that_leaves_magic_no_top_contact_is_refused(l, assignment, dummies):
+    with pytest.raises(ValueError, match="top contact"):
+        mim_array(3, l, assignment, PAIR, dummies=dummies)
+
+
+@pytest.mark.parametrize("l", [2.08, 3.0, 5.3, 9.0])
+def test_dummy_lengths_that_keep_a_top_contact_are_drawn(l):
+    mim_array(3, l, ["A."], PAIR)
 
 
 def test_foreign_metal3_keeps_clear_of_every_capm():

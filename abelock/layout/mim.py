@@ -135,9 +135,16 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
         edge = r.snap(edge)
         if edge < LEAST_W - 1e-9 or edge < LEAST_L - 1e-9:
             raise ValueError(f"a dummy of the ring must be at least {max(LEAST_W, LEAST_L):g} um across, not {edge:g}")
-        pieces = _top_contact(edge)
+    # every length of dummy drawn must leave Magic a whole top contact
+    lengths = set()
+    if dummies:
+        lengths |= {l, l if edge is None else edge}
+    if any(DUMMY in line for line in assignment):
+        lengths.add(l)
+    for length in sorted(lengths):
+        pieces = _top_contact(length)
         if not pieces or min(pieces) < r.VIA3_SIZE + 2 * r.MET3_VIA3_ENCLOSURE - 1e-9:
-            raise ValueError(f"the ring's dummies of {edge:g} um leave Magic no whole top contact beside their via4")
+            raise ValueError(f"dummies {length:g} um long leave Magic no whole top contact beside their via4")
     if not assignment or not assignment[0] or len({len(line) for line in assignment}) != 1:
         raise ValueError("the map must hold rows of equal, non-zero length")
     if dummies < 0 or int(dummies) != dummies:

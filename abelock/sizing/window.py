@@ -20,7 +20,7 @@ SIZES = {
     "c_in": 21,
     "c_th_upper": 6,
     "c_th_lower": 5,
-    "offset_cap": 5.3,            # side of each offset capacitor (one unit of its own size)
+    "offset_cap": 6.0,            # side of each offset capacitor (one unit of its own size)
     # preamplifier
     "pre_in_w": 4.0, "pre_in_l": 1.0,
     "pre_load_w": 1.2, "pre_load_l": 2.0,

@@ -30,6 +30,10 @@ abelock/layout/cells.py and as a `[[cell]]` in signoff/window.toml. A cell that 
 in `PAIR_CELLS`, so that its dummy fingers are checked, and a cell that holds a unit MIM array goes in `MIM_CELLS`,
 so that its shield is judged.
 
+The comparator cells are drawn by ``abelock/layout/comparator.py`` from ``comparator_parts`` and ``capacitor_map`` in
+the sizing script, which also writes their schematics. A device added to the record needs a place in ``N_ORDER`` or
+``P_ORDER``; the generator refuses a record whose devices and rows differ.
+
 ## Benches
 
 A bench is an ngspice deck in benches/ with a post script, listed as a `[[bench]]` in signoff/window.toml. The

@@ -6,8 +6,9 @@ nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, a deep n-well 
 dummy fingers, a cascoded current mirror, and an array of unit MIM capacitors under a metal-5 shield. Each returns
 its cell, its port positions and its netlist lines, and each is signed off through a set of test cells.
 
-The window block exists as a schematic, written by the sizing script ``abelock.sizing.window`` (doc/window.rst), and
-has no layout yet. The thresholds, offset and overdrive benches (doc/benches.rst) run on it; CI runs the overdrive
+The window block exists as a schematic, written by the sizing script ``abelock.sizing.window`` (doc/window.rst).
+Its two comparators and the comparator pair are laid out by ``abelock.layout.comparator`` from the same size record,
+and the rest of the block has no layout yet. The thresholds, offset and overdrive benches (doc/benches.rst) run on it; CI runs the overdrive
 bench, and the other two run through signoff/design.toml while designing, because they do not fit the CI budget yet.
 signoff/pending lists everything that is still open.
 
@@ -33,8 +34,9 @@ signoff/pending, which is not a sign-off.
 
 | path | contents |
 |---|---|
-| build/gds/CELL.gds | layout of each test cell, with its primitives as subcells |
-| build/netlist/CELL.spice | schematic netlist of each test cell, written by the same generator |
+| build/gds/CELL.gds | layout of each test cell, with its primitives as subcells, and of comparator_upper, comparator_lower and comparator_pair |
+| build/netlist/CELL.spice | schematic netlist of each test cell, written by the same generator, and of each comparator cell, written by the sizing script |
+| build/netlist/window.spice | schematic of the window block with its gates and comparators |
 | build/counter.json | testbench counter mapped to sky130_fd_sc_hd by rtl/counter.tcl, with its cell count in build/counter.stat |
 | build/netlist/counter.spice | the same counter as a subcircuit of kit cells, written by abelock.digital |
 | build/extracted/CELL.spice | netlist that `signoff extract` writes for the MIM capacitance and mirror tests |
