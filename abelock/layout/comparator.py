@@ -25,6 +25,7 @@ LANE_PITCH = r.snap(LANE + r.MET3_SPACE)
 COLUMN = r.snap(r.VIA3_SIZE + 2 * r.MET4_VIA3_ENCLOSURE)
 COLUMN_PITCH = r.snap(COLUMN + r.MET4_SPACE)
 LANE_LEAST = 0.8
+PAIRED = [("ON", "OP"), ("LP", "LN"), ("XP", "XN"), ("ZP", "ZN"), ("SET", "RESET"), ("Q", "QB")]
 LEAD_PITCH = 0.7
 M3_PAD = r.snap_up(r.MET3_AREA / 0.38)
 LANE_END = 0.2
@@ -180,17 +181,34 @@ class Channel:
         for net, (low, high) in spans.items():
             if high - low < LANE_LEAST:
                 spans[net] = (low, low + LANE_LEAST)
+
+        # the two nets of each differential pair take one span on neighbouring lanes, so their tracks match
+        groups = []
+        for first, second in PAIRED:
+            if first in spans and second in spans:
+                low = min(spans[first][0], spans[second][0])
+                high = max(spans[first][1], spans[second][1])
+                spans[first] = spans[second] = (low, high)
+                groups.append((first, second))
+        paired = {net for group in groups for net in group}
+        groups += [(net,) for net in spans if net not in paired]
+
         lanes = []
         self.lane = {}
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-            for index, end in enumerate(lanes):
-                if end + LANE + r.MET3_SPACE <= low:
-                    lanes[index] = high
-                    self.lane[net] = index
+        clear = 2 * LANE_END + r.MET3_SPACE
+        for group in sorted(groups, key=lambda nets: (spans[nets[0]][0], nets)):
+            low, high = spans[group[0]]
+            for index in range(len(lanes) + 1):
+                wanted = range(index, index + len(group))
+                if all(lane >= len(lanes) or lanes[lane] + clear <= low for lane in wanted):
                     break
-            else:
-                self.lane[net] = len(lanes)
-                lanes.append(high)
+            for offset, net in enumerate(group):
+                lane = index + offset
+                if lane == len(lanes):
+                    lanes.append(high)
+                else:
+                    lanes[lane] = high
+                self.lane[net] = lane
         self.spans = spans
         self.count = len(lanes)
         self.height = r.snap(2 * CHANNEL_MARGIN + self.count * LANE_PITCH)
