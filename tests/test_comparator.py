@@ -98,3 +98,23 @@ def test_lower_comparator_keeps_one_dummy_opposite_its_odd_unit():
 def test_symmetric_map_refuses_what_does_not_fit(rows, columns, counts):
     with pytest.raises(ValueError):
         floorplan.symmetric_map(rows, columns, counts)
+
+
+def channel(*stubs):
+    lanes = comparator.Channel(0.0)
+    lanes.add([comparator.Stub(net, x, -1.0) for net, x in stubs])
+    lanes.assign()
+    return lanes
+
+
+@pytest.mark.parametrize("gap, shared", [(0.7, True), (0.695, False)])
+def test_tracks_share_a_lane_only_with_metal3_spacing_between_their_ends(gap, shared):
+    lanes = channel(("A", 0.0), ("A", 5.0), ("B", 5.0 + gap), ("B", 9.0))
+    assert (lanes.lane["A"] == lanes.lane["B"]) is shared
+
+
+def test_a_differential_pair_takes_neighbouring_lanes_over_one_span():
+    lanes = channel(("ON", 0.0), ("ON", 2.0), ("OP", 5.0), ("OP", 9.0), ("VSS", 1.0), ("VSS", 8.0))
+    assert abs(lanes.lane["ON"] - lanes.lane["OP"]) == 1
+    assert lanes.spans["ON"] == lanes.spans["OP"] == (0.0, 9.0)
+    assert lanes.spans["VSS"] == (1.0, 8.0)
