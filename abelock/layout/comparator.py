@@ -23,7 +23,6 @@ PAD_ACROSS = r.snap(r.VIA1_SIZE + 2 * r.MET1_VIA1_ENCLOSURE)
 LANE = r.snap(r.VIA2_SIZE + 2 * r.MET3_VIA2_ENCLOSURE)
 LANE_PITCH = r.snap(LANE + r.MET3_SPACE)
 COLUMN = r.snap(r.VIA3_SIZE + 2 * r.MET4_VIA3_ENCLOSURE)
-COLUMN_PITCH = r.snap(COLUMN + r.MET4_SPACE)
 LANE_LEAST = 0.8
 PAIRED = [("ON", "OP"), ("LP", "LN"), ("XP", "XN"), ("ZP", "ZN"), ("SET", "RESET"), ("Q", "QB")]
 LEAD_PITCH = 0.7
@@ -34,7 +33,6 @@ CHANNEL_MARGIN = 0.4
 
 SPACES = {r.DIFF: r.DIFF_SPACE_HV, r.POLY: r.POLY_SPACE, r.LICON: r.LICON_SPACE, r.LI: r.LI_SPACE,
           r.MCON: r.MCON_SPACE, r.MET1: r.MET1_SPACE, r.NPC: r.NPC_WIDTH, r.MET2: r.MET2_SPACE}
-LABELS = {r.MET1: r.MET1_LABEL, r.MET2: r.MET2_LABEL, r.MET3: r.MET3_LABEL, r.MET4: r.MET4_LABEL}
 
 
 @dataclasses.dataclass
@@ -58,7 +56,8 @@ def device(cell, record, x0, y0):
     """One record drawn by the fet primitive at (x0, y0), with via1 pads on its gate, drain and source."""
     prefix = f"M{record.name.upper()}_"
     drawn = fet(record.kind, record.w, record.l, record.fingers, "top", name=f"{cell.name}_{record.name}",
-                nets={"D": record.drain, "G": record.gate, "S": record.source}, prefix=prefix)
+                nets={"D": record.drain, "G": record.gate, "S": record.source,
+                      "B": "VSS" if record.kind == "n" else "VDDA"}, prefix=prefix)
     cell.add(gdstk.Reference(drawn.cell, (r.snap(x0), r.snap(y0))))
     pitch = r.snap(record.l + r.LICON_SIZE + 2 * 0.06)
     first = 0.06 + r.LICON_SIZE / 2
@@ -111,12 +110,6 @@ class Row:
             for stub in stubs:
                 rect(probe, r.MET2, stub.x - STUB / 2, stub.y - 0.2, stub.x + STUB / 2, stub.y + 0.2)
             spans = extents(probe)
-            for polygon in drawn.cell.get_polygons():
-                layer = (polygon.layer, polygon.datatype)
-                if layer in SPACES:
-                    (a, _), (b, _) = polygon.bounding_box()
-                    low, high = spans.get(layer, (a, b))
-                    spans[layer] = (min(low, a), max(high, b))
             if previous is not None:
                 x = max(previous[layer][1] + SPACES[layer] - spans[layer][0]
                         for layer in spans if layer in previous)
@@ -336,12 +329,14 @@ def comparator(side, sizes=None):
     x = r.snap(nx1 + GAP)
     pair_right = x
     pair_top = ny1
+    netlist = []
     for pair in pairs[::-1]:
         probe = gdstk.Cell("probe")
         _, pins, _, box = pair_block(probe, pair, 0, 0)
         leads = len(pins) + 1
         x_pair = r.snap(x + 0.6 + leads * LEAD_PITCH - (min(pin[1] for pin in pins) - box[0]))
         drawn, pins, ties, box = pair_block(top, pair, x_pair, ny0)
+        netlist += drawn.netlist
         for net, x_end, y_pin in sorted(pins, key=lambda pin: -pin[2]):
             column_x = free(x + 0.3)
             lead_out(top, net, x_end, y_pin, column_x)
@@ -451,7 +446,8 @@ def comparator(side, sizes=None):
     rect(top, r.BOUNDARY, x0, y0, x1, y1)
     feet = {column.net: Port(column.net, r.MET4, column.x, bottom) for column in columns
             if column.net in PORTS and column.low == bottom}
-    return Primitive(top, feet, sizing.comparator(s).lines)
+    netlist += n_row.netlist + p_row.netlist + array.netlist + [f"XOFFSET_{line[1:]}" for line in offset.netlist]
+    return Primitive(top, feet, netlist)
 
 
 OWN = sizing.OWN
