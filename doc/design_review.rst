@@ -267,7 +267,7 @@ it. The primitive refuses those lengths for every dummy it draws, in the ring an
 capacitors were 5 um, in the band, and are now 6 um (75 fF by the record), a size whose eighth (2.12 um, the
 az_cap_eighth fault) is outside every band as well.
 
-With these choices comparator_pair is 128.4 um by 149.8 um (19,235 um2), within the specification's 20,000 um2 and above the
-plan's budget of 18,000 um2. The offset capacitors' own array, 21 um tall, and the two routing channels of each
-comparator set the height below the summing-node array. The budget stays missed and is named here, not in
+With these choices comparator_pair is 128.4 um by 151.0 um (19,397 um2), within the specification's limit of
+20,000 um2 and above the plan's budget of 18,000 um2. Below each summing-node array, the offset capacitors' own
+array (21 um tall) and the two routing channels set the height. The budget stays missed and is named here, not in
 signoff/pending, because it is the plan's and not a row of the specification.
