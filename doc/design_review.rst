@@ -258,6 +258,13 @@ dV after SAZ opens moves the negative node by C dV / 0.50 pF, against C dV / 4.5
 switched line is kept off the negative node's wiring, and the extracted comparator is compared with its schematic
 (doc/window.rst, section Layout).
 
+The summing-node switches were first the record's 4.05 um and 8.1 um split into nine fingers of 0.45 um and 0.9 um.
+At ss_hot_low the overdrive bench then found no upper trip point: the first read, at VREF (1 + k), decided high, and
+the ramp from 0.25 mV below to 0.25 mV above that point never did, so the comparator's decision depended on what had
+come before. With fingers of 0.9 um and 1.8 um (8.1 um and 16.2 um in all) the same bench found the upper trip
+point 0.82 mV above VREF (1 + k) and the lower one 0.48 mV above, with 4.58 ns at 5 mV. The record's time constant
+uses the total width and cannot show the weaker narrow fingers, and the cause was not isolated further.
+
 A full ring of 9 um dummy units took 32 of the 62 units of that array. The MIM primitive's ``edge`` parameter narrows
 the ring's dummies to 2.1 um across, which brings a comparator's array to 123.9 um by 45.8 um. Magic cannot stack
 via4 on a MIM contact and reads the dummy pad's via4 in its place, so a dummy whose length falls in one of the bands

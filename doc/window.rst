@@ -114,8 +114,8 @@ The main values of the record, and what they give by the record's equations:
      - 4.8 uA tail, input W/L 4/1, loads 1.2/2 with 0.84/2 cross-coupled
      - gm 43 uS, gain 18, settling tau 34 ns with 59 fF offset capacitors (5.3 um), 6.7 tau after the reset
    * - summing-node switches
-     - nine fingers of NMOS 0.45/0.5 and PMOS 0.9/0.5 on the positive node, one of each on the negative node
-     - tau 4.8 ns at VDDA 3.3 V and 6.7 ns at 3.0 V on both nodes, 10 or more within the 70 ns preamplifier reset
+     - nine fingers of NMOS 0.9/0.5 and PMOS 1.8/0.5 on the positive node, one of each on the negative node
+     - tau 2.4 ns at VDDA 3.3 V and 3.3 ns at 3.0 V on both nodes, 21 or more within the 70 ns preamplifier reset
    * - negative-node dummy
      - 3 units
      - 0.50 pF, sampled noise 117 uVrms referred to VPK against 39 uVrms on the positive node
