@@ -258,12 +258,18 @@ dV after SAZ opens moves the negative node by C dV / 0.50 pF, against C dV / 4.5
 switched line is kept off the negative node's wiring, and the extracted comparator is compared with its schematic
 (doc/window.rst, section Layout).
 
-The summing-node switches were first the record's 4.05 um and 8.1 um split into nine fingers of 0.45 um and 0.9 um.
-At ss_hot_low the overdrive bench then found no upper trip point: the first read, at VREF (1 + k), decided high, and
-the ramp from 0.25 mV below to 0.25 mV above that point never did, so the comparator's decision depended on what had
-come before. With fingers of 0.9 um and 1.8 um (8.1 um and 16.2 um in all) the same bench found the upper trip
-point 0.82 mV above VREF (1 + k) and the lower one 0.48 mV above, with 4.58 ns at 5 mV. The record's time constant
-uses the total width and cannot show the weaker narrow fingers, and the cause was not isolated further.
+The comparator decides according to what it decided before, by more than the 0.25 mV that the search's ramp
+reaches past its bracket, since the summing-node switches were split into nine fingers of 0.45 um and 0.9 um (the
+record's 4.05 um and 8.1 um) and the negative node's dummy became a ninth. In the overdrive bench at ss_hot_low
+(CI run of commit e3311bd) the first read of the upper comparator, at VREF (1 + k), decided high, and the ramp up to 0.25 mV
+above that point never did, so no upper trip point was found. Fingers of 0.9 um and 1.8 um (commit 0532dfc, CI run
+of that commit) fixed ss_hot_low, where the upper trip point lay 0.82 mV above VREF (1 + k), but lost the upper
+trip point at tt in the same way (reads down to 1.0 mV above it decided high after high decisions, and reads up to
+0.25 mV above it decided low after low ones), and moved the trip points at the 3.6 V corners to 1.57 mV. The
+project carries the 0.45 um fingers, and decision_time and its hand rows on the schematic stay in signoff/pending.
+The Monte Carlo of the offset bench at commit ee0026c shows the same behaviour in the lower comparator of 3 of 40
+samples. The cause was not isolated: the negative node's kickback, now on 0.50 pF instead of 4.5 pF, and the
+preamplifier's reset are the first suspects.
 
 A full ring of 9 um dummy units took 32 of the 62 units of that array. The MIM primitive's ``edge`` parameter narrows
 the ring's dummies to 2.1 um across, which brings a comparator's array to 123.9 um by 45.8 um. Magic cannot stack

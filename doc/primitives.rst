@@ -462,7 +462,7 @@ mim_2x2 and mim_8x8 use 3 um units and one ring of whole dummy units, and mim_ed
      - 2555.2
    * - mim_edge
      - CTH of 2 units and CIN of 4 units of 9 um in two rows of three, common-centroid, in a ring of 3 um dummies
-     - AREA_EDGE
+     - 1582.1
 
 The map of mim_8x8 is the following, with T for CTH and I for CIN. The ten by ten units with the dummies span 45.7 um
 by 43.3 um of capm, the shield 49.9 um by 48.8 um, and the trunks and bus ends outside the shield bring the cell to
@@ -477,7 +477,7 @@ by 43.3 um of capm, the shield 49.9 um by 48.8 um, and the trunks and bus ends o
     IITITIII
     TIIIIIIT
 
-Both cells passed drc (Magic's full rules and the KLayout deck), lvs and pex, and passed the MIM-shield check. The
+The three cells passed drc (Magic's full rules and the KLayout deck), lvs and pex, and passed the MIM-shield check. The area of mim_edge comes from the run of ``bash .ci/run`` on a clean clone of commit e3311bd. The
 areas are signoff's ``CELL.area_um2`` figures in the run of ``signoff run signoff/window.toml``, run by
 ``bash .ci/run`` on a clean clone of commit 2a0f029.
 

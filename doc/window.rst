@@ -114,8 +114,9 @@ The main values of the record, and what they give by the record's equations:
      - 4.8 uA tail, input W/L 4/1, loads 1.2/2 with 0.84/2 cross-coupled
      - gm 43 uS, gain 18, settling tau 34 ns with 59 fF offset capacitors (5.3 um), 6.7 tau after the reset
    * - summing-node switches
-     - nine fingers of NMOS 0.9/0.5 and PMOS 1.8/0.5 on the positive node, one of each on the negative node
-     - tau 2.4 ns at VDDA 3.3 V and 3.3 ns at 3.0 V on both nodes, 21 or more within the 70 ns preamplifier reset
+     - nine fingers of NMOS 0.45/0.5 and PMOS 0.9/0.5 on the positive node, one of each on the negative node
+     - tau 4.8 ns at VDDA 3.3 V and 6.7 ns at 3.0 V on both nodes by the record, 10 or more within the 70 ns
+       preamplifier reset
    * - negative-node dummy
      - 3 units
      - 0.50 pF, sampled noise 117 uVrms referred to VPK against 39 uVrms on the positive node
@@ -176,9 +177,38 @@ In ``comparator_pair`` the lower comparator is mirrored top to bottom, so both c
 end on either side of it (Q_UPPER, Q_LOWER and so on). A p+ ring on VSS, tied to the ground column by metal 1 along
 the gap, encloses both.
 
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+   * - comparator_upper
+     - 9,375.1
+     - 846.9
+   * - comparator_lower
+     - 9,375.1
+     - 850.6
+   * - comparator_pair
+     - 19,397
+     - 1,698
+
+The figures are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` in the run of ``bash .ci/run`` on a clean clone of
+commit e3311bd, where all three cells passed drc, lvs (183, 183 and 366 devices) and pex with
+``parasitics = "rc"``. Magic's resistance extraction of the pair, with its 134 MIM units, took 3 s to 10 s on this
+machine, so it stays in CI. The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules
+pass on all three cells in ``make check-layout``.
+
 The two halves of each pair are routed symmetrically inside the primitive. The channels are not mirror images of
 each other: the preamplifier loads and the StrongARM devices are placed in mirrored order in their rows, but their
 stubs land on tracks in the order the channel assigns them, so the wiring of the two halves differs in length.
+
+The extracted comparator has not been simulated against its schematic to the end. The window with the extracted RC
+comparator_pair did not finish an overdrive run at tt within the time set for it. Runs in which parts of the
+extracted wiring capacitance were added as lumped capacitors to the schematic (build/xcmp_*, not committed) moved
+both trip points at tt by up to 6.4 mV when the latch nodes' wiring was added, and by 0.25 mV for the summing nodes'
+wiring alone. These runs were made while designing and their set-up was not reviewed, so the figures are leads, not
+results, and the comparison stays listed as abelock:study:extracted_comparator.
 
 Results on the schematic
 ------------------------

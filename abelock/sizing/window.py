@@ -28,7 +28,7 @@ SIZES = {
     # tail mirror: reference units and output units, unit w and l, cascode l
     "tail_w": 1.0, "tail_l": 4.0, "tail_cascode_l": 1.0, "tail_ratio": 12,
     # switches
-    "sum_switch_n": 8.1, "sum_switch_p": 16.2,
+    "sum_switch_n": 4.05, "sum_switch_p": 8.1,
     "bottom_switch_n": 4.0, "bottom_switch_p": 8.0,
     "latch_switch_n": 1.0, "latch_switch_p": 2.0,
     "switch_l": 0.5,
