@@ -195,7 +195,7 @@ the gap, encloses both.
 
 The figures are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` in the run of ``bash .ci/run`` on a clean clone of
 commit e3311bd, where all three cells passed drc, lvs (183, 183 and 366 devices) and pex with
-``parasitics = "rc"``. Magic's resistance extraction of the pair, with its 134 MIM units, took 3 s to 10 s on this
+``parasitics = "rc"``. Magic's resistance extraction of the pair, with its 144 MIM units, took 3 s to 10 s on this
 machine, so it stays in CI. The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules
 pass on all three cells in ``make check-layout``.
 
@@ -213,10 +213,9 @@ results, and the comparison stays listed as abelock:study:extracted_comparator.
 Results on the schematic
 ------------------------
 
-The overdrive bench was run at every corner on the schematic with
-``signoff sim signoff/window.toml overdrive --schematic --samples 0``, from the netlist that the sizing script of
-commit 4d5906a writes. Its search first finds both trip points, which it reports against VREF (1 + k) of the drawn
-units.
+The overdrive bench runs at every corner on the schematic in CI. The figures below are from the run of
+``bash .ci/run`` on a clean clone of commit e3311bd. Its search first finds both trip points, which it reports against
+VREF (1 + k) of the drawn units.
 
 .. list-table::
    :header-rows: 1
@@ -228,35 +227,40 @@ units.
      - decision at 5 mV (ns)
      - decision at 50 mV (ns)
    * - tt
-     - 0.625
-     - 0.375
-     - 1.5868
-     - 3.20
-     - 2.80
+     - 0.525
+     - 0.275
+     - 1.5872
+     - 3.21
+     - 2.81
    * - ss_hot_low
-     - 0.625
-     - 0.225
-     - 1.5902
-     - 4.55
-     - 4.16
+     - not found
+     - not found
+     - not found
+     - not measured
+     - not measured
    * - sf_cold_low
-     - 0.325
-     - 0.125
-     - 1.5869
-     - 3.16
-     - 2.87
+     - 0.225
+     - 0.025
+     - 1.5872
+     - 3.17
+     - 2.88
    * - ff_cold_high
      - 0.575
      - 0.375
      - 1.5859
-     - 2.38
+     - 2.36
      - 2.01
    * - fs_hot_high
-     - 0.975
-     - 0.475
-     - 1.5911
-     - 3.67
-     - 3.25
+     - 0.825
+     - 0.425
+     - 1.5894
+     - 3.68
+     - 3.26
+
+At ss_hot_low the upper comparator repeated its previous decision over more than the search's ramp, so no trip
+point was found there (doc/design_review.rst, window:spec:decision_time/schematic). At commit 4d5906a, before the
+negative node's dummy became a ninth, every corner lay between 0.125 mV and 0.975 mV above VREF (1 + k) and decided
+within 4.55 ns at 5 mV.
 
 At both corners with VDDA at 3.6 V the search first did not close. Probed at ff_cold_high, the latch repeated its
 previous decision against inputs of +0.6 mV and -0.4 mV (about 30 uV and 20 uV at VPK) and followed the input at
