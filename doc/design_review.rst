@@ -261,11 +261,12 @@ switched line is kept off the negative node's wiring, and the extracted comparat
 The comparator decides according to what it decided before, by more than the 0.25 mV that the search's ramp
 reaches past its bracket, since the summing-node switches were split into nine fingers of 0.45 um and 0.9 um (the
 record's 4.05 um and 8.1 um) and the negative node's dummy became a ninth. In the overdrive bench at ss_hot_low
-(CI run of commit e3311bd) the first read of the upper comparator, at VREF (1 + k), decided high, and the ramp up to 0.25 mV
-above that point never did, so no upper trip point was found. Fingers of 0.9 um and 1.8 um (commit 0532dfc, CI run
+(CI run of commit e3311bd) the first read of the upper comparator, at VREF (1 + k), decided high, and the ramp
+up to 0.25 mV above that point never did, so no upper trip point was found. Fingers of 0.9 um and 1.8 um (commit 0532dfc, CI run
 of that commit) fixed ss_hot_low, where the upper trip point lay 0.82 mV above VREF (1 + k), but lost the upper
-trip point at tt in the same way (reads down to 1.0 mV above it decided high after high decisions, and reads up to
-0.25 mV above it decided low after low ones), and moved the trip points at the 3.6 V corners to 1.57 mV. The
+trip point at tt in the same way (a read 1.0 mV above VREF (1 + k) decided high after high decisions, and the ramp
+reads up to 1.25 mV above it decided low after low ones), and moved the upper trip points at the 3.6 V corners to
+1.57 mV. The
 project carries the 0.45 um fingers, and decision_time and its hand rows on the schematic stay in signoff/pending.
 The Monte Carlo of the offset bench at commit ee0026c shows the same behaviour in the lower comparator of 3 of 40
 samples. The cause was not isolated: the negative node's kickback, now on 0.50 pF instead of 4.5 pF, and the

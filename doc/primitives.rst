@@ -477,9 +477,9 @@ by 43.3 um of capm, the shield 49.9 um by 48.8 um, and the trunks and bus ends o
     IITITIII
     TIIIIIIT
 
-The three cells passed drc (Magic's full rules and the KLayout deck), lvs and pex, and passed the MIM-shield check. The area of mim_edge comes from the run of ``bash .ci/run`` on a clean clone of commit e3311bd. The
-areas are signoff's ``CELL.area_um2`` figures in the run of ``signoff run signoff/window.toml``, run by
-``bash .ci/run`` on a clean clone of commit 2a0f029.
+The three cells passed drc (Magic's full rules and the KLayout deck), lvs and pex, and passed the MIM-shield check.
+The areas are signoff's ``CELL.area_um2`` figures in the run of ``signoff run signoff/window.toml`` made by
+``bash .ci/run`` on a clean clone of commit 2a0f029 (mim_2x2, mim_8x8) and of commit e3311bd (mim_edge).
 
 The hand figure of n units is n (camimc w l + 2 cpmimc (w + l)) with the kit's typical camimc of 2.0 fF/um2 and
 cpmimc of 0.19 fF/um, which is 20.280 fF for one 3 um unit. The extracted figures come from ngspice (one thread) on

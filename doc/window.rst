@@ -112,7 +112,7 @@ The main values of the record, and what they give by the record's equations:
      - trip sigma 0.683 mV (upper) and 0.612 mV (lower)
    * - preamplifier
      - 4.8 uA tail, input W/L 4/1, loads 1.2/2 with 0.84/2 cross-coupled
-     - gm 43 uS, gain 18, settling tau 34 ns with 59 fF offset capacitors (5.3 um), 6.7 tau after the reset
+     - gm 43 uS, gain 18, settling tau 41 ns with 75 fF offset capacitors (6 um), 5.6 tau after the reset
    * - summing-node switches
      - nine fingers of NMOS 0.45/0.5 and PMOS 0.9/0.5 on the positive node, one of each on the negative node
      - tau 4.8 ns at VDDA 3.3 V and 6.7 ns at 3.0 V on both nodes by the record, 10 or more within the 70 ns
@@ -156,7 +156,7 @@ Each comparator has its summing-node array on top and its devices below it.
        the negative node's dummy, a ring of 2.1 um dummy units, the metal-5 shield on VSS and the metal-4 side ring.
        Both summing nodes leave on metal-3 buses above the array and come down on metal 4 at its right side.
    * - offset capacitors
-     - two 5.3 um units side by side (COSP, COSN) in their own ring of 2.1 um dummies under their own shield
+     - two 6 um units side by side (COSP, COSN) in their own ring of 2.1 um dummies under their own shield
    * - nfet row
      - the NMOS switches, the StrongARM tail and cross-coupled pair and the SR latch's NMOS, in one p+ ring
    * - pfet row
@@ -205,7 +205,8 @@ stubs land on tracks in the order the channel assigns them, so the wiring of the
 
 The extracted comparator has not been simulated against its schematic to the end. The window with the extracted RC
 comparator_pair did not finish an overdrive run at tt within the time set for it. Runs in which parts of the
-extracted wiring capacitance were added as lumped capacitors to the schematic (build/xcmp_*, not committed) moved
+extracted wiring capacitance were added as lumped capacitors to the schematic of commit ee0026c (build/xcmp_*, not
+committed) moved
 both trip points at tt by up to 6.4 mV when the latch nodes' wiring was added, and by 0.25 mV for the summing nodes'
 wiring alone. These runs were made while designing and their set-up was not reviewed, so the figures are leads, not
 results, and the comparison stays listed as abelock:study:extracted_comparator.
