@@ -586,7 +586,9 @@ MIM-shield check
 ~~~~~~~~~~~~~~~~
 
 ``python -m abelock.checks.mim_shield FILE...`` (``make check-layout``) passes an array when its metal 5 merges to one
-piece, reaches the metal-4 ring through at least one via4, and no part of any capm lies outside it. It prints one line
+piece, reaches the metal-4 ring through at least one via4 on the ring itself, and no part of any capm lies outside
+it. The ring is the metal-4 loop whose opening holds every unit. The dummy pads' via4 also reach the shield, but they
+do not tie it to the ring, so they do not count. It prints one line
 for each array, with the number of pieces or the units that lie under an opening, and fails a file that is missing,
 unreadable or holds no array.
 
@@ -603,6 +605,10 @@ unreadable or holds no array.
      - fail, shield is in 2 pieces
    * - every via4 removed
      - fail, shield has no via4 down to the metal-4 ring
+   * - the ring's via4 removed, the dummy pads' kept
+     - fail, shield has no via4 down to the metal-4 ring
+   * - the metal-4 ring removed, every via4 kept
+     - fail, no metal-4 ring around the units
    * - hole whose edge meets a capm edge
      - pass
    * - the same hole moved 0.005 um over the capm

@@ -2,10 +2,11 @@ import pathlib
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from abelock.checks import mim_shield
-from abelock.layout import build
+from abelock.layout import build, rules
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases"))
 import make_mim_cases  # noqa: E402
@@ -34,6 +35,8 @@ def test_whole_shield_passes(cases, capsys, name):
     ("hole_overlap", "opening over 1 unit"),
     ("cut_in_two", "shield is in 2 pieces"),
     ("no_via4", "shield has no via4"),
+    ("ring_via4_off", "shield has no via4 down to the metal-4 ring"),
+    ("no_ring", "no metal-4 ring around the units"),
 ])
 def test_broken_shield_fails(cases, capsys, name, words):
     status, lines = run(capsys, cases[name])
@@ -41,6 +44,13 @@ def test_broken_shield_fails(cases, capsys, name, words):
     assert lines[0].startswith(f"FAIL {cases[name]}: mimarray_")
     assert words in lines[0]
     assert lines[-1] == "mim shields: 0 passed, 1 failed"
+
+
+def test_ring_case_keeps_the_pads_via4(cases):
+    layout = db.Layout()
+    layout.read(str(cases["ring_via4_off"]))
+    vias = layout.top_cell().begin_shapes_rec(layout.layer(*rules.VIA4))
+    assert not db.Region(vias).is_empty()
 
 
 def test_slot_between_rows_opens_no_unit(cases, capsys):

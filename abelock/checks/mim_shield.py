@@ -1,4 +1,5 @@
-"""Check that the metal-5 shield over every unit MIM array is one piece, tied down by via4, with no opening over a unit."""
+"""Check that the metal-5 shield over every unit MIM array is one piece, tied by via4 to the metal-4 ring around the
+units, with no opening over a unit."""
 
 import sys
 
@@ -13,6 +14,15 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
+def side_ring(metal4, units):
+    """The metal-4 loop whose opening holds every unit, or an empty region."""
+    for polygon in metal4.each():
+        hole = db.Region(polygon).holes()
+        if not hole.is_empty() and units.inside(hole).count() == units.count():
+            return db.Region(polygon)
+    return db.Region()
+
+
 def check_array(layout, cell):
     """Reasons the array's shield fails, empty when it passes."""
     units = region(layout, cell, rules.CAPM)
@@ -25,7 +35,11 @@ def check_array(layout, cell):
     reasons = []
     if shield.count() > 1:
         reasons.append(f"shield is in {shield.count()} pieces")
-    if (region(layout, cell, rules.VIA4) & shield & region(layout, cell, rules.MET4)).is_empty():
+    # the dummy pads' via4 also reach the shield, but only the ring's tie it to the ring
+    ring = side_ring(region(layout, cell, rules.MET4), units)
+    if ring.is_empty():
+        reasons.append("no metal-4 ring around the units")
+    elif (region(layout, cell, rules.VIA4) & shield & ring).is_empty():
         reasons.append("shield has no via4 down to the metal-4 ring")
     bare = units - shield
     if not bare.is_empty():

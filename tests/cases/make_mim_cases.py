@@ -6,7 +6,7 @@ import gdstk
 
 from abelock.layout import rules
 from abelock.layout.draw import rect
-from abelock.layout.mim import mim_array
+from abelock.layout.mim import RING, mim_array
 
 import writing
 
@@ -77,6 +77,36 @@ def no_via4():
     return cell
 
 
+def ring_band(cell):
+    """Test for a point on the side ring: within the ring's width of the metal-4 outline."""
+    boxes = [polygon.bounding_box() for polygon in on_layer(cell, rules.MET4)]
+    left, bottom = min(box[0][0] for box in boxes), min(box[0][1] for box in boxes)
+    right, top = max(box[1][0] for box in boxes), max(box[1][1] for box in boxes)
+    return lambda x, y: min(x - left, right - x, y - bottom, top - y) < RING
+
+
+def centre(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def ring_via4_off():
+    """The ring's via4 removed and the dummy pads' kept, so the shield reaches metal 4 only on the pads."""
+    cell = array()
+    on_ring = ring_band(cell)
+    cell.remove(*[via for via in on_layer(cell, rules.VIA4) if on_ring(*centre(via))])
+    return cell
+
+
+def no_ring():
+    """The metal-4 side ring removed, every via4 kept."""
+    cell = array()
+    on_ring = ring_band(cell)
+    cell.remove(*[strip for strip in on_layer(cell, rules.MET4)
+                  if on_ring(*strip.bounding_box()[0]) and on_ring(*strip.bounding_box()[1])])
+    return cell
+
+
 def no_array():
     cell = gdstk.Cell("shield_only")
     rect(cell, rules.MET5, 0, 0, 10, 10)
@@ -90,6 +120,8 @@ CASES = {
     "hole_outside": lambda: holed(0),
     "hole_overlap": lambda: holed(rules.GRID),
     "no_via4": no_via4,
+    "ring_via4_off": ring_via4_off,
+    "no_ring": no_ring,
     "no_array": no_array,
 }
 
