@@ -13,9 +13,12 @@ import sys
 VECTORS = ("clock", "peak", "up_flag", "down_flag", "logic_rail", "reference", "upper_nominal", "lower_nominal",
            "marker")
 
+# SAZ and its rail, written by every deck and read for the overdrive bench
+AUTOZERO_VECTORS = ("autozero", "analog_rail")
+
 # marker codes of the search
-ROLES = {1: ("upper", "bisection"), 2: ("upper", "ramp"), 3: ("upper", "overdrive"),
-         4: ("lower", "bisection"), 5: ("lower", "ramp"), 6: ("lower", "overdrive")}
+ROLES = {1: ("upper", "bisection"), 2: ("upper", "ramp"), 3: ("upper", "overdrive"), 7: ("upper", "return"),
+         4: ("lower", "bisection"), 5: ("lower", "ramp"), 6: ("lower", "overdrive"), 8: ("lower", "return")}
 
 # outward direction and flag of each comparator
 COMPARATORS = {"upper": (1, "down"), "lower": (-1, "up")}
@@ -181,6 +184,22 @@ def trip_point(ramp, comparator):
     raise Undecided(f"{comparator}: flag never rose during the ramp")
 
 
+def return_point(ramp, back, comparator):
+    """Middle of the last high and the first low sample of the return ramp, which starts at the ramp's first high."""
+    direction, flag = COMPARATORS[comparator]
+    high = next((read for read in ramp if read[flag]), None)
+    if high is None or not back:
+        raise Undecided(f"{comparator}: no return ramp")
+    for read in back:
+        if not read[flag]:
+            width = direction * (high["vpk"] - read["vpk"])
+            if not 0 < width <= BRACKET_V:
+                raise Undecided(f"{comparator}: the flag fell across {width * 1e3:.4g} mV")
+            return 0.5 * (high["vpk"] + read["vpk"])
+        high = read
+    raise Undecided(f"{comparator}: flag never fell during the return ramp")
+
+
 def trip_points(found):
     """Trip point of each comparator that settled, and the reasons for those that did not."""
     trips, problems = {}, []
@@ -205,6 +224,38 @@ def threshold_figures(trips, nominal, reference):
         if upper > 0 and lower > 0:
             figures["ratio_db"] = 20 * math.log10(upper / lower)
     return figures
+
+
+def hysteresis(found, trips):
+    """Outward minus return trip point of each comparator in mV, positive in its outward direction."""
+    values, problems = {}, []
+    for comparator, trip in trips.items():
+        direction, _ = COMPARATORS[comparator]
+        ramp = [read for read in found if read["comparator"] == comparator and read["phase"] == "ramp"]
+        back = [read for read in found if read["comparator"] == comparator and read["phase"] == "return"]
+        # both trip points lie on one 0.05 mV grid to far below a microvolt, so the figure is rounded to 1 uV and
+        # no hysteresis prints as 0 (adding 0 turns -0 into 0)
+        try:
+            values[comparator] = round(direction * (trip - return_point(ramp, back, comparator)) * 1e3, 3) + 0.0
+        except Undecided as reason:
+            problems.append(str(reason))
+    return values, problems
+
+
+def widest(values):
+    """hysteresis_mv, the comparator's value of the larger magnitude with its sign, once both are known."""
+    if set(values) != set(COMPARATORS):
+        return {}
+    return {"hysteresis_mv": max(values.values(), key=abs)}
+
+
+def autozero_time(time, autozero, rail, start):
+    """Shortest SAZ high time over the complete pulses that rise after start."""
+    edges = crossings(time, autozero, rail, index_before(time, start))
+    widths = [fall - rise for (rise, up), (fall, _) in zip(edges, edges[1:]) if up > 0 and rise > start]
+    if not widths:
+        raise BadInput(f"no complete auto-zero phase after {start:.6g} s")
+    return min(widths)
 
 
 def level_of(overdrive):
@@ -278,7 +329,7 @@ def counter_problems(time, code, found):
 
 def measure(bench, folder):
     """Figures of one bench and the reasons for any that are missing."""
-    names = VECTORS + (("counter_code",) if bench == "thresholds" else ())
+    names = VECTORS + {"thresholds": ("counter_code",), "overdrive": AUTOZERO_VECTORS}.get(bench, ())
     time, vectors = read_raw(pathlib.Path(folder) / f"{bench}.raw", names)
     found = reads(time, vectors)
     if not found:
@@ -294,9 +345,12 @@ def measure(bench, folder):
     if set(trips) == set(COMPARATORS) and "ratio_db" not in figures:
         problems.append("a trip point lies at or below VREF")
     if bench == "overdrive":
+        shortest = autozero_time(time, vectors["autozero"], vectors["analog_rail"], found[0]["strobe"])
         times, more = decision_times(time, vectors, found, trips)
         decisions, absent = slowest(times)
-        return figures | decisions, problems + more + absent
+        values, undecided = hysteresis(found, trips)
+        figures |= decisions | widest(values) | {"autozero_ns": shortest * 1e9}
+        return figures, problems + more + absent + undecided
     return figures, problems
 
 

@@ -29,7 +29,7 @@ Cdown down vss {cflag}
 .control
 set num_threads=1
 stop when v(done) > 0.5
-save v(clk) v(vpk) v(up) v(down) v(vccd) v(vref) v(thu) v(thl) v(mark) v(vss) v(done)
+save v(clk) v(vpk) v(up) v(down) v(vccd) v(vref) v(thu) v(thl) v(mark) v(vss) v(done) v(vdda) v(xdut.saz)
 run
 set filetype=binary
 let clock = v(clk) - v(vss)
@@ -41,6 +41,9 @@ let reference = v(vref) - v(vss)
 let upper_nominal = v(thu) - v(vss)
 let lower_nominal = v(thl) - v(vss)
 let marker = v(mark) - v(vss)
+let analog_rail = v(vdda) - v(vss)
+let autozero = v(xdut.saz) - v(vss)
 write offset.raw clock peak up_flag down_flag logic_rail reference upper_nominal lower_nominal marker
++ analog_rail autozero
 .endc
 .end

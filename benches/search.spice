@@ -10,24 +10,27 @@ Vclock clock 0 PULSE(0 1 {0.5/fclk - tedge/2} {tedge} {tedge} {0.5/fclk - tedge}
 Vclock_corner clock_corner 0 PULSE(0 1 {0.5/fclk + tedge/2} {tedge} {tedge} {0.5/fclk - tedge} {1/fclk})
 
 * schedule in CLK periods; a run ends early once both ramps have tripped
-.param wake = 18
-.param decisions = 8
-.param span = 256m
+.param wake = 8
+.param decisions = 4
+.param span = 16m
 * the ramp reaches 0.25 mV past each end of the bracket, because the latch held its last decision against at least
 * 0.6 mV at its input (some 30 uV at VPK) on the schematic, and a trip point by the bracket's edge was missed
 .param steps = 30
 .param step = 50u
+.param returns = {10*overdrive}
 .param tread = 250n
-.param slots = {decisions + steps + 1 + 15*overdrive}
+.param slots = {decisions + steps + 1 + returns + 15*overdrive}
 .param tstop = {(wake + 2*slots + 0.5)/fclk}
 
 .subckt search VPK VREF UP DOWN VCCD VSS MARK THU THL DONE
 .param final = {span*pow(2, -decisions)}
 .param margin = {(steps*step - final)/2}
 .param finish = {decisions + steps}
+.param back = {finish + returns}
 .param twin = {0.02/fclk}
 .param tslope = 10p
 .param charge = {1n/(twin + tslope)}
+.param tfollow = {twin/20}
 
 * overdrive sequence: each level below, above and below the trip point
 .func level(o) {o < 0.5 ? 1m : o < 1.5 ? 2m : o < 2.5 ? 5m : o < 3.5 ? 10m : 50m}
@@ -35,58 +38,57 @@ Vclock_corner clock_corner 0 PULSE(0 1 {0.5/fclk + tedge/2} {tedge} {tedge} {0.5
 
 * j counts the reads of one comparator, d is its outward sign (1 upper, -1 lower) and f its flag
 .func ended(j, f) {f > 0.5 && j > decisions - 0.5 && j < finish + 0.5}
+.func fell(j, f) {f < 0.5 && j > finish + 0.5 && j < back + 0.5}
 .func move(j, f, d) {j < decisions - 1.5 ? d*(1 - 2*f)*span*pow(2, -(j + 2))
 + : j < decisions - 0.5 ? -d*(margin + f*final)
-+ : j < finish - 0.5 ? d*(1 - f)*step
-+ : j < slots - 1.5 ? d*(beyond(j - finish) - beyond(j - finish - 1))
++ : j < finish - 0.5 && f < 0.5 ? d*step
++ : j < finish + 0.5 ? -d*step*overdrive
++ : j < back - 0.5 && f > 0.5 ? -d*step
++ : j < back + 0.5 ? d*(beyond(0) - beyond(-1) + (j - finish)*step)
++ : j < slots - 1.5 ? d*(beyond(j - back) - beyond(j - back - 1))
 + : 0}
-.func role(j) {j < decisions - 0.5 ? 1 : j < finish + 0.5 ? 2 : j < slots - 0.5 ? 3 : 0}
+.func role(j, lower) {j < decisions - 0.5 ? 1 + 3*lower : j < finish + 0.5 ? 2 + 3*lower
++ : j < back + 0.5 ? 7 + lower : j < slots - 0.5 ? 3 + 3*lower : 0}
 
-* read index of both comparators: the upper's reads come first, and a tripped ramp read skips the rest of its ramp
-.func following(j, upper, lower) {j < slots - 0.5 ? (ended(j, upper) ? finish + 1 : j + 1)
-+ : j < 2*slots - 0.5 ? (ended(j - slots, lower) ? slots + finish + 1 : j + 1) : j}
+* read index of both comparators: the upper's reads come first, a tripped ramp read skips the rest of its ramp and
+* a return read with the flag low skips the rest of the return ramp
+* ngspice reports no such function for a call straight after a '?', so such calls are in parentheses
+.func advance(j, f) {ended(j, f) ? finish + 1 : fell(j, f) ? back + 1 : j + 1}
+.func following(j, upper, lower) {j < slots - 0.5 ? (advance(j, upper))
++ : j < 2*slots - 0.5 ? slots + advance(j - slots, lower) : j}
 
 Bupper_flag upper_flag 0 V = v(DOWN, VSS) > 0.5*v(VCCD, VSS)
 Blower_flag lower_flag 0 V = v(UP, VSS) > 0.5*v(VCCD, VSS)
 
-* two windows a period after the wake-up count: VPK moves in the first and the read index advances in the second
+* three windows a period after the wake-up count: VPK moves in the first, the register's master takes the next
+* index in the second and its slave takes the master's value in the third
 Vwindow window 0 PULSE(0 1 {(wake + 0.5)/fclk + tread} {tslope} {tslope} {twin} {1/fclk})
+Vcount count 0 PULSE(0 1 {(wake + 0.5)/fclk + tread + 1.5*twin} {tedge} {tedge} {twin} {1/fclk})
+Vcopy copy 0 PULSE(0 1 {(wake + 0.5)/fclk + tread + 3*twin} {tedge} {tedge} {twin} {1/fclk})
 
 * ngspice takes a backward-Euler step after each breakpoint, which integrates a ramp short. The window's 10 ps edges
-* keep that error far below a microvolt, and a corner source keeps their far corners, as for CLK.
+* keep that error far below a microvolt, and corner sources keep the far corners of all three windows, as for CLK.
 Vwindow_corner window_corner 0 PULSE(0 1 {(wake + 0.5)/fclk + tread + tslope} {tslope} {tslope} {twin} {1/fclk})
-Vcount count_level 0 PULSE(0 1 {(wake + 0.5)/fclk + tread + 1.5*twin} {tedge} {tedge} {twin} {1/fclk})
+Vcount_corner count_corner 0 PULSE(0 1 {(wake + 0.5)/fclk + tread + 1.5*twin + tedge} {tedge} {tedge} {twin}
++ {1/fclk})
+Vcopy_corner copy_corner 0 PULSE(0 1 {(wake + 0.5)/fclk + tread + 3*twin + tedge} {tedge} {tedge} {twin} {1/fclk})
 
-* index register
-Bindex index 0 V = v(q0) + 2*v(q1) + 4*v(q2) + 8*v(q3) + 16*v(q4) + 32*v(q5) + 64*v(q6)
-Bnext next 0 V = following(floor(v(index) + 0.5), v(upper_flag), v(lower_flag))
-Bd0 d0_level 0 V = floor(v(next)) - 2*floor(v(next)/2)
-Bd1 d1_level 0 V = floor(v(next)/2) - 2*floor(v(next)/4)
-Bd2 d2_level 0 V = floor(v(next)/4) - 2*floor(v(next)/8)
-Bd3 d3_level 0 V = floor(v(next)/8) - 2*floor(v(next)/16)
-Bd4 d4_level 0 V = floor(v(next)/16) - 2*floor(v(next)/32)
-Bd5 d5_level 0 V = floor(v(next)/32) - 2*floor(v(next)/64)
-Bd6 d6_level 0 V = floor(v(next)/64) - 2*floor(v(next)/128)
-Aregister_in [count_level d0_level d1_level d2_level d3_level d4_level d5_level d6_level]
-+ [count d0 d1 d2 d3 d4 d5 d6] sense
-Abit0 d0 count NULL NULL bit0 NULL flop
-Abit1 d1 count NULL NULL bit1 NULL flop
-Abit2 d2 count NULL NULL bit2 NULL flop
-Abit3 d3 count NULL NULL bit3 NULL flop
-Abit4 d4 count NULL NULL bit4 NULL flop
-Abit5 d5 count NULL NULL bit5 NULL flop
-Abit6 d6 count NULL NULL bit6 NULL flop
-Aregister_out [bit0 bit1 bit2 bit3 bit4 bit5 bit6] [q0 q1 q2 q3 q4 q5 q6] level
-.model sense adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
-.model flop d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
-.model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)
+* index register, one volt a read; each stage settles in tfollow, a twentieth of its window, and the rounded slave
+* never changes while VPK moves
+Bindex index 0 V = floor(v(slave) + 0.5)
+Bnext next 0 V = following(v(index), v(upper_flag), v(lower_flag))
+Bmaster 0 master I = 1n/tfollow*v(count)*(v(next) - v(master))
+Bslave 0 slave I = 1n/tfollow*v(copy)*(v(master) - v(slave))
+Cmaster master 0 1n
+Cslave slave 0 1n
+Rmaster master 0 1e15
+Rslave slave 0 1e15
 
 * each step of VPK is the charge of one window on an ideal capacitor; the hand-over to the lower comparator blends
 * VPK across the window of the upper's final read
-Bupper 0 held_upper I = charge*v(window)*(v(index) < slots - 0.5
-+ ? move(ended(v(index), v(upper_flag)) ? finish : v(index), v(upper_flag), 1) : 0)
+Bupper 0 held_upper I = charge*v(window)*(v(index) < slots - 0.5 ? (move(v(index), v(upper_flag), 1)) : 0)
 Blower 0 held_lower I = charge*v(window)*(v(index) > slots - 0.5
-+ ? move(ended(v(index) - slots, v(lower_flag)) ? finish : v(index) - slots, v(lower_flag), -1) : 0)
++ ? (move(v(index) - slots, v(lower_flag), -1)) : 0)
 Bselect 0 select I = charge*v(window)*(v(index) < slots - 0.5
 + && (v(index) > slots - 1.5 || (overdrive < 0.5 && ended(v(index), v(upper_flag)))))
 Chold_upper held_upper 0 1n
@@ -99,7 +101,6 @@ Rselect select 0 1e15
 Bthu THU VSS V = (1 + k_upper)*v(VREF, VSS)
 Bthl THL VSS V = (1 + k_lower)*v(VREF, VSS)
 BVPK VPK VSS V = (1 - v(select))*(v(THU, VSS) + v(held_upper)) + v(select)*(v(THL, VSS) + v(held_lower))
-BMARK MARK VSS V = v(window)*(v(index) < slots - 0.5 ? role(v(index))
-+ : role(v(index) - slots) > 0.5 ? 3 + role(v(index) - slots) : 0)
+BMARK MARK VSS V = v(window)*(v(index) < slots - 0.5 ? (role(v(index), 0)) : role(v(index) - slots, 1))
 BDONE DONE VSS V = v(index) > 2*slots - 0.5
 .ends search

@@ -49,7 +49,7 @@ Bcode code vss V = (v(q0, vss) + 2*v(q1, vss) + 4*v(q2, vss) + 8*v(q3, vss) + 16
 .control
 set num_threads=1
 stop when v(done) > 0.5
-save v(clk) v(vpk) v(up) v(down) v(vccd) v(vref) v(thu) v(thl) v(mark) v(vss) v(done) v(code)
+save v(clk) v(vpk) v(up) v(down) v(vccd) v(vref) v(thu) v(thl) v(mark) v(vss) v(done) v(vdda) v(xdut.saz) v(code)
 run
 set filetype=binary
 let clock = v(clk) - v(vss)
@@ -61,7 +61,10 @@ let reference = v(vref) - v(vss)
 let upper_nominal = v(thu) - v(vss)
 let lower_nominal = v(thl) - v(vss)
 let marker = v(mark) - v(vss)
+let analog_rail = v(vdda) - v(vss)
+let autozero = v(xdut.saz) - v(vss)
 let counter_code = v(code) - v(vss)
-write thresholds.raw clock peak up_flag down_flag logic_rail reference upper_nominal lower_nominal marker counter_code
+write thresholds.raw clock peak up_flag down_flag logic_rail reference upper_nominal lower_nominal marker
++ analog_rail autozero counter_code
 .endc
 .end

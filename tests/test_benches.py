@@ -103,9 +103,18 @@ def test_nominal_ratio_matches_the_drawn_counts(tmp_path):
     assert abs(figures["ratio_db"] - 20 * math.log10(6 / 5)) <= 0.0025, figures
 
 
-def test_offset_outside_the_bisection_is_not_reported(tmp_path):
-    figures, status, messages = run_bench(tmp_path, "offset", offset_upper=130e-3)
-    assert status != 0 and "upper_mv" not in figures and "upper: flag" in messages
+# the bisection brackets +-8 mV and the ramp reaches 0.25 mV further
+@pytest.mark.parametrize("comparator, offset, found", [
+    ("upper", 8.22e-3, True),
+    ("upper", 8.28e-3, False),
+    ("lower", -12e-3, False),
+])
+def test_offset_outside_the_bisection_is_not_reported(tmp_path, comparator, offset, found):
+    figures, status, messages = run_bench(tmp_path, "offset", **{f"offset_{comparator}": offset})
+    if found:
+        assert status == 0 and abs(figures[f"{comparator}_mv"] - offset * 1e3) <= 0.05, (figures, messages)
+    else:
+        assert status != 0 and f"{comparator}_mv" not in figures and f"{comparator}: flag" in messages
 
 
 @pytest.mark.parametrize("bench", ["thresholds", "offset", "overdrive"])
@@ -129,14 +138,30 @@ def test_one_read_a_period_and_the_run_stops_after_the_last(tmp_path):
     time, vectors = measure.read_raw(tmp_path / "overdrive.raw")
     found = measure.reads(time, vectors)
     assert {round((after["time"] - before["time"]) * 1e6, 9) for before, after in zip(found, found[1:])} == {1.0}
-    assert found[0]["strobe"] == pytest.approx(18.5e-6, abs=1e-12)
+    assert found[0]["strobe"] == pytest.approx(8.5e-6, abs=1e-12)
     assert time[-1] - found[-1]["time"] < 0.1e-6
 
     phases = [(read["comparator"], read["phase"]) for read in found]
+    assert phases == sorted(phases, key=lambda phase: (phase[0] == "lower",
+                                                       ("bisection", "ramp", "return", "overdrive").index(phase[1])))
     for comparator in ("upper", "lower"):
-        assert phases.count((comparator, "bisection")) == 8
+        assert phases.count((comparator, "bisection")) == 4
         assert phases.count((comparator, "overdrive")) == 15
         assert 2 <= phases.count((comparator, "ramp")) <= 31
+
+        # without memory the return ramp ends on its first read, a step inside the first high sample
+        direction, _ = measure.COMPARATORS[comparator]
+        ramp = [read for read in found if read["comparator"] == comparator and read["phase"] == "ramp"]
+        back = [read for read in found if read["comparator"] == comparator and read["phase"] == "return"]
+        assert len(back) == 1
+        assert back[0]["vpk"] == pytest.approx(ramp[-1]["vpk"] - direction * 50e-6, abs=1e-9)
+    assert figures["hysteresis_mv"] == 0, figures
+
+
+def test_benches_hold_no_xspice_device():
+    for deck in ("search", "thresholds", "offset", "overdrive"):
+        lines = (ROOT / "benches" / f"{deck}.spice").read_text().splitlines()[1:]
+        assert not [line for line in lines if line.lower().startswith("a")], deck
 
 
 # decision time
@@ -153,10 +178,46 @@ def test_overdrive_reports_the_slowest_decision(tmp_path, delays, slowest):
     figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.3e-3, offset_lower=-0.7e-3, **delays)
     assert status == 0, messages
     decisions = {f"decision_{level}mv_ns" for level in (1, 2, 5, 10, 50)}
-    assert set(figures) == decisions | {"upper_mv", "lower_mv", "ratio_db"}, figures
+    others = {"upper_mv", "lower_mv", "ratio_db", "hysteresis_mv", "autozero_ns"}
+    assert set(figures) == decisions | others, figures
     for name in decisions:
         assert abs(figures[name] - slowest) <= 2, figures
     assert abs(figures["upper_mv"] - 1.3) <= 0.05 and abs(figures["lower_mv"] + 0.7) <= 0.05, figures
+    assert figures["hysteresis_mv"] == 0 and abs(figures["autozero_ns"] - 480) <= 2, figures
+
+
+# hysteresis and auto-zero
+
+# offsets of +-1.82 mV keep the hysteresis out of the bisection, whose last read is then low. A larger memory than the
+# ramp's reach of 0.25 mV can turn that read and leave the trip point outside the ramp.
+@pytest.mark.parametrize("upper, lower", [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)])
+def test_overdrive_reports_the_wider_hysteresis(tmp_path, upper, lower):
+    figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.82e-3, offset_lower=-1.82e-3,
+                                          hysteresis_upper=upper, hysteresis_lower=lower)
+    assert status == 0, messages
+    assert abs(figures["hysteresis_mv"] - 0.3) <= 0.05, figures
+    assert abs(figures["upper_mv"] - 1.82) <= 0.05 and abs(figures["lower_mv"] + 1.82) <= 0.05, figures
+
+
+# the tenth return read lies 0.475 mV inside each trip point
+@pytest.mark.parametrize("comparator", ["upper", "lower"])
+@pytest.mark.parametrize("width, decided", [(0.46e-3, True), (0.48e-3, False)])
+def test_return_ramp_limit(tmp_path, comparator, width, decided):
+    figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.82e-3, offset_lower=-1.82e-3,
+                                          **{f"hysteresis_{comparator}": width})
+    if decided:
+        assert status == 0 and abs(figures["hysteresis_mv"] - 0.45) <= 1e-6, (figures, messages)
+    else:
+        assert status == 1 and figures == {}, figures
+        assert f"{comparator}: flag never fell during the return ramp" in messages
+
+
+@pytest.mark.parametrize("latch_phase", [150e-9, 320e-9])
+def test_overdrive_reports_the_auto_zero_phase(tmp_path, latch_phase):
+    figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.3e-3, offset_lower=-0.7e-3,
+                                          latch_phase=latch_phase)
+    assert status == 0, messages
+    assert abs(figures["autozero_ns"] - (500 - latch_phase * 1e9)) <= 2, figures
 
 
 # the measurement on made-up reads
@@ -206,6 +267,104 @@ def test_bracket_limit(width, decided):
     else:
         with pytest.raises(measure.Undecided):
             measure.trip_point(reads, "upper")
+
+
+def returning(comparator, first_high, samples, falls_from):
+    direction, flag = measure.COMPARATORS[comparator]
+    reads = ramp(comparator, [first_high - direction * 50e-6, first_high], 1)
+    back = [{"comparator": comparator, "phase": "return", "vpk": value, flag: index < falls_from}
+            for index, value in enumerate(samples)]
+    return reads, back
+
+
+@pytest.mark.parametrize("comparator", ["upper", "lower"])
+@pytest.mark.parametrize("falls_from, width", [(0, 0), (1, 0.05e-3), (9, 0.45e-3)])
+def test_return_trip_point(comparator, falls_from, width):
+    direction, _ = measure.COMPARATORS[comparator]
+    samples = [2.1 - direction * index * 50e-6 for index in range(1, 11)]
+    reads, back = returning(comparator, 2.1, samples, falls_from)
+    outward = measure.trip_point(reads, comparator)
+    returned = measure.return_point(reads, back, comparator)
+    assert direction * (outward - returned) == pytest.approx(width, abs=1e-12)
+
+
+def test_return_ramp_without_a_falling_flag_is_undecided():
+    samples = [2.1 - index * 50e-6 for index in range(1, 11)]
+    with pytest.raises(measure.Undecided, match="never fell"):
+        measure.return_point(*returning("upper", 2.1, samples, 10), "upper")
+    with pytest.raises(measure.Undecided, match="no return ramp"):
+        measure.return_point(returning("upper", 2.1, samples, 0)[0], [], "upper")
+
+
+@pytest.mark.parametrize("step, decided", [(0.0999e-3, True), (0.1001e-3, False), (-0.05e-3, False)])
+def test_return_bracket_limit(step, decided):
+    reads, back = returning("upper", 2.1, [2.1 - step], 0)
+    if decided:
+        assert measure.return_point(reads, back, "upper") == pytest.approx(2.1 - step / 2, abs=1e-12)
+    else:
+        with pytest.raises(measure.Undecided, match="fell across"):
+            measure.return_point(reads, back, "upper")
+
+
+@pytest.mark.parametrize("upper, lower, widest", [
+    (0.3, 0.1, 0.3),
+    (0.1, 0.3, 0.3),
+    (-0.2, 0.15, -0.2),
+    (0.15, -0.2, -0.2),
+    (0.0, 0.0, 0.0),
+])
+def test_widest_hysteresis_in_either_order(upper, lower, widest):
+    assert measure.widest({"upper": upper, "lower": lower}) == {"hysteresis_mv": widest}
+
+
+def test_hysteresis_needs_both_comparators():
+    assert measure.widest({"upper": 0.3}) == {}
+    samples = [2.1 - index * 50e-6 for index in range(1, 11)]
+    reads, back = returning("upper", 2.1, samples, 10)
+    values, problems = measure.hysteresis(reads + back, {"upper": measure.trip_point(reads, "upper")})
+    assert values == {} and problems == ["upper: flag never fell during the return ramp"]
+
+
+def pulses(highs, start=0.5e-6, period=1e-6):
+    """SAZ with one pulse a period, each ending half a period after start and high for its own time."""
+    time, level = [0.0], [0.0]
+    for number, high in enumerate(highs):
+        fall = start + (number + 0.5) * period
+        time += [fall - high, fall - high + 0.1e-9, fall, fall + 0.1e-9]
+        level += [0.0, 3.3, 3.3, 0.0]
+    time.append(time[-1] + period)
+    level.append(0.0)
+    return time, level, [3.3] * len(time)
+
+
+@pytest.mark.parametrize("highs, shortest", [
+    ((480e-9, 430e-9, 480e-9), 430e-9),
+    ((430e-9, 480e-9, 480e-9), 430e-9),
+    ((480e-9, 480e-9, 430e-9), 430e-9),
+    ((480e-9, 479e-9), 479e-9),
+    ((479e-9, 480e-9), 479e-9),
+])
+def test_shortest_auto_zero_in_any_period(highs, shortest):
+    time, level, rail = pulses(highs)
+    assert measure.autozero_time(time, level, rail, 0.5e-6) == pytest.approx(shortest, abs=1e-12)
+
+
+def test_auto_zero_after_the_first_read_only():
+    # the short pulse rises at 0.2 us
+    time, level, rail = pulses((300e-9, 480e-9, 470e-9), start=0)
+    assert measure.autozero_time(time, level, rail, 0.199e-6) == pytest.approx(300e-9, abs=1e-12)
+    assert measure.autozero_time(time, level, rail, 0.201e-6) == pytest.approx(470e-9, abs=1e-12)
+
+
+def test_auto_zero_needs_a_complete_pulse():
+    # a whole pulse before the first read and one still high at the end of the run
+    time = [0.0, 0.52e-6, 0.5201e-6, 1.0e-6, 1.0001e-6, 1.52e-6, 1.5201e-6, 1.8e-6]
+    level = [0.0, 0.0, 3.3, 3.3, 0.0, 0.0, 3.3, 3.3]
+    with pytest.raises(measure.BadInput, match="no complete auto-zero"):
+        measure.autozero_time(time, level, [3.3] * len(time), 1.5e-6)
+    assert measure.autozero_time(time, level, [3.3] * len(time), 0.5e-6) == pytest.approx(480e-9, abs=1e-12)
+    with pytest.raises(measure.BadInput, match="no complete auto-zero"):
+        measure.autozero_time(time, [0.0] * len(time), [3.3] * len(time), 0.5e-6)
 
 
 def test_ratio_needs_both_amplitudes_above_vref():
@@ -303,6 +462,12 @@ def test_raw_without_the_marker_fails(tmp_path):
     write_raw(tmp_path / "offset.raw", [name for name in measure.VECTORS if name != "marker"])
     run = post(tmp_path)
     assert run.returncode == 2 and run.stdout == "" and "no vector marker" in run.stderr
+
+
+def test_overdrive_raw_without_auto_zero_fails(tmp_path):
+    write_raw(tmp_path / "overdrive.raw", measure.VECTORS + ("analog_rail",))
+    run = post(tmp_path, "overdrive")
+    assert run.returncode == 2 and run.stdout == "" and "no vector autozero" in run.stderr
 
 
 def test_raw_with_no_reads_fails(tmp_path):

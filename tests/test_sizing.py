@@ -25,7 +25,7 @@ def test_record_gives_each_equation_beside_its_value():
     lines, resistance, _ = record(SIZES)
     text = "\n".join(lines)
     for words in ("trip = VREF (1 + k)", "sigma(trip)", "sqrt(kT / C_sum)", "gain = gm / (gm_d - gm_x)",
-                  "tau = (C_os + 20 fF)", "W L Cox Vov / 2", "R = n Vt ln K / I", "delay = C (VDDA / 2) / I"):
+                  "tau = (C_os + 20 fF)", "W L Cox Vov / 2", "R = n Vt ln K / I", "(C + 8 fF of gates) (VDDA / 2) / I"):
         assert words in text
     assert 150e3 < resistance < 250e3
 

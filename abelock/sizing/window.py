@@ -30,7 +30,7 @@ SIZES = {
     # switches
     "sum_switch_n": 4.05, "sum_switch_p": 8.1,
     "bottom_switch_n": 4.0, "bottom_switch_p": 8.0,
-    "latch_switch_n": 1.0, "latch_switch_p": 2.0,
+    "latch_switch_n": 1.0, "latch_switch_p": 2.0, "hold_w": 0.42,
     "switch_l": 0.5,
     # strongarm latch
     "latch_in_w": 8.0, "latch_in_l": 1.0,
@@ -42,10 +42,14 @@ SIZES = {
     "bias_n_w": 2.0, "bias_n_l": 4.0,
     "bias_p_w": 2.0, "bias_p_l": 8.0,
     "cascode_bias_w": 0.42, "cascode_bias_l": 8.0,
+    # start-up and VDDA level
+    "startup_stack": 4, "starve_ratio": 4,
+    "level_diode_w": 0.42, "level_diode_l": 10.0, "level_read_w": 0.42, "level_read_l": 4.0,
     # clock generator
-    "delay": 200e-9,
-    "delay_cap": 4.6,             # side of the delay cell's MIM capacitor
+    "timeout_cap": 2.0,           # side of the latch phase's time-out MIM capacitor
     "reset_cap": 2.0,             # side of the preamplifier reset timer's MIM capacitor
+    "latch_hold_stages": 4,       # inverters between closing the sr latch's inputs and resetting the strongarm
+    "wake_count": 4,
     # fingers of each device of the comparator, which the widths above are shared among
     "fingers": {"bottom_switch_n": 2, "bottom_switch_p": 4, "sum_switch": 9, "pre_load": 1, "pre_cross": 1,
                 "latch_switch_n": 1, "latch_switch_p": 2, "latch_tail": 2, "latch_n": 2, "latch_p": 2,
@@ -134,22 +138,37 @@ def record(sizes):
     gate = 15e-15 * VDDA / gate_on
     slow = 15e-15 * 1.8 / slow_on
     shifter = 4 * gate
-    decision = shifter + 2 * gate + regeneration + 4 * gate + 2 * slow
+    decision = shifter + 4 * gate + regeneration + 4 * gate + 2 * slow
     say(f"  gate delay C VDD / I_on with 15 fF of gate, drain and wire: {gate * 1e9:.3f} ns on VDDA,"
         f" {slow * 1e9:.3f} ns on VCCD")
-    say(f"  decision at 50 mV = up-shifter (4 gates) + 2 clock gates + regeneration + 4 gates + 2 gates on VCCD"
+    say(f"  decision at 50 mV = up-shifter (4 gates) + 4 clock gates + regeneration + 4 gates + 2 gates on VCCD"
         f" = {decision * 1e9:.2f} ns")
 
     resistance = d.SLOPE_FACTOR * d.THERMAL_VOLTAGE * math.log(s["bias_ratio"]) / s["bias_current"]
     say("bias")
     say(f"  R = n Vt ln K / I = {resistance / 1e3:.0f} kOhm, {resistance / d.XHIGH_SHEET * 0.35:.1f} um of 0.35 um xhigh_po")
 
-    delay_c = d.mim_capacitance(s["delay_cap"], s["delay_cap"])
+    timeout = (d.mim_capacitance(s["timeout_cap"], s["timeout_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
+    hold = (s["latch_hold_stages"] + 3) * gate
     say("clock")
-    say(f"  delay = C (VDDA / 2) / I with C = {delay_c * 1e15:.0f} fF and I = {s['bias_current'] * 1e6:g} uA:"
-        f" {delay_c * VDDA / 2 / s['bias_current'] * 1e9:.0f} ns ({s['delay'] * 1e9:.0f} ns asked)")
+    say(f"  latch phase: ends once both sr latches hold the decision, {decision * 1e9:.1f} ns at 50 mV, or at the"
+        f" time-out (C + 8 fF of gates) (VDDA / 2) / I = {timeout * 1e9:.0f} ns")
+    say(f"  strongarm reset {s['latch_hold_stages']} inverters, a nor and an inverter after LATCHB rises:"
+        f" {hold * 1e9:.2f} ns")
+    say(f"  auto-zero at 1 MHz with the time-out taken: 500 ns - {timeout * 1e9:.0f} ns - {hold * 1e9:.1f} ns ="
+        f" {(500e-9 - timeout - hold) * 1e9:.0f} ns (at least 300 ns asked)")
     say(f"  preamplifier reset = (C + 8 fF of gates) (VDDA / 2) / I = {reset_time * 1e9:.0f} ns"
         f" of the 300 ns auto-zero at 1 MHz")
+
+    stack = 0.42 / (s["startup_stack"] * d.LONGEST)
+    pull_up = d.KP_P / 2 * stack * (VDDA - d.VTH_P) ** 2
+    say("start-up and levels")
+    say(f"  start-up pull-up: {s['startup_stack']} pmos of 0.42/{d.LONGEST:g} in series, KP/2 W/L (VDDA - Vth)^2 ="
+        f" {pull_up * 1e6:.2f} uA against a sink of {s['starve_ratio']} x {s['bias_current'] * 1e6:g} uA")
+    diode = d.VTH_P + math.sqrt(2 * s["bias_current"] / (d.KP_P * s["level_diode_w"] / s["level_diode_l"]))
+    read = d.VTH_N + math.sqrt(2 * s["bias_current"] / (d.KP_N * s["level_read_w"] / s["level_read_l"]))
+    say(f"  VDDA level: |Vgs| of the pmos diode + Vgs of the nmos read, each at {s['bias_current'] * 1e6:g} uA"
+        f" = {diode:.2f} V + {read:.2f} V = {diode + read:.2f} V")
     return lines, resistance, decision
 
 
@@ -229,6 +248,11 @@ def comparator_parts(s):
                  Fet(f"{name}_na", "n", y, a, "VSS", n, gate_l, 1),
                  Fet(f"{name}_nb", "n", y, b, "VSS", n, gate_l, 1)]
 
+    # the node between the gating nor's pmos floats between latch phases at a level the last decision set, and
+    # kicked the strongarm outputs towards it at the next strobe, so it is held on VDDA through auto-zero
+    for name in ("set", "reset"):
+        fets.append(Fet(f"{name}_hold", "p", f"{name}_m", "SAZB", "VDDA", s["hold_w"], gate_l, 1))
+
     pairs = [
         Pair("preamp", "n", finger(s["pre_in_w"], f["pre_in"]), s["pre_in_l"], f["pre_in"], "ABBA",
              {"DA": "ON", "GA": "SUMP", "DB": "OP", "GB": "SUMN", "S": "TAIL", "B": "VSS"}),
@@ -262,7 +286,7 @@ def comparator(s):
     from ..layout.matched import common_centroid_pair
     from ..layout.mim import mim_array
 
-    c = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB")
+    c = Netlist("comparator", COMPARATOR_PORTS)
     fets, pairs = comparator_parts(s)
     c.comment("summing nodes: C_in and C_th on the positive node, a ninth of their sum on the negative")
     array = mim_array(s["unit"], s["unit"], capacitor_map(s), CAPACITORS, shield="VSS", edge=EDGE, name="sum_array")
@@ -285,17 +309,18 @@ def comparator(s):
     return c
 
 
-PAIR_PORTS = ("VPK VREF Q_UPPER QB_UPPER Q_LOWER QB_LOWER TAIL_UPPER TAIL_LOWER VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB"
-              " LATCH LATCHB PRST PRSTB")
-OWN = ("Q", "QB", "TAIL")
+COMPARATOR_PORTS = "VPK VREF Q QB SET RESET TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB"
+PAIR_PORTS = ("VPK VREF Q_UPPER QB_UPPER Q_LOWER QB_LOWER SET_UPPER RESET_UPPER SET_LOWER RESET_LOWER TAIL_UPPER"
+              " TAIL_LOWER VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB")
+OWN = ("Q", "QB", "SET", "RESET", "TAIL")
 
 
 def comparator_pair():
     """Both comparators, each with its own flags and tail, sharing every other port."""
     pair = Netlist("comparator_pair", PAIR_PORTS)
-    ports = Netlist("comparator", "VPK VREF Q QB TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB").ports
     for side in ("upper", "lower"):
-        pair.instance(f"comparator_{side}", *[f"{net}_{side.upper()}" if net in OWN else net for net in ports])
+        pair.instance(f"comparator_{side}",
+                      *[f"{net}_{side.upper()}" if net in OWN else net for net in COMPARATOR_PORTS.split()])
     return pair
 
 
@@ -308,6 +333,57 @@ def timer(w, s, node, enable_b, cap):
     w.mim(node, "VSS", cap, cap)
     w.instance("hv_inv", node, f"{node}_b", "VDDA", "VSS")
     w.instance("hv_inv", f"{node}_b", f"{node}_done", "VDDA", "VSS")
+
+
+def bias(s, resistance):
+    """Beta multiplier with its start-up, the preamplifier tails, and the bias-good and VDDA-level detectors."""
+    b = Netlist("bias", "RUN STOP BP TAIL_UPPER TAIL_LOWER BIAS_GOOD VDDA_OK VDDA VSS")
+    l = d.LOGIC["l"]
+
+    b.comment("beta multiplier; PD pulls the gates to their rails")
+    n_w, n_l, p_w, p_l = s["bias_n_w"], s["bias_n_l"], s["bias_p_w"], s["bias_p_l"]
+    b.nfet("bn", "bn", "VSS", n_w, n_l)
+    b.nfet("BP", "bn", "br", n_w * s["bias_ratio"], n_l)
+    b.resistor("br", "VSS", round(resistance / d.XHIGH_SHEET * 0.35, 2))
+    b.pfet("bn", "BP", "VDDA", p_w, p_l)
+    b.pfet("BP", "BP", "VDDA", p_w, p_l)
+    b.pfet("BP", "RUN", "VDDA", 1.0, l)
+    b.nfet("bn", "STOP", "VSS", 1.0, l)
+
+    b.comment("reference into the tail mirror, and the cascode bias")
+    b.pfet("tail_in", "BP", "VDDA", p_w, p_l)
+    b.pfet("vc", "BP", "VDDA", p_w, p_l)
+    b.nfet("vc", "vc", "VSS", s["cascode_bias_w"], s["cascode_bias_l"])
+    b.nfet("tail_in", "STOP", "VSS", 1.0, l)
+    b.nfet("vc", "STOP", "VSS", 1.0, l)
+    tw, tl, tc = s["tail_w"], s["tail_l"], s["tail_cascode_l"]
+    b.nfet("tail_mid", "tail_in", "VSS", tw * 2, tl)
+    b.nfet("tail_in", "vc", "tail_mid", tw * 2, tc)
+    for side in ("UPPER", "LOWER"):
+        b.nfet(f"mid_{side.lower()}", "tail_in", "VSS", tw * 2 * s["tail_ratio"], tl)
+        b.nfet(f"TAIL_{side}", "vc", f"mid_{side.lower()}", tw * 2 * s["tail_ratio"], tc)
+
+    b.comment("start-up: a weak pull-up on starve against a copy of the tail reference; while the loop carries no")
+    b.comment("current starve stays high and pulls the pmos gates down, and the loop's own current cuts it off")
+    chain = s["startup_stack"]
+    b.pfet("starve", "STOP", "su_1", 0.42, l)
+    for link in range(1, chain + 1):
+        b.pfet(f"su_{link}", "VSS", "VDDA" if link == chain else f"su_{link + 1}", 0.42, d.LONGEST)
+    b.nfet("starve", "tail_in", "VSS", tw * 2 * s["starve_ratio"], tl)
+    b.nfet("starve", "STOP", "VSS", 1.0, l)
+    b.nfet("BP", "starve", "VSS", 0.42, 1.0)
+    b.instance("hv_inv", "starve", "BIAS_GOOD", "VDDA", "VSS")
+
+    b.comment("VDDA level: a pmos diode and an nmos gate in series must carry copies of the reference current;")
+    b.comment("once VDDA_OK is up a second read device lowers the level that releases it, for hysteresis")
+    b.pfet("lvl", "lvl", "VDDA", s["level_diode_w"], s["level_diode_l"])
+    b.nfet("lvl", "tail_in", "VSS", tw * 2, tl)
+    b.pfet("low", "BP", "VDDA", p_w, p_l)
+    b.nfet("low", "lvl", "VSS", s["level_read_w"], s["level_read_l"])
+    b.nfet("low", "lvl", "low_h", s["level_read_w"], s["level_read_l"])
+    b.nfet("low_h", "VDDA_OK", "VSS", 1.0, l)
+    b.instance("hv_inv", "low", "VDDA_OK", "VDDA", "VSS")
+    return b
 
 
 def window(s, resistance):
@@ -328,53 +404,37 @@ def window(s, resistance):
     w.instance("hv_nor2", "PD_h", "vccd_lost", "run", "VDDA", "VSS")
     w.instance("hv_inv", "run", "stop", "VDDA", "VSS")
 
-    w.comment("power-on detector: a slow RC of VDDA read by an inverter")
-    w.pfet("por_rc", "VSS", "por_m", 0.42, 20.0)
-    w.pfet("por_m", "VSS", "VDDA", 0.42, 20.0)
-    w.mim("por_rc", "VSS", 10.0, 10.0)
-    w.instance("hv_inv", "por_rc", "por", "VDDA", "VSS")
-    w.instance("hv_nor2", "stop", "por", "wake_rn", "VDDA", "VSS")
+    w.comment("bias; the wake-up count stays in reset until the bias is good and VDDA is up")
+    w.instance("bias", "run", "stop", "bp", "tail_upper", "tail_lower", "bias_good", "vdda_ok", "VDDA", "VSS")
+    w.instance("hv_nand3", "run", "bias_good", "vdda_ok", "wake_r", "VDDA", "VSS")
+    w.instance("hv_inv", "wake_r", "wake_rn", "VDDA", "VSS")
 
-    w.comment("beta multiplier; PD pulls the gates to their rails")
-    n_w, n_l, p_w, p_l = s["bias_n_w"], s["bias_n_l"], s["bias_p_w"], s["bias_p_l"]
-    w.nfet("bn", "bn", "VSS", n_w, n_l)
-    w.nfet("bp", "bn", "br", n_w * s["bias_ratio"], n_l)
-    w.resistor("br", "VSS", round(resistance / d.XHIGH_SHEET * 0.35, 2))
-    w.pfet("bn", "bp", "VDDA", p_w, p_l)
-    w.pfet("bp", "bp", "VDDA", p_w, p_l)
-    w.pfet("bp", "run", "VDDA", 1.0, l)
-    w.nfet("bn", "stop", "VSS", 1.0, l)
-
-    w.comment("start-up: a pulse pulls the PMOS gates down when the reset ends, and no current flows after it")
-    w.instance("hv_inv", "wake_rn", "wake_b", "VDDA", "VSS")
-    w.pfet("wake_slow", "wake_b", "VDDA", 0.42, 4.0)
-    w.nfet("wake_slow", "wake_b", "VSS", 0.42, 4.0)
-    w.mim("wake_slow", "VSS", 5.0, 5.0)
-    w.instance("hv_nor2", "wake_b", "wake_slow", "start_go", "VDDA", "VSS")
-    w.nfet("bp", "start_go", "VSS", 0.42, 1.0)
-
-    w.comment("reference into the tail mirror, and the cascode bias")
-    w.pfet("tail_in", "bp", "VDDA", p_w, p_l)
-    w.pfet("vc", "bp", "VDDA", p_w, p_l)
-    w.nfet("vc", "vc", "VSS", s["cascode_bias_w"], s["cascode_bias_l"])
-    w.nfet("tail_in", "stop", "VSS", 1.0, l)
-    w.nfet("vc", "stop", "VSS", 1.0, l)
-    tw, tl, tc = s["tail_w"], s["tail_l"], s["tail_cascode_l"]
-    w.nfet("tail_mid", "tail_in", "VSS", tw * 2, tl)
-    w.nfet("tail_in", "vc", "tail_mid", tw * 2, tc)
-    for side in ("upper", "lower"):
-        w.nfet(f"mid_{side}", "tail_in", "VSS", tw * 2 * s["tail_ratio"], tl)
-        w.nfet(f"tail_{side}", "vc", f"mid_{side}", tw * 2 * s["tail_ratio"], tc)
-
-    w.comment("clock generator: latch phase of one delay, auto-zero for the rest of CLK high, non-overlapping phases")
+    w.comment("latch phase: from the strobe until both sr latches have taken the decision, or the time-out")
     w.instance("hv_inv", "CLK_h", "ck_b", "VDDA", "VSS")
-    timer(w, s, "dly", "ck_b", s["delay_cap"])
-    w.instance("hv_nand2", "CLK_h", "dly_done", "az_b", "VDDA", "VSS")
+    timer(w, s, "tmo", "ck_b", s["timeout_cap"])
+    w.instance("hv_nor2", "set_upper", "reset_upper", "open_upper", "VDDA", "VSS")
+    w.instance("hv_nor2", "set_lower", "reset_lower", "open_lower", "VDDA", "VSS")
+    w.instance("hv_nor2", "open_upper", "open_lower", "resolved", "VDDA", "VSS")
+    w.instance("hv_nor2", "resolved", "tmo_done", "end_b", "VDDA", "VSS")
+    w.instance("hv_inv", "end_b", "end", "VDDA", "VSS")
+    w.instance("hv_nor2", "end", "ended", "ended_b", "VDDA", "VSS")
+    w.instance("hv_nor2", "ck_b", "ended_b", "ended", "VDDA", "VSS")
+    w.instance("hv_nand2", "CLK_h", "ended_b", "LATCHB", "VDDA", "VSS")
+
+    w.comment("the strongarm resets a few gates after LATCHB has closed the sr latch's inputs, so that no dip of its")
+    w.comment("outputs can reach the sr latch whatever the time step")
+    w.instance("hv_inv", "LATCHB", "phase", "VDDA", "VSS")
+    previous = "phase"
+    for stage in range(1, s["latch_hold_stages"] + 1):
+        w.instance("hv_inv", previous, f"phase_{stage}", "VDDA", "VSS")
+        previous = f"phase_{stage}"
+    w.instance("hv_nor2", "phase", previous, "latch_off", "VDDA", "VSS")
+    w.instance("hv_inv", "latch_off", "LATCH", "VDDA", "VSS")
+
+    w.comment("auto-zero: the rest of CLK high once the strongarm is reset")
+    w.instance("hv_nand3", "CLK_h", "ended", "latch_off", "az_b", "VDDA", "VSS")
     w.instance("hv_inv", "az_b", "SAZ", "VDDA", "VSS")
     w.instance("hv_inv", "SAZ", "SAZB", "VDDA", "VSS")
-    w.instance("hv_inv", "dly_done", "dly_b2", "VDDA", "VSS")
-    w.instance("hv_nand2", "CLK_h", "dly_b2", "LATCHB", "VDDA", "VSS")
-    w.instance("hv_inv", "LATCHB", "LATCH", "VDDA", "VSS")
     w.comment("bottom-plate phases: BAZ follows SAZ late, BCM is its non-overlapping complement")
     w.instance("hv_nor2", "az_b", "bcm_d", "baz_n", "VDDA", "VSS")
     w.instance("hv_inv", "baz_n", "baz_1", "VDDA", "VSS")
@@ -394,17 +454,18 @@ def window(s, resistance):
     w.instance("hv_inv", "PRST", "PRSTB", "VDDA", "VSS")
 
     w.comment("comparators")
-    w.instance("comparator_pair", "VPK", "VREF", "q_upper", "qb_upper", "q_lower", "qb_lower", "tail_upper",
-               "tail_lower", "VDDA", "VSS", "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "PRST",
-               "PRSTB")
+    w.instance("comparator_pair", "VPK", "VREF", "q_upper", "qb_upper", "q_lower", "qb_lower", "set_upper",
+               "reset_upper", "set_lower", "reset_lower", "tail_upper", "tail_lower", "VDDA", "VSS", "SAZ", "SAZB",
+               "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "PRST", "PRSTB")
 
-    w.comment("wake-up count: 16 falling CLK edges after reset, then the flags are enabled")
+    w.comment(f"wake-up count: {s['wake_count']} falling CLK edges after reset, then the flags are enabled")
+    bits = s["wake_count"].bit_length()
     w.instance("hv_nor2", "CLK_h", "enable", "count_ck", "VDDA", "VSS")
     previous = "count_ck"
-    for bit in range(5):
+    for bit in range(bits):
         w.instance("hv_dffr", f"count_qb{bit}", previous, "wake_rn", f"count_q{bit}", f"count_qb{bit}", "VDDA", "VSS")
         previous = f"count_qb{bit}"
-    w.instance("hv_inv", "count_qb4", "enable", "VDDA", "VSS")
+    w.instance("hv_inv", previous, "enable", "VDDA", "VSS")
 
     w.comment("flags: each gated by the other's complement, then down to VCCD")
     w.instance("hv_nand3", "enable", "q_lower", "q_upper", "up_b", "VDDA", "VSS")
@@ -426,6 +487,7 @@ def netlists(sizes):
         cells.append(cell)
     cells.append(comparator_pair())
     lines, resistance, _ = record(sizes)
+    cells.append(bias(sizes, resistance))
     cells.append(window(sizes, resistance))
     return cells, lines
 

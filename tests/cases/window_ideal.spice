@@ -1,14 +1,16 @@
 * behavioural stand-in of the window comparator, kit-free, for developing the benches
-* its thresholds follow k_upper and k_lower from the sizing script's file, offsets are in V and delays in s
+* its thresholds follow k_upper and k_lower from the sizing script's file, offsets and hysteresis are in V and
+* delays in s
 .subckt window VPK VREF CLK PD UP DOWN VDDA VCCD VSS
-+ params: offset_upper=0 offset_lower=0 delay_upper_rise=50n delay_upper_fall=50n
-+ delay_lower_rise=50n delay_lower_fall=50n frozen=0
++ params: offset_upper=0 offset_lower=0 hysteresis_upper=0 hysteresis_lower=0 delay_upper_rise=50n
++ delay_upper_fall=50n delay_lower_rise=50n delay_lower_fall=50n latch_phase=20n frozen=0
 
 * inputs as logic levels
 Bclock clock_level 0 V = v(CLK, VSS)/max(v(VCCD, VSS), 0.1)
 Breset reset_level 0 V = v(PD, VSS) > 0.5*v(VCCD, VSS) || v(VDDA, VSS) < 2.5 || v(VCCD, VSS) < 1.2 || {frozen} > 0.5
-Babove above_level 0 V = v(VPK, VSS) > (1 + k_upper)*v(VREF, VSS) + {offset_upper}
-Bbelow below_level 0 V = v(VPK, VSS) < (1 + k_lower)*v(VREF, VSS) + {offset_lower}
+* while a comparator's last decision is high, its threshold moves inward by its hysteresis
+Babove above_level 0 V = v(VPK, VSS) > (1 + k_upper)*v(VREF, VSS) + {offset_upper} - {hysteresis_upper}*v(memory_upper)
+Bbelow below_level 0 V = v(VPK, VSS) < (1 + k_lower)*v(VREF, VSS) + {offset_lower} + {hysteresis_lower}*v(memory_lower)
 Ainputs [clock_level reset_level above_level below_level] [clock reset above below] level
 .model level adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 
@@ -18,25 +20,19 @@ Asample_upper above clock_bar NULL NULL sample_upper NULL flop
 Asample_lower below clock_bar NULL NULL sample_lower NULL flop
 Adecide_upper sample_upper clock NULL NULL decision_upper not_upper flop
 Adecide_lower sample_lower clock NULL NULL decision_lower not_lower flop
+Amemory [decision_upper decision_lower] [memory_upper memory_lower] flag
 
-* wake-up count of 16 periods after power-up or PD
+* auto-zero from the end of the latch phase to the falling edge
+Alatch clock latched latch
+Aphase [latched] [phase_level] flag
+BSAZ SAZ VSS V = v(phase_level)*v(VDDA, VSS)
+
+* wake-up count of 4 periods after power-up or PD
 Areset_bar reset not_reset inverter
 Awake1 not_reset clock NULL reset wake1 NULL flop
 Awake2 wake1 clock NULL reset wake2 NULL flop
 Awake3 wake2 clock NULL reset wake3 NULL flop
-Awake4 wake3 clock NULL reset wake4 NULL flop
-Awake5 wake4 clock NULL reset wake5 NULL flop
-Awake6 wake5 clock NULL reset wake6 NULL flop
-Awake7 wake6 clock NULL reset wake7 NULL flop
-Awake8 wake7 clock NULL reset wake8 NULL flop
-Awake9 wake8 clock NULL reset wake9 NULL flop
-Awake10 wake9 clock NULL reset wake10 NULL flop
-Awake11 wake10 clock NULL reset wake11 NULL flop
-Awake12 wake11 clock NULL reset wake12 NULL flop
-Awake13 wake12 clock NULL reset wake13 NULL flop
-Awake14 wake13 clock NULL reset wake14 NULL flop
-Awake15 wake14 clock NULL reset wake15 NULL flop
-Awake16 wake15 clock NULL reset awake NULL flop
+Awake4 wake3 clock NULL reset awake NULL flop
 
 * each flag gated by the other's complement, then delayed
 Agate_down [decision_upper not_lower awake] down_gated gate
@@ -52,5 +48,6 @@ Bup UP VSS V = v(up_level)*v(VCCD, VSS)
 .model gate d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model delay_upper d_buffer(rise_delay={delay_upper_rise} fall_delay={delay_upper_fall})
 .model delay_lower d_buffer(rise_delay={delay_lower_rise} fall_delay={delay_lower_fall})
+.model latch d_buffer(rise_delay={latch_phase} fall_delay=1e-12)
 .model flag dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)
 .ends window
