@@ -19,8 +19,9 @@ the simulation, and writes its waveforms to ``BENCH.raw`` in its run folder. The
      - the same search without the counter, for the Monte Carlo rows
      - ``upper_mv``, ``lower_mv``, ``ratio_db``
    * - overdrive
-     - the search, then 1, 2, 5, 10 and 50 mV beyond each trip point in both directions
-     - ``decision_1mv_ns`` to ``decision_50mv_ns``
+     - the search with a return ramp, then 1, 2, 5, 10 and 50 mV beyond each trip point in both directions
+     - ``upper_mv``, ``lower_mv``, ``ratio_db``, ``decision_1mv_ns`` to ``decision_50mv_ns``, ``hysteresis_mv``,
+       ``autozero_ns``
 
 Fixture
 -------
@@ -31,7 +32,8 @@ and the logic inputs swing to the board-side VCCD. PD is held low, VREF is 1.65 
 to VSS for the counter's inputs.
 
 CLK is low for the first half of each period and rises at half a period, with 1 ns edges. The rising edge at
-(k + 0.5) / fclk is strobe k, and it decides on the VPK sampled at the falling edge before it.
+(k + 0.5) / fclk is strobe k, and it decides on the VPK sampled at the falling edge before it. Every deck also writes
+the window's inner net SAZ and the die's VDDA, both referred to VSS, for the auto-zero figure.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +70,8 @@ The search lives in ``benches/search.spice``. It starts VPK at the nominal trip 
 through the upper comparator first, then the lower one from VREF (1 + k_lower). Each comparator is searched near its
 own threshold, so no ramp crosses the 80 mV between them.
 
-Nothing is read during the first 18 periods, which cover the wake-up count of 16 periods, the supply ramp and bias
-start-up. From strobe 18 on, the bench reads the flags 250 ns after every strobe and then moves VPK at once, so VPK
+Nothing is read during the first 8 periods, which cover the wake-up count of 4 periods, the supply ramp and bias
+start-up. From strobe 8 on, the bench reads the flags 250 ns after every strobe and then moves VPK at once, so VPK
 is held for at least 230 ns of auto-zero before the next sample at 1 MHz. Each read decides one sample.
 
 .. list-table::
@@ -79,29 +81,68 @@ is held for at least 230 ns of auto-zero before the next sample at 1 MHz. Each r
      - reads
      - VPK after each read
    * - bisection
-     - 8
-     - halving steps from 64 mV to 1 mV towards the trip point, then the start of the ramp, once the eighth read has
-       closed a 1 mV bracket inside a 256 mV span
+     - 4
+     - halving steps from 4 mV to 1 mV towards the trip point, then the start of the ramp, once the fourth read has
+       closed a 1 mV bracket inside a 16 mV span
    * - ramp
      - 2 to 31
      - from 0.25 mV short of the bracket to 0.25 mV past it in steps of 0.05 mV, until the flag rises
+   * - return
+     - 1 to 10
+     - from the first high ramp sample inward in steps of 0.05 mV, until the flag falls (overdrive bench only)
    * - overdrive
      - 15
      - each level below, above and below the trip point (overdrive bench only)
 
+The bisection covers trip points within 8 mV of nominal and the ramp 0.25 mV more, which is enough for the hand
+rows at 5 mV. A trip point further out is missed, and the run fails with no figure for that comparator.
+
 The ramp reaches past the bracket because the latch holds its last decision against a small input. On the window
 schematic at ff_cold_high the latch repeated its previous decision against inputs of +0.6 mV and -0.4 mV, about
-30 uV and 20 uV at VPK, and followed the input at 20 mV. With a ramp of only 0.05 mV past the bracket, a trip point by the bracket's edge was missed.
+30 uV and 20 uV at VPK, and followed the input at 20 mV. With a ramp of only 0.05 mV past the bracket, a trip point by
+the bracket's edge was missed. A memory larger than the 0.25 mV reach can also turn the last bisection read, so that
+the ramp misses the trip point. On the stand-in, 0.46 mV of hysteresis did so for a trip point 1.32 mV above nominal.
 
 The ramp moves outward, up for the upper comparator and down for the lower one, so the flag of the comparator
-(DOWN or UP) rises at its trip point. A read on which the flag has risen ends the ramp. The next read starts the
-next phase, and the run stops after the lower comparator's last read.
+(DOWN or UP) rises at its trip point. A read on which the flag has risen ends the ramp. In the overdrive bench the
+return ramp follows, one step inside the first high sample, and ends on the read where the flag falls or after its
+tenth read. The next read starts the next phase, and the run stops after the lower comparator's last read. The
+overdrive levels are taken from the outward trip point whatever the return ramp found.
 
 VPK is the nominal trip point plus the voltage of an ideal 1 nF capacitor, which takes one packet of charge from a
 behavioural current in each read window. The window has 10 ps edges whose corners are kept as breakpoints, so each
-step is exact to far below a microvolt. The read index is a 7-bit XSPICE register, clocked once a period just after
-the read window. A deck with XSPICE devices runs at trtol 1 in ngspice, which the sign-off options also set for every
-bench, because the schematic's latches changed state within one time step at the default of 7.
+step is exact to far below a microvolt.
+
+The read index is held on a master-slave pair of ideal 1 nF capacitors with 1e15 Ohm leaks, one volt a read. In a
+count window that starts 1.5 window widths after the read window, a behavioural current drives the master towards
+the next index with a time constant of a twentieth of the window. In a copy window at three window widths, the slave
+follows the master in the same way. Both windows have 1 ns edges whose corners are kept as breakpoints. Every use of
+the index rounds the slave to the nearest integer, so the index changes only in the copy window and never while VPK
+moves. On the stand-in at 1 MHz and 100 kHz, with the default and the sign-off integration settings, the slave
+changed by less than 2 nV between copy windows and settled within 2.1 mV of an integer. Because ngspice reduces
+trtol to 1 in any deck that holds an XSPICE device, the register is analog, and the trtol of the sign-off options
+applies to the benches as set.
+
+The marker written by the search is high in each read window with a code for the comparator and phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - upper
+     - lower
+   * - bisection
+     - 1
+     - 4
+   * - ramp
+     - 2
+     - 5
+   * - overdrive
+     - 3
+     - 6
+   * - return
+     - 7
+     - 8
 
 Measurement
 -----------
@@ -111,6 +152,11 @@ strobe, and its flags are their levels against half of VCCD at the read. The tri
 ramp sample with the flag low and the first with the flag high. Because both samples lie on a 0.05 mV grid that
 starts at the nominal trip point, ``upper_mv`` and ``lower_mv`` are odd multiples of 0.025 mV, and each lies within
 0.025 mV of the true offset.
+
+The return trip point is the middle of the last high and the first low sample of the return ramp, where the first
+high ramp sample counts as the last high one if the flag falls on the first return read. Both trip points lie on
+the ramp's 0.05 mV grid, so the hysteresis is a multiple of 0.05 mV, which the script rounds to 1 uV. Without memory
+both come from the same pair of samples, and the hysteresis is 0.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +180,14 @@ starts at the nominal trip point, ``upper_mv`` and ``lower_mv`` are odd multiple
    * - ``decision_1mv_ns``, ``decision_2mv_ns``, ``decision_10mv_ns``, ``decision_50mv_ns``
      - ns
      - the same at the other levels
+   * - ``hysteresis_mv``
+     - mV
+     - outward minus return trip point, positive in the comparator's outward direction (up for the upper, down for
+       the lower), the value of larger magnitude of both comparators with its sign
+   * - ``autozero_ns``
+     - ns
+     - the shortest SAZ high time, between crossings of half of VDDA, over every complete SAZ pulse that rises after
+       the first read's strobe, so that the wake-up is left out
 
 Overdrive levels are taken from the measured trip point, and a decision time is counted only where the sample
 before had the same level on the other side. Each level's figure needs all four decisions. The overdrive reads of a
@@ -149,6 +203,9 @@ and names the reason, and signoff reports the run as giving no value, with that 
      - exit status
    * - a ramp starts with its flag high, ends without it rising, or sees it rise across more than 0.1 mV
      - 1
+   * - a return ramp is missing, ends with its flag still high, or sees it fall across more than 0.1 mV (overdrive
+       only)
+     - 1
    * - a trip point lies at or below VREF
      - 1
    * - a level lacks one of its four decisions
@@ -156,6 +213,8 @@ and names the reason, and signoff reports the run as giving no value, with that 
    * - the raw file is missing, garbled or truncated, lacks a vector, or holds no read
      - 2
    * - an overdrive lies more than 0.01 mV from its level
+     - 2
+   * - no complete SAZ pulse rises after the first read's strobe (overdrive only)
      - 2
    * - the counter holds a code or leaves codes 31 and 32 (thresholds only)
      - 2
@@ -173,9 +232,12 @@ flags do not reach the counter.
 Run length
 ----------
 
-A run simulates 18 periods of wake-up and then one period per read. The table gives the periods to the end of the
-run, which depend on where each trip point lies in its ramp, and the CPU time of one run on the stand-in, ngspice
-and post script together, on one thread.
+A run simulates 8 periods of wake-up and then one period per read. The table gives the periods to the end of a run
+on the stand-in, which depend on where each trip point lies in its ramp and on the comparators' memory, and the CPU
+time of one run on the stand-in, ngspice and post script together, on one thread. The typical figure is the median
+of 20 runs with offsets drawn uniformly within 3 mV (seed 20240611), and the longest is a run with both trip points
+at the far end of their ramps (offsets of +0.999 mV and -0.999 mV). The stand-in has no memory, so each return ramp
+takes one read.
 
 .. list-table::
    :header-rows: 1
@@ -185,17 +247,20 @@ and post script together, on one thread.
      - periods, longest
      - CPU on the stand-in
    * - thresholds
-     - 60
-     - 80
-     - 1.0 s
+     - 50
+     - 68
+     - 0.7 s
    * - offset
-     - 60
-     - 80
-     - 0.6 s
+     - 50
+     - 68
+     - 0.4 s
    * - overdrive
-     - 90
-     - 110
-     - 0.9 s
+     - 82
+     - 100
+     - 0.7 s
+
+The schedule allows at most 79 periods for the thresholds and offset benches and 129 for the overdrive bench, where
+each ramp takes all of its 31 reads and each return ramp all of its 10.
 
 On the window schematic a period takes 4 s to 6 s of CPU, so a run takes minutes (doc/window.rst gives the measured
 times).
@@ -205,8 +270,11 @@ Stand-ins
 
 ``tests/cases/window_ideal.spice`` is a kit-free subcircuit ``window`` with the block's pins, built from B-sources
 and XSPICE digital models. It compares VPK with VREF (1 + k) plus an offset, samples the result at the falling CLK
-edge, decides at the rising edge and holds the flag for a period. Each flag is gated by the other's complement and
-by a 16-stage wake-up register that PD, VDDA below 2.5 V or VCCD below 1.2 V resets.
+edge, decides at the rising edge and holds the flag for a period. While a comparator's last decision is high, its
+threshold moves inward by its hysteresis, which keeps that decision. Each flag is gated by the other's complement and
+by a 4-stage wake-up register that PD, VDDA below 2.5 V or VCCD below 1.2 V resets. Its inner net SAZ rises to VDDA
+one latch phase after each rising CLK edge and falls at the falling edge. Because of the XSPICE models, ngspice runs
+the stand-in tests at trtol 1.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +285,15 @@ by a 16-stage wake-up register that PD, VDDA below 2.5 V or VCCD below 1.2 V res
    * - ``offset_upper``, ``offset_lower``
      - 0
      - added to each comparator's trip point, in V
+   * - ``hysteresis_upper``, ``hysteresis_lower``
+     - 0
+     - inward move of each comparator's threshold while its last decision is high, in V
    * - ``delay_upper_rise``, ``delay_upper_fall``, ``delay_lower_rise``, ``delay_lower_fall``
      - 50 ns
      - strobe to flag, for each flag and direction
+   * - ``latch_phase``
+     - 20 ns
+     - rising CLK edge to the rise of SAZ
    * - ``frozen``
      - 0
      - 1 keeps both flags low
@@ -232,7 +306,7 @@ Tests
 -----
 
 ``tests/test_benches.py`` runs each deck with ngspice on the stand-ins, with signoff's settings, and then the post
-script. The whole file takes about 12 s.
+script. The whole file takes 17 s to 24 s of CPU, depending on the load of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -248,25 +322,47 @@ script. The whole file takes about 12 s.
    * - drawn counts
      - ``ratio_db`` within 0.0025 dB of 20 log10(6/5) = 1.5836 dB without offsets
    * - beyond the bisection
-     - an offset of 130 mV leaves ``upper_mv`` unprinted
+     - an upper offset of 8.22 mV is found, while 8.28 mV on the upper and -12 mV on the lower comparator leave
+       their figures unprinted
    * - frozen flags
      - every bench prints no figure and fails
    * - held counter
      - a counter that holds code 32 fails the thresholds run
    * - schedule
-     - one read a period from strobe 18, 8 bisection and 15 overdrive reads for each comparator, and the run ends
-       after its last read
+     - one read a period from strobe 8, 4 bisection and 15 overdrive reads for each comparator, phases in order,
+       one return read a step inside the first high sample, ``hysteresis_mv`` 0, and the run ends after its last
+       read
+   * - no XSPICE
+     - no deck in ``benches/`` holds an XSPICE device
    * - slowest decision
      - delays of 40 and 60 ns (upper) against 90 and 120 ns (lower), 140 and 60 ns against 90 and 20 ns, and 30 and
-       75 ns against 30 ns: every level reports the slowest within 2 ns
+       75 ns against 30 ns: every level reports the slowest within 2 ns, with ``autozero_ns`` within 2 ns of 480 ns
+   * - wider hysteresis
+     - 0.3 mV on the upper and 0.1 mV on the lower comparator, and the reverse, at offsets of +-1.82 mV:
+       ``hysteresis_mv`` within 0.05 mV of 0.3 mV
+   * - return ramp limit
+     - on either comparator, 0.46 mV of hysteresis gives 0.45 mV, and 0.48 mV fails with nothing printed
+   * - auto-zero phase
+     - latch phases of 150 ns and 320 ns at 1 MHz give 500 ns less the latch phase within 2 ns
    * - ramp limits
      - a trip at the last ramp sample is found and one at the first is not, and a bracket of 0.0999 mV passes where
        0.1001 mV fails
+   * - return limits
+     - the flag falling on the first, second and tenth return read gives 0, 0.05 and 0.45 mV on either comparator,
+       a return ramp without a fall or without reads is undecided, and a last step of 0.0999 mV passes where
+       0.1001 mV and an outward step fail
+   * - widest hysteresis
+     - 0.3 against 0.1 mV and -0.2 against 0.15 mV in both orders give the value of larger magnitude with its sign,
+       and one comparator alone gives no figure
    * - overdrive limits
      - overdrives 0.0099 mV from a level pass and 0.0101 mV fail
    * - slowest of four
      - the slowest decision is picked whichever comparator and direction holds it, and a missing direction leaves
        its level unprinted
+   * - shortest auto-zero
+     - a short SAZ pulse is found in any of three periods, 479 ns against 480 ns in both orders, a pulse that rises
+       1 ns before the first strobe is left out where one 1 ns after it counts, and no complete pulse after that
+       strobe fails
    * - input
-     - missing, garbled and truncated raw files, a raw file without the marker and one without reads fail with
-       nothing printed
+     - missing, garbled and truncated raw files, a raw file without the marker, an overdrive raw file without SAZ
+       and one without reads fail with nothing printed

@@ -40,8 +40,8 @@ First review
      - The latch was reset in both CLK phases and had only the non-overlap gap to regenerate, so a slow decision is
        cut off and the flag keeps its old value.
      - high
-     - A 200 ns latch phase after the rising edge, made by a delay cell, with the preamp and capacitors held. The SR
-       latch is set as soon as the latch resolves.
+     - A latch phase after the rising edge with the preamp and capacitors held, first a fixed 200 ns from a delay
+       cell and since W1 ended once both SR latches hold a decision, with a 70 ns time-out.
      - not built yet: window:spec:decision_time
    * - R4
      - Without mismatch the two halves of a comparator are alike, so cutting the offset capacitors to one eighth
@@ -68,8 +68,9 @@ First review
      - With PD held low from power-up the wake-up count never loads, so both flags can be high while the bias
        starts and before the first auto-zero.
      - high
-     - A power-on detector loads the wake-up count as PD does, the PD up-shifter reads as stopped without VCCD, and
-       each flag is gated by the other's complement. The locked row flag_integrity holds this.
+     - The wake-up count is held in reset by PD, by the PD up-shifter reading as stopped without VCCD, and since W3
+       by a VDDA level detector and BIAS_GOOD in place of the first RC power-on detector. Each flag is gated by the
+       other's complement. The locked row flag_integrity holds this.
      - not built yet: window:spec:flag_integrity
    * - R8
      - Coarse ramps across both thresholds made one sample at least 357 periods, and CI would take near 3 hours.
@@ -108,9 +109,9 @@ built yet. The rule each one sets is written here for the part that will carry i
      - PD forces UP low at once, with no timing to CLK. If it rises inside the counter's setup window at the step
        from 31 to 32, the six flip-flops can disagree and the counter holds any code through power-down.
      - high
-     - PD may rise only while CLK is low and clear of the falling edge, and the pin table states it. The loop bench
-       checks the held code with PD rising at both ends of that interval.
-     - not built yet: abelock:case:pd_clock_timing
+     - PD may rise only while CLK is low and clear of the falling edge, as the pin table of doc/window.rst states.
+       The loop bench checks the held code with PD rising at both ends of that interval.
+     - rule in the pin table; the loop bench is not built yet: abelock:case:pd_clock_timing
    * - C3
      - A 1 MHz square ripple at four phases of a 1 MHz clock has only two edge timings (on the CLK edges and 250 ns
        from them). An edge 50 ns before sampling or the strobe, where about 37 % of a 50 ns transient remains, is
@@ -195,7 +196,8 @@ ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck that hold
 index register does, so every bench so far ran at trtol = 1. A search without XSPICE ran at the default of 7 and
 took half the time points, but at ss_hot_low and fs_hot_high a StrongARM latch and the SR latch behind it changed
 state within one 1.65 ns time step, 220 ns into a latch phase in which nothing drove them, and the searches did not
-close. The options now set trtol = 1 for every bench.
+close. The options then set trtol = 1 for every bench. Since W6 (last section) the register is analog, the
+StrongARM resets only after the SR latch's gates have closed, and every bench runs at trtol 7.
 
 The latch_tail fault of the plan (the StrongARM tail ten times its design length) cannot fail decision_time. The
 latch resolves in well under a nanosecond and the decision time is set by the clock and flag logic, so the patched
@@ -281,7 +283,76 @@ it. The primitive refuses those lengths for every dummy it draws, in the ring an
 capacitors were 5 um, in the band, and are now 6 um (75 fF by the record), a size whose eighth (2.12 um, the
 az_cap_eighth fault) is outside every band as well.
 
-With these choices comparator_pair is 128.4 um by 151.0 um (19,397 um2), within the specification's limit of
-20,000 um2 and above the plan's budget of 18,000 um2. Below each summing-node array, the offset capacitors' own
+With these choices comparator_pair was 128.4 um by 151.0 um (19,397 um2, and 19,721 um2 since the hold PMOS of W7),
+within the specification's limit of 20,000 um2 and above the plan's budget of 18,000 um2. Below each summing-node array, the offset capacitors' own
 array (21 um tall) and the two routing channels set the height. The budget stays missed and is named here, not in
 signoff/pending, because it is the plan's and not a row of the specification.
+
+Review of the window as built
+-----------------------------
+
+A review of the window schematic, the comparator layout and the benches of commit 3002d57 found seven faults of
+the design as built (W1 to W7). The table gives the project's answer to each and what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The latch phase and the preamplifier reset were timed by the beta multiplier's current, which falls at cold,
+       so at 1 MHz the latch phase took 306 ns at sf_cold_low and auto-zero was too short to store the
+       preamplifier's offset.
+     - high
+     - The latch phase ends once both SR latches hold a decision, with a 70 ns time-out for a comparator that does
+       not decide. The shortest auto-zero phase is reported by the overdrive bench as ``autozero_ns``.
+     - project row autozero at every corner; the cold crossing runs are not built yet
+       (abelock:study:crossings)
+   * - W2
+     - The bias start-up was one pulse of about 7 ns at the end of reset, which a fast corner could miss.
+     - high
+     - A weak pull-up against a copy of the reference keeps the start-up path on whenever the loop carries no
+       current, and BIAS_GOOD holds the wake-up count in reset until the loop runs.
+     - not built yet: the startup bench (window:spec:flag_integrity)
+   * - W3
+     - The power-on detector was an RC of about 0.25 us, so a slow VDDA ramp or a dip released the wake-up count
+       and let the flags toggle.
+     - high
+     - A VDDA level detector with hysteresis and BIAS_GOOD hold the count in reset. Runs of the bias cell alone,
+       not committed, released it between 2.46 V and 2.82 V over the five corners.
+     - not built yet: the startup bench (window:spec:flag_integrity)
+   * - W4
+     - The MIM-shield check passed a shield joined to its metal-4 ring only through the dummy pads' via4.
+     - medium
+     - The check requires via4 on the ring itself (commit c24530e), and a case with the ring's via4 removed must
+       fail.
+     - tests of the MIM-shield check
+   * - W5
+     - The RC-extracted comparator_pair (10,603 resistors) ran more than 24 times slower than the schematic and
+       found no operating point with KLU.
+     - medium
+     - The comparator cells are extracted with ``parasitics = "c"``. The resistive view built by the project's own
+       Magic script and its comparison with the C netlist at tt are not built yet.
+     - not built yet: abelock:view:rc_netlist, abelock:study:rc_comparison
+   * - W6
+     - The benches cost about ten times their budget, the search's XSPICE register forced trtol 1, and at trtol 7
+       the end of the latch phase raced the SR latch's gating at ss_hot_low.
+     - high
+     - The search's register is analog (behavioural sources in the bench). The StrongARM resets four inverters, a
+       NOR and an inverter after LATCHB has closed the SR latch's gates, so the benches run at trtol 7 with the
+       same figures as at trtol 1 and about 0.6 times the CPU. KLU is not used, because with the analog register
+       it needed about ten times the Newton iterations of the sparse solver, and with ``pivrel=0.5`` it stopped at
+       sf_cold_low (doc/window.rst, section Shorter runs).
+     - abelock:study:ci_budget; the short forms of the benches are not built yet
+   * - W7
+     - The node between the two PMOS of each NOR that gates the SR latch floated at a level the last decision set
+       and kicked the StrongARM outputs towards that decision at the next strobe, up to 0.95 mV of hysteresis
+       referred to VPK at ss_hot_low.
+     - high
+     - A PMOS of 0.42 um on SAZB holds each of these nodes on VDDA through auto-zero. The overdrive bench ramps
+       back after the outward trip point and reports the difference as ``hysteresis_mv``.
+     - project row hysteresis at every corner

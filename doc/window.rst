@@ -18,7 +18,10 @@ beside the value it gives and writes it to ``build/netlist/window_sizing.txt``. 
      - peak-detector output and the 1.65 V reference
    * - CLK, PD
      - VCCD
-     - clock and power-down, shifted up to VDDA inside
+     - clock and power-down, shifted up to VDDA inside. PD forces both flags low at once, so it may rise only while
+       CLK is low and clear of the falling CLK edge at which the counter samples the flags; otherwise UP or DOWN can
+       fall inside the counter's setup window and the code it holds through power-down is undefined (second review,
+       case C2 of doc/design_review.rst)
    * - UP, DOWN
      - VCCD
      - flags, shifted down by two inverters on VCCD
@@ -50,7 +53,7 @@ storage, followed by a StrongARM latch and an SR latch.
      - low
      - SAZ opens first, then BAZ, then C_in and C_th bottoms go to VREF (BCM)
    * - latch
-     - first delay of high
+     - high, from the edge until both SR latches hold, or a 70 ns time-out
      - everything held, the StrongARM regenerates (LATCH)
 
 The positive summing node carries C_in and C_th, the negative one a dummy of a ninth of their units (3) with its
@@ -70,25 +73,47 @@ through its switch, and without the short that transient drove the preamplifier 
 within the 300 ns of auto-zero at 1 MHz, and the cold corners then decided wrongly by several mV.
 
 The SR latch is set and reset through NOR gates that are open only while LATCHB is low, because an output of the
-StrongARM dips as the latch resets and would otherwise flip the SR latch at the end of every latch phase.
+StrongARM dips as the latch resets and would otherwise flip the SR latch at the end of every latch phase. The
+StrongARM resets four inverters, a NOR and an inverter (about 1.1 ns by the record) after LATCHB has closed those
+gates, so the order holds whatever time step the simulator takes. The node between the two PMOS of each gating NOR
+floats while the gate is closed, at a level the last decision left; at the next strobe it pulled the StrongARM
+output towards the previous decision. A PMOS of 0.42 um on SAZB (``set_hold``, ``reset_hold``) holds that node on
+VDDA through auto-zero, so each decision starts from the same state. The SET and RESET nodes of each comparator
+are ports of the cell, because the clock generator ends the latch phase on them.
 
 Block
 -----
 
-A beta multiplier (K = 4, 34.3 um of xhigh_po) makes the 0.4 uA reference. A pulse at the end of every reset pulls
-its PMOS gates down to start it, and no current flows in the start-up path after the pulse. PD, or VCCD lost, pulls
-the bias gates to their rails. The reference feeds a low-voltage cascode mirror of ratio 12 for each preamplifier
-tail, with its cascode bias from a long diode-connected NMOS.
+The bias cell (``bias``) is a beta multiplier (K = 4, 34.3 um of xhigh_po) that makes the 0.4 uA reference. PD, or
+VCCD lost, pulls its gates to their rails. The reference feeds a low-voltage cascode mirror of ratio 12 for each
+preamplifier tail, with its cascode bias from a long diode-connected NMOS. Its start-up is a weak pull-up (four PMOS
+of 0.42/20 in series, 0.44 uA by the record) on a node ``starve`` against a copy of the reference of four times its
+current. While the loop carries no current, ``starve`` stays high and pulls the PMOS gates down; once the loop runs,
+its own current pulls ``starve`` low and cuts the start-up off, so the start-up acts whenever the loop is off, not
+only after a reset. An inverter on ``starve`` gives BIAS_GOOD.
 
-The clock generator shifts CLK up, times the latch phase with a 0.4 uA current charging a 4.6 um MIM capacitor
-(about 200 ns), and makes the non-overlapping bottom-plate phases with a cross-coupled NOR pair. A ripple counter of
-five ``hv_dffr`` counts 16 falling CLK edges after a reset by PD, a lost VCCD or the power-on detector, and enables
-the flags. UP is the lower comparator's decision and the upper's complement, DOWN the reverse, so the two are never
-high together.
+A VDDA level detector in the same cell gives VDDA_OK: a PMOS diode and an NMOS gate in series must carry copies of the
+reference current, which they can only once VDDA is above the sum of their gate voltages (3.05 V by the record's
+square law; the models release it lower, see below), and a second read device switched by VDDA_OK lowers the level
+that drops it again, for hysteresis. The wake-up count stays in reset while PD is high, VCCD is lost, BIAS_GOOD is low
+or VDDA_OK is low, so it restarts after any of them, at any supply ramp rate. This replaces the RC power-on detector
+of the first version, which reset the count only after a fast ramp.
 
-The power-on detector is an RC of VDDA read by an inverter. It resets the count after a fast supply ramp, such as
-the benches' 1 us ramp, but it has not been designed for slow ramps, which the startup bench (not built yet) will
-drive.
+The clock generator shifts CLK up and ends the latch phase once both comparators' SR latches hold a decision (SET or
+RESET high in each), about 3.3 ns after the edge at 50 mV by the record. A 0.4 uA current charging a 2 um MIM
+capacitor (70 ns) ends it when a comparator does not decide. Auto-zero takes the rest of CLK high, at least 428 ns
+at 1 MHz with the time-out taken, against the plan's 300 ns. The first version held the latch phase for a fixed
+200 ns, which left 300 ns of auto-zero at 1 MHz less the gate delays. The non-overlapping bottom-plate phases come from a
+cross-coupled NOR pair. A ripple counter of three ``hv_dffr`` counts four falling CLK edges after the wake-up reset
+ends and enables the flags. UP is the lower comparator's decision and the upper's complement, DOWN the reverse, so
+the two are never high together.
+
+The supply, startup and powerdown benches are not built yet, so start-up after a slow supply ramp, VDDA_OK's level
+at each corner and the powerdown current have no figure of a bench. Runs of the bias cell alone with VDDA ramped at
+each of the five corners, made while designing at the working tree of commit c24530e and not committed, released
+VDDA_OK between 2.46 V and 2.82 V, below the 3.0 V of the specification's lowest supply, and gave preamplifier tails
+of 2.2 uA to 6.7 uA against the 4.8 uA of the record; the reference at tt was about 0.3 uA against the record's
+0.4 uA.
 
 Sizing
 ------
@@ -184,19 +209,20 @@ the gap, encloses both.
      - area (um2)
      - wiring (fF)
    * - comparator_upper
-     - 9,375.1
-     - 846.9
+     - 9,534.3
+     - 869.3
    * - comparator_lower
-     - 9,375.1
-     - 850.6
+     - 9,534.3
+     - 873.0
    * - comparator_pair
-     - 19,397
-     - 1,698
+     - 19,721
+     - 1,743
 
-The figures are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` in the run of ``bash .ci/run`` on a clean clone of
-commit e3311bd, where all three cells passed drc, lvs (183, 183 and 366 devices) and pex with
-``parasitics = "rc"``. Magic's resistance extraction of the pair, with its 144 MIM units, took 3 s to 10 s on this
-machine, so it stays in CI. The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules
+The figures are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` in ``signoff run signoff/window.toml`` on the tree
+of commit 645a313, where all three cells passed drc, lvs (185, 185 and 370 devices) and pex with
+``parasitics = "c"``. The hold PMOS of the SR latch's gates grew the pair from 19,397 um2 (commit e3311bd). The
+comparators are extracted with capacitance alone because the pair's RC netlist (10,603 resistors, 2,321 of them
+above 1 MOhm on the tap meshes) ran more than 24 times slower than the schematic (W5 of the design review). The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules
 pass on all three cells in ``make check-layout``.
 
 The two halves of each pair are routed symmetrically inside the primitive. The channels are not mirror images of
@@ -214,9 +240,10 @@ results, and the comparison stays listed as abelock:study:extracted_comparator.
 Results on the schematic
 ------------------------
 
-The overdrive bench runs at every corner on the schematic in CI. The figures below are from the run of
-``bash .ci/run`` on a clean clone of commit e3311bd. Its search first finds both trip points, which it reports against
-VREF (1 + k) of the drawn units.
+The overdrive bench runs at every corner on the schematic in CI. The figures below are from ``signoff run
+signoff/window.toml`` on the netlists of commit 645a313 (trtol 7). Its search finds both trip points, which it
+reports against VREF (1 + k) of the drawn units, then ramps each comparator back from its outward trip point and
+reports the difference as the hysteresis.
 
 .. list-table::
    :header-rows: 1
@@ -227,64 +254,131 @@ VREF (1 + k) of the drawn units.
      - ratio (dB)
      - decision at 5 mV (ns)
      - decision at 50 mV (ns)
+     - hysteresis (mV)
+     - shortest auto-zero (ns)
    * - tt
-     - 0.525
-     - 0.275
-     - 1.5872
-     - 3.21
-     - 2.81
+     - 0.425
+     - 0.475
+     - 1.5810
+     - 3.60
+     - 3.18
+     - 0
+     - 496.0
    * - ss_hot_low
-     - not found
-     - not found
-     - not found
-     - not measured
-     - not measured
+     - 0.375
+     - 0.425
+     - 1.5811
+     - 5.14
+     - 4.74
+     - 0
+     - 494.6
    * - sf_cold_low
      - 0.225
-     - 0.025
-     - 1.5872
-     - 3.17
-     - 2.88
+     - 0.275
+     - 1.5817
+     - 3.54
+     - 3.23
+     - 0
+     - 496.9
    * - ff_cold_high
-     - 0.575
-     - 0.375
-     - 1.5859
-     - 2.36
-     - 2.01
+     - 0.475
+     - 0.525
+     - 1.5808
+     - 2.65
+     - 2.29
+     - 0
+     - 497.1
    * - fs_hot_high
-     - 0.825
-     - 0.425
-     - 1.5894
+     - 0.625
+     - 0.675
+     - 1.5802
+     - 4.09
      - 3.68
-     - 3.26
+     - 0
+     - 495.2
 
-At ss_hot_low the upper comparator repeated its previous decision over more than the search's ramp, so no trip
-point was found there (doc/design_review.rst, window:spec:decision_time/schematic). At commit 4d5906a, before the
-negative node's dummy became a ninth, every corner lay between 0.125 mV and 0.975 mV above VREF (1 + k) and decided
-within 4.55 ns at 5 mV.
-
-At both corners with VDDA at 3.6 V the search first did not close. Probed at ff_cold_high, the latch repeated its
-previous decision against inputs of +0.6 mV and -0.4 mV (about 30 uV and 20 uV at VPK) and followed the input at
-20 mV, so a trip point within 30 uV of the bisection's bracket was missed by a ramp that reached only 0.05 mV past
-it. The ramp now reaches 0.25 mV past each end.
+``signoff sim signoff/window.toml overdrive --corner ss_hot_low --schematic -D trtol=1`` gave the same trip points,
+ratio and hysteresis as trtol 7, and decision times within 0.01 ns, at 839 s of CPU against 483 s. Before the hold
+PMOS of the SR latch's gates and the self-timed latch phase (commit e3311bd, trtol 1) the search found no upper trip
+point at ss_hot_low, because the comparator repeated its previous decision by more than 0.25 mV, and at trtol 7 the
+flags flipped within one time step at ss_hot_low and fs_hot_high.
 
 With the summing-node switches of W 1 and 2 um (commit 1f46d82) both trip points lay 2.4 to 2.5 mV below
-VREF (1 + k) at ss_hot_low, because auto-zero left 0.6 to 0.9 mV on the summing nodes there. With the switches of
-4 and 8 um, the tail current doubled, the shorter reset and the cross-coupled ratio of 0.7, every corner lies between
-0.125 mV and 0.975 mV above it. The design review gives the steps and the runs that led to them.
+VREF (1 + k) at ss_hot_low, because auto-zero left 0.6 to 0.9 mV on the summing nodes there. The design review
+gives the steps and the runs that led to the present sizes.
 
-The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, was
-run with ``signoff sim signoff/design.toml thresholds --schematic --samples 0`` at commit 5ae14ed and stopped after
-two of its ten runs. It gave 0.575 mV, 0.375 mV and 1.586 dB at tt and 1 MHz, the same as the overdrive bench without
-the counter on that netlist, and 0.575 mV, 0.275 mV and 1.588 dB at ss_hot_low and 100 kHz. At commit 4d5906a it
-was run at tt alone (``--corner tt``) and gave 0.625 mV, 0.375 mV and 1.587 dB at both 100 kHz and 1 MHz, again the
-figures of the overdrive bench. The other four corners have not been run on that netlist.
+The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, runs
+outside CI. ``signoff sim signoff/design.toml thresholds --schematic -j 4`` on the netlists of commit 645a313 gave:
 
-Forty Monte Carlo samples of the offset bench at tt (``signoff sim signoff/design.toml offset --schematic --samples
-40``, commit 4d5906a) gave 38 values. In sample 2 the lower comparator's flag was already high at the start of its
-ramp, so a decision inside the bracket differed from one 0.25 mV outside it, and in sample 29 ngspice stopped at
-57.5 us with a time step too small on the bench's VPK source. signoff therefore reports the three rows as not
-measured. The other 38 samples give these figures:
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clock
+     - upper (mV)
+     - lower (mV)
+     - ratio (dB)
+   * - tt
+     - 100 kHz
+     - 0.375
+     - 0.425
+     - 1.5811
+   * - tt
+     - 1 MHz
+     - 0.425
+     - 0.475
+     - 1.5810
+   * - ss_hot_low
+     - 100 kHz
+     - 0.375
+     - 0.375
+     - 1.5822
+   * - ss_hot_low
+     - 1 MHz
+     - 0.375
+     - 0.425
+     - 1.5811
+   * - sf_cold_low
+     - 100 kHz
+     - 0.225
+     - 0.225
+     - 1.5828
+   * - sf_cold_low
+     - 1 MHz
+     - 0.225
+     - 0.275
+     - 1.5817
+   * - ff_cold_high
+     - 100 kHz
+     - 0.475
+     - 0.475
+     - 1.5819
+   * - ff_cold_high
+     - 1 MHz
+     - 0.475
+     - 0.525
+     - 1.5808
+   * - fs_hot_high
+     - 100 kHz
+     - 0.575
+     - 0.625
+     - 1.5804
+   * - fs_hot_high
+     - 1 MHz
+     - 0.625
+     - 0.675
+     - 1.5802
+
+Every figure meets offset_upper_corners, offset_lower_corners (within 3 mV) and window_ratio (1.3 dB to 1.7 dB) on
+the schematic, and at 1 MHz each is the overdrive bench's figure without the counter, so the counter's coupling
+through the package model moved no trip point by a step of the search (0.05 mV).
+
+Forty Monte Carlo samples of the offset bench at tt (``signoff sim signoff/design.toml offset --corner tt
+--schematic``, netlists of commit 645a313, trtol 7) gave 39 values. In sample 13 ngspice stopped at 2.50 us, about
+2 ns after a rising CLK edge of the wake-up, with a time step too small at the bench's VPK source, so signoff reports
+the three rows as not measured. The deck of sample 13, rerun by hand at trtol 1, finished and gave -0.375 mV,
+0.575 mV and 1.564 dB (415 s of CPU), so the stop comes with the looser time-step control of trtol 7. The other 39
+samples give these figures:
 
 .. list-table::
    :header-rows: 1
@@ -296,34 +390,37 @@ measured. The other 38 samples give these figures:
      - mean + 3 sigma
      - limits
    * - upper trip point (mV)
-     - 0.575
-     - 0.613
-     - -1.263
-     - 2.413
+     - 0.449
+     - 0.663
+     - -1.541
+     - 2.439
      - -3 to 3
    * - lower trip point (mV)
-     - 0.281
-     - 0.680
-     - -1.760
-     - 2.321
+     - 0.501
+     - 0.738
+     - -1.713
+     - 2.715
      - -3 to 3
    * - window ratio (dB)
-     - 1.588
-     - 0.016
-     - 1.539
-     - 1.637
+     - 1.581
+     - 0.020
+     - 1.520
+     - 1.642
      - 1.3 to 1.7
 
-The sigmas are close to the 0.68 mV and 0.61 mV that the capacitor mismatch alone gives by the record.
+The sigmas are close to the 0.68 mV and 0.61 mV that the capacitor mismatch alone gives by the record. No sample
+started a ramp with its flag already high, which 3 of 40 samples did before the hold PMOS.
 
 The drawn ratio is 1.584 dB. The hand figures of the sizing record agree: the trip points lie within 0.7 mV of
-VREF (1 + k) at tt, and the decision at 50 mV took 2.80 ns against the estimate of 3.00 ns. The project rows
-hand_trip_upper, hand_trip_lower and hand_decision hold these at tt in every sign-off run.
+VREF (1 + k) at every corner, and the decision at 50 mV took 3.18 ns at tt against the estimate of 3.32 ns. The
+project rows hand_trip_upper, hand_trip_lower and hand_decision hold these at tt, and hysteresis and autozero hold
+the comparator's memory and the auto-zero time at every corner, in every sign-off run.
 
 CI budget
 ---------
 
-The times are the CPU seconds of one run of the schematic, measured under ``taskset -c 0,1``.
+The times are the user CPU seconds that ``/usr/bin/time`` gave for ``signoff sim`` on the netlists of commit
+645a313 at trtol 7, on a machine of eight cores with other simulations running, not pinned with taskset.
 
 .. list-table::
    :header-rows: 1
@@ -335,53 +432,56 @@ The times are the CPU seconds of one run of the schematic, measured under ``task
      - in CI
    * - offset_upper_mc, offset_lower_mc, window_ratio_mc (offset bench, 40 samples)
      - 40
-     - 274
-     - 10,960
+     - 294
+     - 11,743
      - no
    * - az_cap_eighth (offset bench again)
      - 40
-     - 274
-     - 10,960
+     - 294
+     - 11,743
      - no
    * - offset and window_ratio corners (thresholds bench with the counter, 5 corners by 2 clocks)
      - 10
-     - about 1,000
-     - about 10,000
+     - 874
+     - 8,741
      - no
    * - ladder_unit (thresholds bench again)
      - 10
-     - about 1,000
-     - about 10,000
+     - 874
+     - 8,741
      - no
-   * - decision_time and the hand rows (overdrive bench, 5 corners)
+   * - decision_time, the hand rows, hysteresis and autozero (overdrive bench, 5 corners)
      - 5
-     - 475
-     - 2,375
+     - 458 to 483
+     - about 2,400
      - yes
    * - latch_tail (overdrive bench again)
      - 5
-     - 475
-     - 2,375
+     - 458 to 483
+     - about 2,400
      - no, the fault cannot fail its row
 
-The offset figure is ``signoff sim signoff/design.toml offset --schematic --samples 2 -j 1`` at commit 5ae14ed,
-547 s of user time for both samples. The overdrive figure is the mean of the five runs of ``signoff sim
-signoff/window.toml overdrive --schematic --samples 0 -j 2`` at commit 7d75d37, 456 s to 497 s each. Both ran while
-other simulations used the remaining six cores. The thresholds figure is the user time of signoff sim for its two tt
-runs at commit 5b65f2c (2,037 s for both), not a pinned run; at commit 5ae14ed a thresholds run took 1,700 s to
-1,770 s of wall time on a loaded machine. The plan's budget is 30 s for one offset sample, and a run here takes nine
-times that, most of it spent in about 365 transistors at 0.5 ms to 1 ms of CPU per time point. The Monte Carlo rows
-and their fault alone would take about 6 hours of CPU. The whole of ``bash .ci/run`` took 2,009 s under
-``taskset -c 0,1`` on a clean clone of commit 3ce3349, while other simulations ran. Until the block simulates
-faster, the thresholds and offset benches are configured in ``signoff/design.toml``, which includes
-``signoff/window.toml`` and adds them, for ``signoff sim signoff/design.toml BENCH`` while designing.
+The offset figure is ``signoff sim signoff/design.toml offset --corner tt --schematic``, 11,743 s for its 40
+samples. The overdrive figures are ``signoff sim signoff/window.toml overdrive --corner ss_hot_low --schematic``
+(483 s) and the same at fs_hot_high (458 s); at ss_hot_low with trtol 1 the run took 839 s. The thresholds figure is
+``signoff sim signoff/design.toml thresholds --schematic -j 4``, 8,741 s for its ten runs. The whole of
+``signoff run signoff/window.toml`` (layout checks, the overdrive bench at five corners and three faults) took
+2,861 s, and pytest 92 s.
+
+CI has 14,000 s of CPU. The overdrive bench and the rest of CI take about 3,500 s, and the offset Monte Carlo alone
+would take 11,743 s more, so neither the offset nor the thresholds bench fits beside it, and the plan's budget of
+30 s for an offset sample is missed by a factor of ten. The thresholds and offset benches are configured in
+``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for ``signoff sim
+signoff/design.toml BENCH`` while designing.
 
 Shorter runs
 ~~~~~~~~~~~~
 
 Each setting below was tried on the first 30 us of the offset deck at tt (18 periods of wake-up and 12 of search),
 on the netlist of commit 1f46d82 with ngspice 45 on one thread, as copies of the run deck that signoff wrote with
-the options edited by hand. The first line is the setting that every bench uses.
+the options edited by hand. The first line is the setting the benches used until the search's register became
+analog and the end of the latch phase race-free (W6 of the design review). They now run with reltol 1e-4, gear
+and trtol 7.
 
 .. list-table::
    :header-rows: 1
@@ -420,3 +520,18 @@ reltol 1e-3 and chgtol 1e-16 or 1e-17, the trip points at tt came out as with re
 full offset run took 217 s to 285 s against 210 s with reltol 1e-4, and the latches still changed state at
 ss_hot_low. No setting that keeps the figures right ran
 faster than the reference, so the runs of the offset and thresholds benches stay about ten times the plan's budget.
+
+The KLU solver was tried again on the overdrive deck of commit 645a313 at ss_hot_low, with the analog search
+register, as hand-edited copies of the run deck (3 or 12 periods, one thread each). It found the operating point in
+the same 182 iterations as the default sparse solver, but from the supply ramp on it took about ten times as many
+Newton iterations per time point, and a run of 3 periods did not finish in 900 s where the sparse solver took 15 s.
+The slowdown appeared when the bench's VPK source read a node that a controlled current source charges (the held
+offsets of the search), with linear G and E sources in place of the behavioural ones as well, and not with VPK held
+fixed. With ``pivrel=0.5`` KLU ran the 12 periods in 45.8 s against 51.2 s with the sparse solver, and the
+waveforms agreed except for flag and SAZ edges (3.2 mV and 14 mV at single points).
+
+A full run with ``klu pivrel=0.5`` added to the options (``signoff sim signoff/window.toml overdrive --schematic``
+on a copy of commit 645a313) gave the same figures as the sparse solver at four corners, to 0.0002 ns, and at
+sf_cold_low stopped at 3.0015 us with a time step too small on VDDA, about 2 ns after a rising CLK edge of the
+wake-up. The offset sample that stopped at trtol 7 (section Results on the schematic) did so 2 ns after a rising
+edge as well. The benches keep the sparse solver.
