@@ -97,8 +97,9 @@ is held for at least 230 ns of auto-zero before the next sample at 1 MHz. Each r
 The bisection covers trip points within 8 mV of nominal and the ramp 0.25 mV more, which is enough for the hand
 rows at 5 mV. A trip point further out is missed, and the run fails with no figure for that comparator.
 
-The ramp reaches past the bracket because the latch holds its last decision against a small input. On the window
-schematic at ff_cold_high the latch repeated its previous decision against inputs of +0.6 mV and -0.4 mV, about
+The ramp reaches past the bracket because a latch can hold its last decision against a small input. Before the hold
+PMOS of the SR latch's gates (W7 of the design review), on the window schematic at ff_cold_high the latch repeated
+its previous decision against inputs of +0.6 mV and -0.4 mV, about
 30 uV and 20 uV at VPK, and followed the input at 20 mV. With a ramp of only 0.05 mV past the bracket, a trip point by
 the bracket's edge was missed. A memory larger than the 0.25 mV reach can also turn the last bisection read, so that
 the ramp misses the trip point. On the stand-in, 0.46 mV of hysteresis did so for a trip point 1.32 mV above nominal.

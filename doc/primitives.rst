@@ -271,6 +271,11 @@ of the smaller capacitor are placed in pairs mirrored through the centre of the 
 those already placed, so that the centroids of both capacitors lie at the centre. The map is refused when the counts
 cannot be mirrored.
 
+``symmetric_map(rows, columns, counts)`` does the same for two capacitors of any unit counts, such as the
+comparator's C_th and C_in. A capacitor of odd count takes the centre place where the map has one, and otherwise its
+odd unit sits next to the centre with a dummy in the mirrored place. The sizing script reads it for the comparator's
+summing-node map.
+
 Every array cell is named with the prefix ``mimarray_``, and the MIM-shield check finds arrays by that prefix.
 
 Rules used

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from abelock.layout import comparator, floorplan
+from abelock.layout import comparator, mim
 from abelock.layout.mim import DUMMY
 from abelock.sizing import window
 
@@ -73,7 +73,7 @@ def test_a_size_patch_changes_schematic_and_layout(tmp_path):
                                             ({"A": 13, "B": 14}, 0), ({"A": 3, "B": 23}, 2)])
 def test_symmetric_map_mirrors_each_capacitor_through_the_centre(counts, lonely):
     rows, columns = 3, 9
-    assignment = floorplan.symmetric_map(rows, columns, counts)
+    assignment = mim.symmetric_map(rows, columns, counts)
     text = "".join(assignment)
     for symbol, count in counts.items():
         assert text.count(symbol) == count
@@ -85,7 +85,7 @@ def test_symmetric_map_mirrors_each_capacitor_through_the_centre(counts, lonely)
 
 
 def test_lower_comparator_keeps_one_dummy_opposite_its_odd_unit():
-    assignment = floorplan.symmetric_map(3, 9, {"T": 5, "I": 21})
+    assignment = mim.symmetric_map(3, 9, {"T": 5, "I": 21})
     assert assignment[1][4] == "T"
     spare = [(i, j) for i, line in enumerate(assignment) for j, symbol in enumerate(line) if symbol == DUMMY]
     assert len(spare) == 1
@@ -97,7 +97,7 @@ def test_lower_comparator_keeps_one_dummy_opposite_its_odd_unit():
                                                    (3, 3, {"A": 0, "B": 9}), (3, 9, {"A": 4, "B": 4})])
 def test_symmetric_map_refuses_what_does_not_fit(rows, columns, counts):
     with pytest.raises(ValueError):
-        floorplan.symmetric_map(rows, columns, counts)
+        mim.symmetric_map(rows, columns, counts)
 
 
 def channel(*stubs):

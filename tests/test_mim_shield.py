@@ -22,7 +22,7 @@ def run(capsys, *paths):
     return status, capsys.readouterr().out.splitlines()
 
 
-@pytest.mark.parametrize("name", ["shield_ok", "hole_outside"])
+@pytest.mark.parametrize("name", ["shield_ok", "hole_outside", "left_via4_off"])
 def test_whole_shield_passes(cases, capsys, name):
     status, lines = run(capsys, cases[name])
     assert status == 0, lines
@@ -51,6 +51,15 @@ def test_ring_case_keeps_the_pads_via4(cases):
     layout.read(str(cases["ring_via4_off"]))
     vias = layout.top_cell().begin_shapes_rec(layout.layer(*rules.VIA4))
     assert not db.Region(vias).is_empty()
+
+
+def test_one_side_case_lost_only_some_via4(cases):
+    counts = {}
+    for name in ("shield_ok", "left_via4_off", "ring_via4_off"):
+        layout = db.Layout()
+        layout.read(str(cases[name]))
+        counts[name] = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*rules.VIA4))).count()
+    assert counts["ring_via4_off"] < counts["left_via4_off"] < counts["shield_ok"]
 
 
 def test_slot_between_rows_opens_no_unit(cases, capsys):

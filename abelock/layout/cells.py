@@ -6,32 +6,10 @@ from . import rules as r
 from .draw import bounds, label, place, rect
 from .fet import fet
 from .matched import cascoded_mirror, common_centroid_pair
-from .rings import deep_nwell_clearance, deep_nwell_ring, guard_ring, tap_bar
+from .rings import deep_nwell_clearance, deep_nwell_ring, guard_ring, reach, tap_bar
 from .mim import TEST_CELLS as MIM_TEST_CELLS
 
-# least distance from a device's shapes to the edge of a tap that faces it
-CLEARANCE = {
-    r.DIFF: r.DIFF_TAP_SPACE_HV,
-    r.POLY: r.POLY_DIFF_SPACE,
-    r.LI: r.LI_SPACE - r.LICON_DIFF_ENCLOSURE_ONE,
-    r.MET1: r.MET1_SPACE - r.MET1_MCON_ENCLOSURE,
-    r.HVNTM: r.HVNTM_ENCLOSURE,
-}
-OPPOSITE_IMPLANT = {"n": r.PSDM, "p": r.NSDM}
 LABELS = {r.MET1: r.MET1_LABEL, r.MET2: r.MET2_LABEL}
-
-
-def reach(cell, kind):
-    """(left, bottom, right, top): how far a tap for a device of this kind must keep from the cell's origin."""
-    layers = dict(CLEARANCE)
-    layers[OPPOSITE_IMPLANT[kind]] = r.IMPLANT_ENCLOSURE
-    edges = []
-    for layer, space in layers.items():
-        box = bounds(cell, {layer})
-        if box:
-            edges.append((box[0] - space, box[1] - space, box[2] + space, box[3] + space))
-    return (-r.snap_up(-min(e[0] for e in edges)), -r.snap_up(-min(e[1] for e in edges)),
-            r.snap_up(max(e[2] for e in edges)), r.snap_up(max(e[3] for e in edges)))
 
 
 def finish(top, ports, nets, netlist, name):

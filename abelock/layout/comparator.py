@@ -9,12 +9,11 @@ import gdstk
 
 from ..sizing import window as sizing
 from . import rules as r
-from .cells import reach
 from .draw import Port, Primitive, bounds, label, rect, square
 from .fet import fet
 from .matched import TRACK, common_centroid_pair
 from .mim import MIM_PREFIX, mim_array
-from .rings import RING_PREFIX, across, guard_ring
+from .rings import RING_PREFIX, across, guard_ring, reach
 
 # wires: metal-2 stubs up from the devices, metal-3 tracks along the channels, metal-4 columns across them
 STUB = r.snap(r.VIA2_SIZE + 2 * 0.04)

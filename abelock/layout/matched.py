@@ -7,7 +7,7 @@ import gdstk
 from . import rules as r
 from .draw import Port, Primitive, bounds, rect, row, square
 from .fet import CONTACT_GATE, MODELS
-from .rings import RING_PREFIX, guard_ring
+from .rings import RING_PREFIX, guard_ring, reach
 
 PAIR_PREFIX = "ccpair_"
 MIRROR_PREFIX = "cmirror_"
@@ -315,7 +315,6 @@ class Builder:
 
     def ring(self, net):
         """Close a guard ring around everything drawn, tie the rail straps and buses to it, and mark thick oxide."""
-        from .cells import reach
         left, bottom, right, top = reach(self.cell, self.kind)
         routed = bounds(self.cell, {r.MET2, r.MET3})
         if routed:

@@ -3,7 +3,7 @@
 import gdstk
 
 from . import rules as r
-from .draw import Port, Primitive, rect, row
+from .draw import Port, Primitive, bounds, rect, row
 
 RING_PREFIX = "guardring_"
 CORNER_LICON = 0.12
@@ -142,3 +142,27 @@ def _implant_and_wells(cell, kind, x0, y0, x1, y1, well, width=None):
         else:
             loop(cell, r.NWELL, x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure, width + 2 * enclosure)
     rect(cell, r.HVI, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+# least distance from a device's shapes to the edge of a tap that faces it
+CLEARANCE = {
+    r.DIFF: r.DIFF_TAP_SPACE_HV,
+    r.POLY: r.POLY_DIFF_SPACE,
+    r.LI: r.LI_SPACE - r.LICON_DIFF_ENCLOSURE_ONE,
+    r.MET1: r.MET1_SPACE - r.MET1_MCON_ENCLOSURE,
+    r.HVNTM: r.HVNTM_ENCLOSURE,
+}
+OPPOSITE_IMPLANT = {"n": r.PSDM, "p": r.NSDM}
+
+
+def reach(cell, kind):
+    """(left, bottom, right, top): how far a tap for a device of this kind must keep from the cell's origin."""
+    layers = dict(CLEARANCE)
+    layers[OPPOSITE_IMPLANT[kind]] = r.IMPLANT_ENCLOSURE
+    edges = []
+    for layer, space in layers.items():
+        box = bounds(cell, {layer})
+        if box:
+            edges.append((box[0] - space, box[1] - space, box[2] + space, box[3] + space))
+    return (-r.snap_up(-min(e[0] for e in edges)), -r.snap_up(-min(e[1] for e in edges)),
+            r.snap_up(max(e[2] for e in edges)), r.snap_up(max(e[3] for e in edges)))

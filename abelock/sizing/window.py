@@ -264,7 +264,7 @@ def comparator_parts(s):
 
 def capacitor_map(s):
     """Rows of the summing nodes' array: C_th (T) and C_in (I) point-symmetric, the dummy (D) in columns beside them."""
-    from ..layout.floorplan import symmetric_map
+    from ..layout.mim import symmetric_map
     rows = -(-(s["c_in"] + s["c_th"]) // COLUMNS)
     dummy = dummy_units(s)
     if dummy % rows:

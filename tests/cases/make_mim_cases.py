@@ -98,6 +98,15 @@ def ring_via4_off():
     return cell
 
 
+def left_via4_off():
+    """The via4 of the ring's left side removed, those of the other three sides kept."""
+    cell = array()
+    boxes = [polygon.bounding_box() for polygon in on_layer(cell, rules.MET4)]
+    left = min(box[0][0] for box in boxes)
+    cell.remove(*[via for via in on_layer(cell, rules.VIA4) if centre(via)[0] - left < RING])
+    return cell
+
+
 def no_ring():
     """The metal-4 side ring removed, every via4 kept."""
     cell = array()
@@ -121,6 +130,7 @@ CASES = {
     "hole_overlap": lambda: holed(rules.GRID),
     "no_via4": no_via4,
     "ring_via4_off": ring_via4_off,
+    "left_via4_off": left_via4_off,
     "no_ring": no_ring,
     "no_array": no_array,
 }
