@@ -229,13 +229,55 @@ The two halves of each pair are routed symmetrically inside the primitive. The c
 each other: the preamplifier loads and the StrongARM devices are placed in mirrored order in their rows, but their
 stubs land on tracks in the order the channel assigns them, so the wiring of the two halves differs in length.
 
-The extracted comparator has not been simulated against its schematic to the end. The window with the extracted RC
-comparator_pair did not finish an overdrive run at tt within the time set for it. Runs in which parts of the
-extracted wiring capacitance were added as lumped capacitors to the schematic of commit ee0026c (build/xcmp_*, not
-committed) moved
-both trip points at tt by up to 6.4 mV when the latch nodes' wiring was added, and by 0.25 mV for the summing nodes'
-wiring alone. These runs were made while designing and their set-up was not reviewed, so the figures are leads, not
-results, and the comparison stays listed as abelock:study:extracted_comparator.
+The C-extracted comparator_pair was simulated in place of its schematic inside the window at tt. The run deck
+that ``signoff run signoff/window.toml`` wrote for the overdrive bench at tt on the tree of commit 645a313 was
+copied, the schematic comparator_pair in its cells.spice replaced by signoff's extracted netlist of the same run
+(615 capacitors, no resistors), and the copy run with ngspice and measured with ``benches/measure.py overdrive``
+(723 s of CPU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+     - difference
+   * - upper trip point (mV)
+     - 0.425
+     - -1.025
+     - -1.45
+   * - lower trip point (mV)
+     - 0.475
+     - -0.875
+     - -1.35
+   * - window ratio (dB)
+     - 1.5810
+     - 1.5841
+     - +0.003
+   * - decision at 5 mV (ns)
+     - 3.60
+     - 6.35
+     - +2.75
+   * - decision at 50 mV (ns)
+     - 3.18
+     - 5.40
+     - +2.22
+   * - hysteresis (mV)
+     - 0
+     - 0.05
+     - one step of the ramp
+   * - shortest auto-zero (ns)
+     - 496.0
+     - 492.6
+     - -3.4
+
+Both trip points moved down by about the same amount, so the ratio held, which points to charge that reaches one
+summing node from the wiring (the negative node, with its 0.50 pF dummy, is nine times as sensitive as the positive
+one) rather than to the capacitor ratio. The decision time grew by the wiring capacitance of the latch and flag
+nodes. Neither cause was isolated by a run. With the Monte Carlo sigma of the schematic (0.66 mV), the extracted
+upper trip point would reach -3.0 mV at three sigma, on the offset_upper_mc limit, so the extracted comparator may
+miss the offset rows (abelock:study:extracted_comparator in signoff/pending). The resistive view is not built
+(W5 of the design review).
 
 Results on the schematic
 ------------------------
@@ -298,7 +340,8 @@ reports the difference as the hysteresis.
      - 495.2
 
 ``signoff sim signoff/window.toml overdrive --corner ss_hot_low --schematic -D trtol=1`` gave the same trip points,
-ratio and hysteresis as trtol 7, and decision times within 0.01 ns, at 839 s of CPU against 483 s. Before the hold
+ratio and hysteresis as trtol 7, and decision times within 0.01 ns, at 839 s of CPU against 483 s. The same at
+fs_hot_high gave the same figures with decision times within 0.005 ns, at 901 s against 458 s. Before the hold
 PMOS of the SR latch's gates and the self-timed latch phase (commit e3311bd, trtol 1) the search found no upper trip
 point at ss_hot_low, because the comparator repeated its previous decision by more than 0.25 mV, and at trtol 7 the
 flags flipped within one time step at ss_hot_low and fs_hot_high.
