@@ -310,8 +310,9 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - high
      - The latch phase ends once both SR latches hold a decision, with a 70 ns time-out for a comparator that does
        not decide. The shortest auto-zero phase is reported by the overdrive bench as ``autozero_ns``.
-     - project row autozero at every corner; the cold crossing runs are not built yet
-       (abelock:study:crossings)
+     - project row autozero at every corner; the crossings of signoff/crossings.toml, run outside CI, kept at
+       least 496 ns at the cold ones. A preamplifier offset of 10 mV still leaves up to 1.1 mV at VPK
+       (abelock:study:preamp_residual)
    * - W2
      - The bias start-up was one pulse of about 7 ns at the end of reset, which a fast corner could miss.
      - high
@@ -344,7 +345,7 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - high
      - The search's register is analog (behavioural sources in the bench). The StrongARM resets four inverters, a
        NOR and an inverter after LATCHB has closed the SR latch's gates, so the benches run at trtol 7 with the
-       same figures as at trtol 1 and about 0.6 times the CPU. KLU is not used, because with the analog register
+       same figures as at trtol 1 at ss_hot_low and fs_hot_high, for about 0.55 times the CPU. KLU is not used, because with the analog register
        it needed about ten times the Newton iterations of the sparse solver, and with ``pivrel=0.5`` it stopped at
        sf_cold_low (doc/window.rst, section Shorter runs).
      - abelock:study:ci_budget; the short forms of the benches are not built yet

@@ -454,6 +454,75 @@ samples give these figures:
 The sigmas are close to the 0.68 mV and 0.61 mV that the capacitor mismatch alone gives by the record. No sample
 started a ramp with its flag already high, which 3 of 40 samples did before the hold PMOS.
 
+Corner crossings and the preamplifier's offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/crossings.toml adds the crossings that CI leaves out. ``signoff sim signoff/crossings.toml overdrive
+--schematic --corner ss_cold_low,sf_cold_high_res_high,ff_cold_high_res_high -j 3`` on the netlists of commit
+645a313 (1,712 s of CPU for the three runs) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - upper (mV)
+     - lower (mV)
+     - decision at 5 mV (ns)
+     - hysteresis (mV)
+     - shortest auto-zero (ns)
+   * - ss, -40 C, 3.0 V
+     - 0.175
+     - 0.225
+     - 4.09
+     - 0
+     - 496.2
+   * - sf, -40 C, 3.6 V, R and C high
+     - 0.225
+     - 0.225
+     - 2.83
+     - 0
+     - 497.1
+   * - ff, -40 C, 3.6 V, R and C high
+     - 0.375
+     - 0.375
+     - 2.65
+     - 0
+     - 497.2
+
+CROSSINGS_HOT
+
+The share of a preamplifier offset that auto-zero leaves was probed with ``python tests/cases/preamp_offset_probe.py
+RUN SPICEINIT OUT``, which copies an overdrive run folder of signoff with a 10 mV source in series with each
+comparator's positive preamplifier input. Each copy was run with ngspice and measured with ``benches/measure.py
+overdrive``, and the figures below are the trip points minus those of the same deck without the source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - upper (mV)
+     - lower (mV)
+   * - tt
+     - -1.00
+     - -1.00
+   * - sf_cold_low
+     - -0.75
+     - -0.75
+   * - ss, -40 C, 3.0 V
+     - -1.10
+     - -1.05
+   * - sf, -40 C, 3.6 V, R and C high
+     - -0.25
+     - -0.25
+   * - ff, -40 C, 3.6 V, R and C high
+     - -0.10
+     - -0.10
+
+The self-timed latch phase removed the collapse at cold that the first review found (3.1 to 3.3 mV at sf_cold_low),
+but 10 mV at the preamplifier still leaves up to 1.1 mV at VPK at the slow and typical corners, against 0.5 mV asked,
+which points to the preamplifier's settling within auto-zero. No change was tried, and the figure stays listed as
+abelock:study:preamp_residual.
+
 The drawn ratio is 1.584 dB. The hand figures of the sizing record agree: the trip points lie within 0.7 mV of
 VREF (1 + k) at every corner, and the decision at 50 mV took 3.18 ns at tt against the estimate of 3.32 ns. The
 project rows hand_trip_upper, hand_trip_lower and hand_decision hold these at tt, and hysteresis and autozero hold

@@ -9,7 +9,8 @@ its cell, its port positions and its netlist lines, and each is signed off throu
 The window block exists as a schematic, written by the sizing script ``abelock.sizing.window`` (doc/window.rst).
 Its two comparators and the comparator pair are laid out by ``abelock.layout.comparator`` from the same size record,
 and the rest of the block has no layout yet. The thresholds, offset and overdrive benches (doc/benches.rst) run on it; CI runs the overdrive
-bench, and the other two run through signoff/design.toml while designing, because they do not fit the CI budget yet.
+bench, and the other two run through signoff/design.toml while designing, because they do not fit the CI budget yet. signoff/crossings.toml adds the corner crossings that CI leaves out,
+for `signoff sim signoff/crossings.toml BENCH --corner NAME` while designing.
 signoff/pending lists everything that is still open.
 
 ## Set-up
