@@ -323,9 +323,11 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - The power-on detector was an RC of about 0.25 us, so a slow VDDA ramp or a dip released the wake-up count
        and let the flags toggle.
      - high
-     - A VDDA level detector with hysteresis and BIAS_GOOD hold the count in reset. Runs of the bias cell alone,
-       not committed, released it between 2.46 V and 2.82 V over the five corners.
-     - not built yet: the startup bench (window:spec:flag_integrity)
+     - A VDDA level detector with hysteresis and BIAS_GOOD hold the count in reset, and release it for good
+       between 2.53 V and 2.72 V over the five corners. At ss_hot_low and fs_hot_high both are also high for a while
+       near 1.1 V, before the bias starts, and two changes tried did not remove that (doc/window.rst, Block).
+     - still open: abelock:study:low_supply_release; the startup bench is not built yet
+       (window:spec:flag_integrity)
    * - W4
      - The MIM-shield check passed a shield joined to its metal-4 ring only through the dummy pads' via4.
      - medium

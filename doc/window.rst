@@ -108,12 +108,48 @@ cross-coupled NOR pair. A ripple counter of three ``hv_dffr`` counts four fallin
 ends and enables the flags. UP is the lower comparator's decision and the upper's complement, DOWN the reverse, so
 the two are never high together.
 
-The supply, startup and powerdown benches are not built yet, so start-up after a slow supply ramp, VDDA_OK's level
-at each corner and the powerdown current have no figure of a bench. Runs of the bias cell alone with VDDA ramped at
-each of the five corners, made while designing at the working tree of commit c24530e and not committed, released
-VDDA_OK between 2.46 V and 2.82 V, below the 3.0 V of the specification's lowest supply, and gave preamplifier tails
-of 2.2 uA to 6.7 uA against the 4.8 uA of the record; the reference at tt was about 0.3 uA against the record's
-0.4 uA.
+The supply, startup and powerdown benches are not built yet. ``python tests/cases/bias_probe.py RUN SPICEINIT
+build/netlist/window.spice OUT`` writes a deck of the bias cell alone at the corner of a signoff run folder, with
+VDDA and RUN ramped from 0 V in 20 us and both tails sinking into 1 V. Run on the netlist of commit 645a313 with the
+overdrive run folders of each corner, it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail (uA)
+     - VDDA_OK up for good at (V)
+     - VDDA_OK and BIAS_GOOD both high early
+   * - tt
+     - 3.64
+     - 2.61
+     - no (VDDA_OK alone for 0.06 us at 1.36 V)
+   * - ss_hot_low
+     - 4.46
+     - 2.72
+     - from 1.06 V to 1.27 V
+   * - ff_cold_high
+     - 3.05
+     - 2.53
+     - no (VDDA_OK alone for 0.02 us at 1.40 V)
+   * - sf_cold_low
+     - 2.23
+     - 2.54
+     - no (VDDA_OK alone for 0.02 us at 1.47 V)
+   * - fs_hot_high
+     - 5.54
+     - 2.71
+     - from 1.09 V to 1.20 V
+
+The tails lie 54 % below to 15 % above the 4.8 uA of the record. Below about 1.3 V nothing in the bias cell carries
+current, and at 125 C the leakage of the level detector's read device and the start-up's weak pull-up leave both
+VDDA_OK and BIAS_GOOD high for a while, so the wake-up count is released at about 1.1 V until the bias starts and
+resets it. On a slow ramp that window lasts long enough for the count to finish, if the logic counts at that
+supply. Two changes were tried on a copy and not kept: a weak pull-up on the detector's output node removed the
+short pulses at tt, ff_cold_high and sf_cold_low and raised the level to 2.62 V to 2.82 V, but left the hot
+corners at 1.04 V to 1.27 V and 0.77 V to 1.15 V; a read path that also needs the reference's gate voltage left them
+at 1.12 V to 1.20 V and 0.71 V to 1.11 V and raised the level to 2.87 V at the hot corners, too near the 3.0 V of
+the lowest supply. W3 of the design review stays open.
 
 Sizing
 ------
@@ -271,13 +307,42 @@ copied, the schematic comparator_pair in its cells.spice replaced by signoff's e
      - 492.6
      - -3.4
 
-Both trip points moved down by about the same amount, so the ratio held, which points to charge that reaches one
-summing node from the wiring (the negative node, with its 0.50 pF dummy, is nine times as sensitive as the positive
-one) rather than to the capacitor ratio. The decision time grew by the wiring capacitance of the latch and flag
-nodes. Neither cause was isolated by a run. With the Monte Carlo sigma of the schematic (0.66 mV), the extracted
-upper trip point would reach -3.0 mV at three sigma, on the offset_upper_mc limit, so the extracted comparator may
-miss the offset rows (abelock:study:extracted_comparator in signoff/pending). The resistive view is not built
-(W5 of the design review).
+Two more copies kept only some of the extracted capacitors: those with a terminal on a summing node (70 of 615),
+and those with a terminal on a StrongARM node (ZP, ZN, XP, XN, XT) or an SR-latch output or input (323 of 615).
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitors kept
+     - upper (mV)
+     - lower (mV)
+     - decision at 5 mV (ns)
+   * - none (schematic)
+     - 0.425
+     - 0.475
+     - 3.60
+   * - summing nodes
+     - 1.375
+     - 1.375
+     - 3.58
+   * - latch nodes
+     - -2.075
+     - -1.875
+     - 6.75
+   * - all
+     - -1.025
+     - -0.875
+     - 6.35
+
+The summing nodes' wiring moves both trip points up by about 0.9 mV and leaves the decision time alone, while the
+latch wiring moves them down by about 2.4 mV and adds 3.2 ns, so the two partly cancel. The latch nodes' wiring
+is not the same in the two halves (the channels assign tracks in their own order). An offset of the StrongARM
+reaches VPK divided only by the preamplifier's gain, because output offset storage does not cancel it, which is the
+likely path, though no run has separated it from the flag path's delay. With
+the Monte Carlo sigma of the schematic (0.66 mV), the extracted upper trip point would reach -3.0 mV at three sigma,
+on the offset_upper_mc limit, so the extracted comparator may miss the offset rows. Matching the latch halves'
+wiring is the next layout change (abelock:study:extracted_comparator in signoff/pending). The resistive view is not
+built (W5 of the design review).
 
 Results on the schematic
 ------------------------
@@ -489,7 +554,46 @@ signoff/crossings.toml adds the crossings that CI leaves out. ``signoff sim sign
      - 0
      - 497.2
 
-CROSSINGS_HOT
+The hot crossings of the plan, ``signoff sim signoff/crossings.toml overdrive --schematic --corner
+ff_hot_low,ff_hot_res_low,fs_hot_res_low,ss_hot_res_low -j 2`` on the same netlists (1,829 s of CPU for the four runs),
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - upper (mV)
+     - lower (mV)
+     - decision at 5 mV (ns)
+     - hysteresis (mV)
+     - shortest auto-zero (ns)
+   * - ff, 125 C, 3.0 V
+     - 0.575
+     - 0.625
+     - 4.04
+     - 0
+     - 495.6
+   * - ff, 125 C, 3.3 V, R and C low
+     - 0.725
+     - 0.775
+     - 3.72
+     - 0
+     - 495.8
+   * - fs, 125 C, 3.3 V, R and C low
+     - 0.675
+     - 0.725
+     - 4.35
+     - 0
+     - 495.1
+   * - ss, 125 C, 3.0 V, R and C low
+     - 0.525
+     - 0.575
+     - 5.13
+     - 0
+     - 494.6
+
+Every crossing keeps the trip points within 0.8 mV of VREF (1 + k), no hysteresis and at least 494 ns of auto-zero.
+The supply-current crossings of the first review (R5) wait for the supply bench.
 
 The share of a preamplifier offset that auto-zero leaves was probed with ``python tests/cases/preamp_offset_probe.py
 RUN SPICEINIT OUT``, which copies an overdrive run folder of signoff with a 10 mV source in series with each

@@ -1,0 +1,68 @@
+"""Write a deck of the bias cell alone at the corner of a signoff run folder: VDDA ramps up, the tails sink into 1 V.
+
+Run it with ngspice in the folder it writes. It prints each tail current and the BIAS_GOOD and VDDA_OK levels at the
+end, and writes VDDA, VDDA_OK and BIAS_GOOD over the ramp to levels.txt.
+"""
+
+import argparse
+import pathlib
+import shutil
+
+DECK = """* bias cell probe
+{header}
+.include "{netlist}"
+.param ramp = {ramp}
+Vvdda vdda 0 PWL(0 0 {{ramp}} {{vdd}})
+Vrun run 0 PWL(0 0 {{ramp}} {{vdd}})
+Vstop stop 0 0
+Vtu tail_upper 0 1.0
+Vtl tail_lower 0 1.0
+Xbias run stop bp tail_upper tail_lower bias_good vdda_ok vdda 0 bias
+.tran 10n {{2*ramp}} 0 {{ramp/1000}}
+.control
+set num_threads=1
+run
+meas tran tail_upper find i(Vtu) at={end}
+meas tran tail_lower find i(Vtl) at={end}
+meas tran good find v(bias_good) at={end}
+meas tran level find v(vdda_ok) at={end}
+linearize v(vdda) v(vdda_ok) v(bias_good)
+wrdata levels.txt v(vdda) v(vdda_ok) v(bias_good)
+.endc
+.end
+"""
+
+
+def header(run_sp):
+    """The model and corner lines of a signoff run deck, up to its options and parameters."""
+    lines = []
+    for line in run_sp.splitlines()[1:]:
+        if line.startswith(".include") and "libs.tech" not in line:
+            break
+        if line.startswith((".subckt", "X", "V", "B")):
+            break
+        lines.append(line)
+    if not any(line.startswith(".param vdd") for line in lines):
+        raise ValueError("the run deck sets no vdd before its netlists")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python tests/cases/bias_probe.py")
+    parser.add_argument("run", type=pathlib.Path, help="a run folder written by signoff sim (run.sp)")
+    parser.add_argument("spiceinit", type=pathlib.Path, help="the .spiceinit that signoff wrote for the run")
+    parser.add_argument("netlist", type=pathlib.Path, help="build/netlist/window.spice")
+    parser.add_argument("out", type=pathlib.Path)
+    parser.add_argument("--ramp", type=float, default=20e-6, help="VDDA rise time in s")
+    args = parser.parse_args(argv)
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    shutil.copy(args.spiceinit, args.out / ".spiceinit")
+    deck = DECK.format(header=header((args.run / "run.sp").read_text()), netlist=args.netlist.resolve(),
+                       ramp=f"{args.ramp:g}", end=f"{2 * args.ramp * 0.99:g}")
+    (args.out / "run.sp").write_text(deck)
+    print(f"wrote {args.out / 'run.sp'}")
+
+
+if __name__ == "__main__":
+    main()
