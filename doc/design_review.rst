@@ -317,7 +317,8 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - The bias start-up was one pulse of about 7 ns at the end of reset, which a fast corner could miss.
      - high
      - A weak pull-up against a copy of the reference keeps the start-up path on whenever the loop carries no
-       current, and BIAS_GOOD holds the wake-up count in reset until the loop runs.
+       current, and BIAS_GOOD holds the wake-up count in reset until the loop runs. The bias probe of
+       doc/window.rst started the loop at all five corners on a 20 us ramp.
      - not built yet: the startup bench (window:spec:flag_integrity)
    * - W3
      - The power-on detector was an RC of about 0.25 us, so a slow VDDA ramp or a dip released the wake-up count
