@@ -147,6 +147,9 @@ def record(sizes):
     resistance = d.SLOPE_FACTOR * d.THERMAL_VOLTAGE * math.log(s["bias_ratio"]) / s["bias_current"]
     say("bias")
     say(f"  R = n Vt ln K / I = {resistance / 1e3:.0f} kOhm, {resistance / d.XHIGH_SHEET * 0.35:.1f} um of 0.35 um xhigh_po")
+    # the square-law and weak-inversion estimates above miss the simulated currents by more than 30 % at cold
+    say("  simulated with tests/cases/bias_probe.py on the netlist of commit 645a313: preamplifier tail 3.64 uA at tt,"
+        " 2.23 uA at sf_cold_low and 5.54 uA at fs_hot_high, so the reference is about 0.30 uA at tt")
 
     timeout = (d.mim_capacitance(s["timeout_cap"], s["timeout_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
     hold = (s["latch_hold_stages"] + 3) * gate
