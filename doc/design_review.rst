@@ -312,7 +312,8 @@ the design as built (W1 to W7). The table gives the project's answer to each and
        not decide. The shortest auto-zero phase is reported by the overdrive bench as ``autozero_ns``.
      - project row autozero at every corner; the crossings of signoff/crossings.toml, run outside CI, kept at
        least 496 ns at the cold ones. A preamplifier offset of 10 mV still leaves up to 1.1 mV at VPK
-       (abelock:study:preamp_residual)
+       (abelock:study:preamp_residual), and the offset Monte Carlo at sf_cold_low puts the lower trip point
+       0.05 mV past 3 mV at three sigma (abelock:study:cold_mc)
    * - W2
      - The bias start-up was one pulse of about 7 ns at the end of reset, which a fast corner could miss.
      - high

@@ -622,6 +622,41 @@ overdrive``, and the figures below are the trip points minus those of the same d
      - -0.10
      - -0.10
 
+Forty Monte Carlo samples at sf_cold_low (``signoff sim signoff/design.toml offset --corner sf_cold_low --schematic
+-j 3`` on the netlists of commit 645a313, 11,643 s of CPU) all finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+     - limits at tt
+   * - upper trip point (mV)
+     - 0.191
+     - 0.599
+     - -1.605
+     - 1.988
+     - -3 to 3
+   * - lower trip point (mV)
+     - 0.243
+     - 0.937
+     - -2.568
+     - 3.053
+     - -3 to 3
+   * - window ratio (dB)
+     - 1.582
+     - 0.024
+     - 1.509
+     - 1.655
+     - 1.3 to 1.7
+
+The offset rows are judged at tt, where they hold, but at sf_cold_low the lower trip point would miss them by
+0.05 mV at three sigma, and one sample lay at -3.27 mV. Its sigma is 0.94 mV against 0.74 mV at tt and the 0.61 mV
+that its capacitors give, which fits a preamplifier offset that auto-zero leaves in part (abelock:study:cold_mc).
+
 The self-timed latch phase removed the collapse at cold that the first review found (3.1 to 3.3 mV at sf_cold_low),
 but 10 mV at the preamplifier still leaves up to 1.1 mV at VPK at the slow and typical corners, against 0.5 mV asked,
 which points to the preamplifier's settling within auto-zero. No change was tried, and the figure stays listed as
