@@ -185,7 +185,7 @@ was not stored linearly. The ratio is now 0.7 (commit 4d5906a), and the record's
 A tail of 6.4 uA would restore 21, but the block then drew 25.8 uA from VDDA at fs_hot_high, 3.6 V and 1 MHz
 (22.1 uA with the tail of 4.8 uA and 16.5 uA with 2.4 uA), against the 20 uA of supply_current at 3.3 V and 100 kHz.
 The probes in this section (the 10 mV source, the draw of seed 9 with other loads, the supply currents over 10 us)
-ran on copies of the run decks that signoff wrote, with the netlist edited by hand, so no committed command repeats
+ran on copies of the run decks that signoff wrote, with the netlist edited in each copy, so no committed command repeats
 them.
 
 The summing nodes float through the compare phase, and with ngspice's default relative tolerance of 1e-3 their charge

@@ -484,7 +484,7 @@ through the package model moved no trip point by a step of the search (0.05 mV).
 Forty Monte Carlo samples of the offset bench at tt (``signoff sim signoff/design.toml offset --corner tt
 --schematic``, netlists of commit 645a313, trtol 7) gave 39 values. In sample 13 ngspice stopped at 2.50 us, about
 2 ns after a rising CLK edge of the wake-up, with a time step too small at the bench's VPK source, so signoff reports
-the three rows as not measured. The deck of sample 13, rerun by hand at trtol 1, finished and gave -0.375 mV,
+the three rows as not measured. The deck of sample 13, rerun with ngspice outside signoff at trtol 1, finished and gave -0.375 mV,
 0.575 mV and 1.564 dB (415 s of CPU), so the stop comes with the looser time-step control of trtol 7. The other 39
 samples give these figures:
 
@@ -730,7 +730,7 @@ Shorter runs
 
 Each setting below was tried on the first 30 us of the offset deck at tt (18 periods of wake-up and 12 of search),
 on the netlist of commit 1f46d82 with ngspice 45 on one thread, as copies of the run deck that signoff wrote with
-the options edited by hand. The first line is the setting the benches used until the search's register became
+the options edited in each copy. The first line is the setting the benches used until the search's register became
 analog and the end of the latch phase race-free (W6 of the design review). They now run with reltol 1e-4, gear
 and trtol 7.
 

@@ -68,6 +68,19 @@ def test_window_has_the_pins_of_the_block(cells):
     assert cells["window"].ports == "VPK VREF CLK PD UP DOWN VDDA VCCD VSS".split()
 
 
+@pytest.mark.parametrize("count, flops", [(2, 2), (4, 3), (8, 4)])
+def test_wake_up_count_takes_one_flop_per_doubling(count, flops):
+    built, _ = netlists(SIZES | {"wake_count": count})
+    window_cell = next(cell for cell in built if cell.name == "window")
+    assert sum(" hv_dffr" in line for line in window_cell.lines) == flops
+
+
+@pytest.mark.parametrize("count", [3, 5, 6])
+def test_wake_up_count_that_is_no_power_of_two_is_refused(count):
+    with pytest.raises(ValueError):
+        netlists(SIZES | {"wake_count": count})
+
+
 def test_hand_rows_of_the_configuration_follow_the_estimate():
     import pathlib
     import tomllib

@@ -266,9 +266,9 @@ class Column:
 # order of the devices in each row, from the left
 N_ORDER = ["bth_vss_n", "bth_ref_n", "bin_vpk_n", "bin_ref_n", "set_na", "set_nb", "reset_na", "reset_nb", "q_na",
            "q_nb", "qb_na", "qb_nb", "tail", "regen_np", "regen_nn", "lp_n", "prst_n", "ln_n", "sumn_n", "sump_n"]
-P_ORDER = ["bth_ref_p", "bin_vpk_p", "bin_ref_p", "set_hold", "set_pa", "set_pb", "reset_hold", "reset_pa", "reset_pb",
-           "q_pa", "q_pb", "qb_pa", "qb_pb", "reset_xp", "reset_zp", "regen_pp", "regen_pn", "reset_zn", "reset_xn", "lp_p",
-           "prst_p", "ln_p", "load_n", "cross_n", "cross_p", "load_p", "sumn_p", "sump_p"]
+P_ORDER = ["bth_ref_p", "bin_vpk_p", "bin_ref_p", "set_hold", "set_pa", "set_pb", "reset_hold", "reset_pa",
+           "reset_pb", "q_pa", "q_pb", "qb_pa", "qb_pb", "reset_xp", "reset_zp", "regen_pp", "regen_pn", "reset_zn",
+           "reset_xn", "lp_p", "prst_p", "ln_p", "load_n", "cross_n", "cross_p", "load_p", "sumn_p", "sump_p"]
 PORTS = sizing.COMPARATOR_PORTS.split()
 GAP = 1.0
 

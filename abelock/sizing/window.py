@@ -462,7 +462,10 @@ def window(s, resistance):
                "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "PRST", "PRSTB")
 
     w.comment(f"wake-up count: {s['wake_count']} falling CLK edges after reset, then the flags are enabled")
+    # a ripple counter's last bit rises after a power of two of edges
     bits = s["wake_count"].bit_length()
+    if s["wake_count"] != 1 << (bits - 1):
+        raise ValueError(f"a wake-up count of {s['wake_count']} edges is not a power of two")
     w.instance("hv_nor2", "CLK_h", "enable", "count_ck", "VDDA", "VSS")
     previous = "count_ck"
     for bit in range(bits):
