@@ -18,7 +18,9 @@ AUTOZERO_VECTORS = ("autozero", "analog_rail")
 
 # marker codes of the search
 ROLES = {1: ("upper", "bisection"), 2: ("upper", "ramp"), 3: ("upper", "overdrive"), 7: ("upper", "return"),
-         4: ("lower", "bisection"), 5: ("lower", "ramp"), 6: ("lower", "overdrive"), 8: ("lower", "return")}
+         9: ("upper", "away"),
+         4: ("lower", "bisection"), 5: ("lower", "ramp"), 6: ("lower", "overdrive"), 8: ("lower", "return"),
+         10: ("lower", "away")}
 
 # outward direction and flag of each comparator
 COMPARATORS = {"upper": (1, "down"), "lower": (-1, "up")}
@@ -226,20 +228,43 @@ def threshold_figures(trips, nominal, reference):
     return figures
 
 
-def hysteresis(found, trips):
-    """Outward minus return trip point of each comparator in mV, positive in its outward direction."""
-    values, problems = {}, []
+def away_problems(found):
+    """Each read 20 mV beyond a trip point must hold the flag on its side: low before the ramp, high after it."""
+    problems = []
+    for comparator, (_, flag) in COMPARATORS.items():
+        mine = [read for read in found if read["comparator"] == comparator]
+        ramp = [number for number, read in enumerate(mine) if read["phase"] == "ramp"]
+        for number, read in enumerate(mine):
+            if read["phase"] != "away":
+                continue
+            side = "before" if not ramp or number < ramp[0] else "after"
+            if read[flag] != (side == "after"):
+                state = "high" if read[flag] else "low"
+                problems.append(f"{comparator}: flag {state} on a read 20 mV beyond the trip point {side} the ramp")
+                break
+    return problems
+
+
+def centres(found, trips):
+    """Centre of the outward and return trip points of each comparator, and its hysteresis in mV.
+
+    The hysteresis is the outward minus the return trip point, positive in the comparator's outward direction.
+    """
+    middle, values, problems = {}, {}, []
     for comparator, trip in trips.items():
         direction, _ = COMPARATORS[comparator]
         ramp = [read for read in found if read["comparator"] == comparator and read["phase"] == "ramp"]
         back = [read for read in found if read["comparator"] == comparator and read["phase"] == "return"]
-        # both trip points lie on one 0.05 mV grid to far below a microvolt, so the figure is rounded to 1 uV and
-        # no hysteresis prints as 0 (adding 0 turns -0 into 0)
         try:
-            values[comparator] = round(direction * (trip - return_point(ramp, back, comparator)) * 1e3, 3) + 0.0
+            returned = return_point(ramp, back, comparator)
         except Undecided as reason:
             problems.append(str(reason))
-    return values, problems
+            continue
+        middle[comparator] = 0.5 * (trip + returned)
+        # both trip points lie on one 0.05 mV grid to far below a microvolt, so the figure is rounded to 1 uV and
+        # no hysteresis prints as 0 (adding 0 turns -0 into 0)
+        values[comparator] = round(direction * (trip - returned) * 1e3, 3) + 0.0
+    return middle, values, problems
 
 
 def widest(values):
@@ -342,15 +367,17 @@ def measure(bench, folder):
     trips, problems = trip_points(found)
     nominal = {"upper": vectors["upper_nominal"][0], "lower": vectors["lower_nominal"][0]}
     figures = threshold_figures(trips, nominal, vectors["reference"][0])
-    if set(trips) == set(COMPARATORS) and "ratio_db" not in figures:
-        problems.append("a trip point lies at or below VREF")
     if bench == "overdrive":
+        # the trip point is the centre of the outward and return ones, and the overdrive levels lie beyond it
+        trips, values, undecided = centres(found, trips)
+        figures = threshold_figures(trips, nominal, vectors["reference"][0])
         shortest = autozero_time(time, vectors["autozero"], vectors["analog_rail"], found[0]["strobe"])
         times, more = decision_times(time, vectors, found, trips)
         decisions, absent = slowest(times)
-        values, undecided = hysteresis(found, trips)
         figures |= decisions | widest(values) | {"autozero_ns": shortest * 1e9}
-        return figures, problems + more + absent + undecided
+        problems += away_problems(found) + undecided + more + absent
+    if set(trips) == set(COMPARATORS) and "ratio_db" not in figures:
+        problems.append("a trip point lies at or below VREF")
     return figures, problems
 
 

@@ -18,15 +18,21 @@ Vclock_corner clock_corner 0 PULSE(0 1 {0.5/fclk + tedge/2} {tedge} {tedge} {0.5
 .param steps = 30
 .param step = 50u
 .param returns = {10*overdrive}
+* the overdrive bench approaches each trip point from both sides, each approach after two reads 20 mV on the other
+* side, and reports the centre; the other benches take the outward ramp alone
+.param away = {2*overdrive}
+.param far = 20m
 .param tread = 250n
-.param slots = {decisions + steps + 1 + returns + 15*overdrive}
+.param slots = {decisions + away + steps + 1 + away + returns + 15*overdrive}
 .param tstop = {(wake + 2*slots + 0.5)/fclk}
 
 .subckt search VPK VREF UP DOWN VCCD VSS MARK THU THL DONE
 .param final = {span*pow(2, -decisions)}
 .param margin = {(steps*step - final)/2}
-.param finish = {decisions + steps}
-.param back = {finish + returns}
+.param first = {decisions + away}
+.param finish = {first + steps}
+.param home = {finish + away}
+.param back = {home + returns}
 .param twin = {0.02/fclk}
 .param tslope = 10p
 .param charge = {1n/(twin + tslope)}
@@ -34,20 +40,27 @@ Vclock_corner clock_corner 0 PULSE(0 1 {0.5/fclk + tedge/2} {tedge} {tedge} {0.5
 
 * overdrive sequence: each level below, above and below the trip point
 .func level(o) {o < 0.5 ? 1m : o < 1.5 ? 2m : o < 2.5 ? 5m : o < 3.5 ? 10m : 50m}
-.func beyond(q) {q < -0.5 ? step/2 : (q - 3*floor(q/3) > 0.5 && q - 3*floor(q/3) < 1.5 ? 1 : -1)*level(floor(q/3))}
+.func beyond(q) {(q - 3*floor(q/3) > 0.5 && q - 3*floor(q/3) < 1.5 ? 1 : -1)*level(floor(q/3))}
 
-* j counts the reads of one comparator, d is its outward sign (1 upper, -1 lower) and f its flag
-.func ended(j, f) {f > 0.5 && j > decisions - 0.5 && j < finish + 0.5}
-.func fell(j, f) {f < 0.5 && j > finish + 0.5 && j < back + 0.5}
+* j counts the reads of one comparator, d is its outward sign (1 upper, -1 lower) and f its flag; the return ramp
+* starts one step inside the first high sample of the outward ramp, and once its flag falls VPK moves to each
+* overdrive level beyond the centre of the outward and return trip points
+.func ended(j, f) {f > 0.5 && j > first - 0.5 && j < finish + 0.5}
+.func fell(j, f) {f < 0.5 && j > home + 0.5 && j < back + 0.5}
 .func move(j, f, d) {j < decisions - 1.5 ? d*(1 - 2*f)*span*pow(2, -(j + 2))
-+ : j < decisions - 0.5 ? -d*(margin + f*final)
++ : j < decisions - 0.5 ? -d*(margin + f*final + far*overdrive)
++ : j < first - 1.5 ? 0
++ : j < first - 0.5 ? d*far
 + : j < finish - 0.5 && f < 0.5 ? d*step
-+ : j < finish + 0.5 ? -d*step*overdrive
++ : j < finish + 0.5 ? d*far*overdrive
++ : j < home - 0.5 ? 0
++ : j < home + 0.5 ? -d*(far + step)
 + : j < back - 0.5 && f > 0.5 ? -d*step
-+ : j < back + 0.5 ? d*(beyond(0) - beyond(-1) + (j - finish)*step)
++ : j < back + 0.5 ? d*(beyond(0) + (j - home)*step/2)
 + : j < slots - 1.5 ? d*(beyond(j - back) - beyond(j - back - 1))
 + : 0}
-.func role(j, lower) {j < decisions - 0.5 ? 1 + 3*lower : j < finish + 0.5 ? 2 + 3*lower
+.func role(j, lower) {j < decisions - 0.5 ? 1 + 3*lower : j < first - 0.5 ? 9 + lower
++ : j < finish + 0.5 ? 2 + 3*lower : j < home + 0.5 ? 9 + lower
 + : j < back + 0.5 ? 7 + lower : j < slots - 0.5 ? 3 + 3*lower : 0}
 
 * read index of both comparators: the upper's reads come first, a tripped ramp read skips the rest of its ramp and

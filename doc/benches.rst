@@ -19,7 +19,7 @@ the simulation, and writes its waveforms to ``BENCH.raw`` in its run folder. The
      - the same search without the counter, for the Monte Carlo rows
      - ``upper_mv``, ``lower_mv``, ``ratio_db``
    * - overdrive
-     - the search with a return ramp, then 1, 2, 5, 10 and 50 mV beyond each trip point in both directions
+     - the search from both sides of each trip point, then 1, 2, 5, 10 and 50 mV beyond it in both directions
      - ``upper_mv``, ``lower_mv``, ``ratio_db``, ``decision_1mv_ns`` to ``decision_50mv_ns``, ``hysteresis_mv``,
        ``autozero_ns``
 
@@ -84,12 +84,19 @@ is held for at least 230 ns of auto-zero before the next sample at 1 MHz. Each r
      - 4
      - halving steps from 4 mV to 1 mV towards the trip point, then the start of the ramp, once the fourth read has
        closed a 1 mV bracket inside a 16 mV span
+   * - away, below
+     - 2
+     - held 20 mV short of the ramp's start, then the start of the ramp (overdrive bench only)
    * - ramp
      - 2 to 31
      - from 0.25 mV short of the bracket to 0.25 mV past it in steps of 0.05 mV, until the flag rises
+   * - away, above
+     - 2
+     - held 20 mV past the first high ramp sample, then one step inside that sample (overdrive bench only)
    * - return
      - 1 to 10
-     - from the first high ramp sample inward in steps of 0.05 mV, until the flag falls (overdrive bench only)
+     - from one step inside the first high ramp sample inward in steps of 0.05 mV, until the flag falls (overdrive
+       bench only)
    * - overdrive
      - 15
      - each level below, above and below the trip point (overdrive bench only)
@@ -105,10 +112,18 @@ the bracket's edge was missed. A memory larger than the 0.25 mV reach can also t
 the ramp misses the trip point. On the stand-in, 0.46 mV of hysteresis did so for a trip point 1.32 mV above nominal.
 
 The ramp moves outward, up for the upper comparator and down for the lower one, so the flag of the comparator
-(DOWN or UP) rises at its trip point. A read on which the flag has risen ends the ramp. In the overdrive bench the
-return ramp follows, one step inside the first high sample, and ends on the read where the flag falls or after its
-tenth read. The next read starts the next phase, and the run stops after the lower comparator's last read. The
-overdrive levels are taken from the outward trip point whatever the return ramp found.
+(DOWN or UP) rises at its trip point. A read on which the flag has risen ends the ramp. In the overdrive bench each
+trip point is approached from both sides, and each approach comes after two decisions 20 mV on the other side, so
+that a comparator that remembers its last decision shows it: two reads 20 mV short of the ramp's start come before
+the ramp, and two reads 20 mV past its first high sample come after it. The return ramp then starts one step inside
+the first high sample and ends on the read where the flag falls or after its tenth read. The next read starts the
+next phase, and the run stops after the lower comparator's last read. The overdrive levels are taken from the centre
+of the outward and return trip points.
+
+The thresholds and offset benches take the outward ramp alone, without the reads 20 mV away and the return ramp, so
+their trip points are the outward ones. The project row ``hysteresis`` holds the outward and return trip points within
+0.05 mV of each other at every corner on the overdrive bench, so the outward trip point lies within 0.025 mV of the
+centre there; under mismatch the difference is not measured.
 
 VPK is the nominal trip point plus the voltage of an ideal 1 nF capacitor, which takes one packet of charge from a
 behavioural current in each read window. The window has 10 ps edges whose corners are kept as breakpoints, so each
@@ -144,6 +159,9 @@ The marker written by the search is high in each read window with a code for the
    * - return
      - 7
      - 8
+   * - away
+     - 9
+     - 10
 
 Measurement
 -----------
@@ -157,7 +175,9 @@ starts at the nominal trip point, ``upper_mv`` and ``lower_mv`` are odd multiple
 The return trip point is the middle of the last high and the first low sample of the return ramp, where the first
 high ramp sample counts as the last high one if the flag falls on the first return read. Both trip points lie on
 the ramp's 0.05 mV grid, so the hysteresis is a multiple of 0.05 mV, which the script rounds to 1 uV. Without memory
-both come from the same pair of samples, and the hysteresis is 0.
+both come from the same pair of samples, and the hysteresis is 0. In the overdrive bench ``upper_mv``, ``lower_mv``
+and ``ratio_db`` are taken from the centre of the two trip points, which lies on the grid of odd multiples of
+0.025 mV where the hysteresis is an even multiple of 0.05 mV and halfway between where it is odd.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +187,8 @@ both come from the same pair of samples, and the hysteresis is 0.
      - definition
    * - ``upper_mv``
      - mV
-     - upper trip point minus VREF (1 + k_upper)
+     - upper trip point minus VREF (1 + k_upper); in the overdrive bench the trip point is the centre of the outward
+       and return ones
    * - ``lower_mv``
      - mV
      - lower trip point minus VREF (1 + k_lower)
@@ -190,7 +211,7 @@ both come from the same pair of samples, and the hysteresis is 0.
      - the shortest SAZ high time, between crossings of half of VDDA, over every complete SAZ pulse that rises after
        the first read's strobe, so that the wake-up is left out
 
-Overdrive levels are taken from the measured trip point, and a decision time is counted only where the sample
+Overdrive levels are taken from the centre of the trip points, and a decision time is counted only where the sample
 before had the same level on the other side. Each level's figure needs all four decisions. The overdrive reads of a
 comparator are therefore 1 mV below, above and below, then the same at 2, 5, 10 and 50 mV.
 
@@ -206,6 +227,8 @@ and names the reason, and signoff reports the run as giving no value, with that 
      - 1
    * - a return ramp is missing, ends with its flag still high, or sees it fall across more than 0.1 mV (overdrive
        only)
+     - 1
+   * - a read 20 mV beyond a trip point finds the flag high before the ramp or low after it (overdrive only)
      - 1
    * - a trip point lies at or below VREF
      - 1
@@ -256,12 +279,14 @@ takes one read.
      - 68
      - 0.4 s
    * - overdrive
-     - 82
-     - 100
-     - 0.7 s
+     - 90
+     - 108
+     - 0.8 s
 
-The schedule allows at most 79 periods for the thresholds and offset benches and 129 for the overdrive bench, where
-each ramp takes all of its 31 reads and each return ramp all of its 10.
+The schedule allows at most 79 periods for the thresholds and offset benches and 137 for the overdrive bench, where
+each ramp takes all of its 31 reads and each return ramp all of its 10. The overdrive row was measured again after
+the reads 20 mV away were added, with the same draw of offsets, on the stand-in and ngspice of this machine; the
+thresholds and offset rows are from before, as those benches did not change.
 
 On the window schematic a period takes 4 s to 6 s of CPU, so a run takes minutes (doc/window.rst gives the measured
 times).
@@ -330,9 +355,9 @@ script. The whole file takes 17 s to 24 s of CPU, depending on the load of the m
    * - held counter
      - a counter that holds code 32 fails the thresholds run
    * - schedule
-     - one read a period from strobe 8, 4 bisection and 15 overdrive reads for each comparator, phases in order,
-       one return read a step inside the first high sample, ``hysteresis_mv`` 0, and the run ends after its last
-       read
+     - one read a period from strobe 8, 4 bisection, 4 away and 15 overdrive reads for each comparator, phases in
+       order, the away reads 20 mV beyond the ramp's first and first high sample, one return read a step inside
+       the first high sample, ``hysteresis_mv`` 0, and the run ends after its last read
    * - no XSPICE
      - no deck in ``benches/`` holds an XSPICE device
    * - slowest decision
@@ -340,7 +365,8 @@ script. The whole file takes 17 s to 24 s of CPU, depending on the load of the m
        75 ns against 30 ns: every level reports the slowest within 2 ns, with ``autozero_ns`` within 2 ns of 480 ns
    * - wider hysteresis
      - 0.3 mV on the upper and 0.1 mV on the lower comparator, and the reverse, at offsets of +-1.82 mV:
-       ``hysteresis_mv`` within 0.05 mV of 0.3 mV
+       ``hysteresis_mv`` within 0.05 mV of 0.3 mV, and each trip point within 0.025 mV of the centre, half its
+       hysteresis inside the offset
    * - return ramp limit
      - on either comparator, 0.46 mV of hysteresis gives 0.45 mV, and 0.48 mV fails with nothing printed
    * - auto-zero phase
@@ -352,6 +378,12 @@ script. The whole file takes 17 s to 24 s of CPU, depending on the load of the m
      - the flag falling on the first, second and tenth return read gives 0, 0.05 and 0.45 mV on either comparator,
        a return ramp without a fall or without reads is undecided, and a last step of 0.0999 mV passes where
        0.1001 mV and an outward step fail
+   * - centre
+     - with the flag falling on the first and the fourth return read, the centre lies half the hysteresis inside
+       the outward trip point on either comparator
+   * - away reads
+     - a high flag on either read before the ramp, or a low one on either read after it, fails on either comparator
+       and names it, and reads that hold their sides pass
    * - widest hysteresis
      - 0.3 against 0.1 mV and -0.2 against 0.15 mV in both orders give the value of larger magnitude with its sign,
        and one comparator alone gives no figure

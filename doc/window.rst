@@ -54,7 +54,8 @@ storage, followed by a StrongARM latch and an SR latch.
      - SAZ opens first, then BAZ, then C_in and C_th bottoms go to VREF (BCM)
    * - latch
      - high, from the edge until both SR latches hold, or a 70 ns time-out
-     - everything held, the StrongARM regenerates (LATCH)
+     - everything held; the StrongARM's inputs are cut from the offset capacitors (ISOLATE) two gates before it
+       regenerates (LATCH)
 
 The positive summing node carries C_in and C_th, the negative one a dummy of a ninth of their units (3) with its
 bottom plate on VREF. The negative node's switches are a ninth of the positive node's as well (one finger against
@@ -65,6 +66,17 @@ VREF (1 + k) with k = C_th / C_in. The preamplifier is an NMOS pair with diode l
 0.7 times their width, for a gain near 18 by the record. Its outputs reach the latch through the offset capacitors,
 whose latch side is held on VREF during auto-zero, so the preamplifier's offset is stored and the latch sees only the
 change.
+
+The StrongARM's inputs (GP, GN) reach the offset capacitors' latch side (LP, LN) through PMOS switches
+(``isolate_p``, ``isolate_n``, 2/0.5 um) that open while ISOLATE is high, through the latch phase. ISOLATE is the
+window's net ``phase``, the inverse of LATCHB, which rises two gates before LATCH turns the StrongARM's tail on. A
+PMOS capacitor of 2/2 um (``gate_cap_p``, ``gate_cap_n``, source, drain and body on VDDA) holds each input while it
+is cut off. Without the switches the StrongARM's kick, about 0.5 V of common mode on LP and LN at tt, reached the
+preamplifier's outputs through the offset capacitors. The two halves of the preamplifier then stand at currents
+that differ by the offset it stores, so they answered the common kick unequally, and 10 mV of preamplifier offset
+moved the trip points by -1.00 mV at tt (design review, section Found while probing the preamplifier's offset).
+Without the capacitors the cut-off inputs followed the tail's source down and the latch took about 33 ns to
+resolve.
 
 The preamplifier outputs are shorted together for the first part of auto-zero (PRST), about 70 ns by the record,
 timed by a copy of the bias current charging a 2 um MIM capacitor. A first version ended the short on a slow copy

@@ -141,20 +141,28 @@ def test_one_read_a_period_and_the_run_stops_after_the_last(tmp_path):
     assert found[0]["strobe"] == pytest.approx(8.5e-6, abs=1e-12)
     assert time[-1] - found[-1]["time"] < 0.1e-6
 
-    phases = [(read["comparator"], read["phase"]) for read in found]
-    assert phases == sorted(phases, key=lambda phase: (phase[0] == "lower",
-                                                       ("bisection", "ramp", "return", "overdrive").index(phase[1])))
+    order = ("bisection", "away", "ramp", "away", "return", "overdrive")
     for comparator in ("upper", "lower"):
-        assert phases.count((comparator, "bisection")) == 4
-        assert phases.count((comparator, "overdrive")) == 15
-        assert 2 <= phases.count((comparator, "ramp")) <= 31
+        mine = [read for read in found if read["comparator"] == comparator]
+        phases = [read["phase"] for read in mine]
+        # the phases in their order, each once
+        assert [phase for number, phase in enumerate(phases) if number == 0 or phases[number - 1] != phase] == list(order)
+        assert phases.count("bisection") == 4 and phases.count("away") == 4 and phases.count("overdrive") == 15
+        assert 2 <= phases.count("ramp") <= 31
 
-        # without memory the return ramp ends on its first read, a step inside the first high sample
+        # two reads 20 mV short of the ramp's start and two 20 mV past its first high sample; without memory the
+        # return ramp ends on its first read, a step inside that sample
         direction, _ = measure.COMPARATORS[comparator]
-        ramp = [read for read in found if read["comparator"] == comparator and read["phase"] == "ramp"]
-        back = [read for read in found if read["comparator"] == comparator and read["phase"] == "return"]
+        ramp = [read for read in mine if read["phase"] == "ramp"]
+        away = [read for read in mine if read["phase"] == "away"]
+        back = [read for read in mine if read["phase"] == "return"]
+        for read in away[:2]:
+            assert read["vpk"] == pytest.approx(ramp[0]["vpk"] - direction * 20e-3, abs=1e-9)
+        for read in away[2:]:
+            assert read["vpk"] == pytest.approx(ramp[-1]["vpk"] + direction * 20e-3, abs=1e-9)
         assert len(back) == 1
         assert back[0]["vpk"] == pytest.approx(ramp[-1]["vpk"] - direction * 50e-6, abs=1e-9)
+    assert [read["comparator"] for read in found] == sorted(read["comparator"] for read in found)[::-1]
     assert figures["hysteresis_mv"] == 0, figures
 
 
@@ -175,28 +183,33 @@ def test_benches_hold_no_xspice_device():
      75),
 ])
 def test_overdrive_reports_the_slowest_decision(tmp_path, delays, slowest):
-    figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.3e-3, offset_lower=-0.7e-3, **delays)
+    # offsets between samples of the ramp: the stand-in's thresholds are exact, and an offset on a sample leaves the
+    # decision there to rounding, which can differ between the outward and the return ramp by one step
+    figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.31e-3, offset_lower=-0.71e-3,
+                                          **delays)
     assert status == 0, messages
     decisions = {f"decision_{level}mv_ns" for level in (1, 2, 5, 10, 50)}
     others = {"upper_mv", "lower_mv", "ratio_db", "hysteresis_mv", "autozero_ns"}
     assert set(figures) == decisions | others, figures
     for name in decisions:
         assert abs(figures[name] - slowest) <= 2, figures
-    assert abs(figures["upper_mv"] - 1.3) <= 0.05 and abs(figures["lower_mv"] + 0.7) <= 0.05, figures
+    assert abs(figures["upper_mv"] - 1.31) <= 0.025 and abs(figures["lower_mv"] + 0.71) <= 0.025, figures
     assert figures["hysteresis_mv"] == 0 and abs(figures["autozero_ns"] - 480) <= 2, figures
 
 
 # hysteresis and auto-zero
 
 # offsets of +-1.82 mV keep the hysteresis out of the bisection, whose last read is then low. A larger memory than the
-# ramp's reach of 0.25 mV can turn that read and leave the trip point outside the ramp.
+# ramp's reach of 0.25 mV can turn that read and leave the trip point outside the ramp. The stand-in's threshold moves
+# inward by the hysteresis while its last decision is high, so the centre lies half of it inward of the offset.
 @pytest.mark.parametrize("upper, lower", [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)])
-def test_overdrive_reports_the_wider_hysteresis(tmp_path, upper, lower):
+def test_overdrive_reports_the_wider_hysteresis_and_the_centre(tmp_path, upper, lower):
     figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.82e-3, offset_lower=-1.82e-3,
                                           hysteresis_upper=upper, hysteresis_lower=lower)
     assert status == 0, messages
     assert abs(figures["hysteresis_mv"] - 0.3) <= 0.05, figures
-    assert abs(figures["upper_mv"] - 1.82) <= 0.05 and abs(figures["lower_mv"] + 1.82) <= 0.05, figures
+    assert abs(figures["upper_mv"] - (1.82 - upper * 1e3 / 2)) <= 0.025, figures
+    assert abs(figures["lower_mv"] - (-1.82 + lower * 1e3 / 2)) <= 0.025, figures
 
 
 # the tenth return read lies 0.475 mV inside each trip point
@@ -214,7 +227,7 @@ def test_return_ramp_limit(tmp_path, comparator, width, decided):
 
 @pytest.mark.parametrize("latch_phase", [150e-9, 320e-9])
 def test_overdrive_reports_the_auto_zero_phase(tmp_path, latch_phase):
-    figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.3e-3, offset_lower=-0.7e-3,
+    figures, status, messages = run_bench(tmp_path, "overdrive", offset_upper=1.31e-3, offset_lower=-0.71e-3,
                                           latch_phase=latch_phase)
     assert status == 0, messages
     assert abs(figures["autozero_ns"] - (500 - latch_phase * 1e9)) <= 2, figures
@@ -321,8 +334,42 @@ def test_hysteresis_needs_both_comparators():
     assert measure.widest({"upper": 0.3}) == {}
     samples = [2.1 - index * 50e-6 for index in range(1, 11)]
     reads, back = returning("upper", 2.1, samples, 10)
-    values, problems = measure.hysteresis(reads + back, {"upper": measure.trip_point(reads, "upper")})
-    assert values == {} and problems == ["upper: flag never fell during the return ramp"]
+    middle, values, problems = measure.centres(reads + back, {"upper": measure.trip_point(reads, "upper")})
+    assert middle == {} and values == {} and problems == ["upper: flag never fell during the return ramp"]
+
+
+@pytest.mark.parametrize("comparator", ["upper", "lower"])
+@pytest.mark.parametrize("falls_from, width", [(0, 0), (3, 0.15e-3)])
+def test_centre_lies_between_the_outward_and_return_trip_points(comparator, falls_from, width):
+    direction, _ = measure.COMPARATORS[comparator]
+    samples = [2.1 - direction * index * 50e-6 for index in range(1, 11)]
+    reads, back = returning(comparator, 2.1, samples, falls_from)
+    outward = measure.trip_point(reads, comparator)
+    middle, values, problems = measure.centres(reads + back, {comparator: outward})
+    assert problems == [] and values[comparator] == pytest.approx(width * 1e3, abs=1e-9)
+    assert middle[comparator] == pytest.approx(outward - direction * width / 2, abs=1e-12)
+
+
+def bracketed(comparator, before, after):
+    """Reads of one comparator: two away reads, a ramp that trips on its second sample, two more away reads."""
+    _, flag = measure.COMPARATORS[comparator]
+    away = [{"comparator": comparator, "phase": "away", "vpk": 0.0, flag: state} for state in before]
+    past = [{"comparator": comparator, "phase": "away", "vpk": 0.0, flag: state} for state in after]
+    return away + ramp(comparator, [2.1, 2.10005], 1) + past
+
+
+@pytest.mark.parametrize("comparator", ["upper", "lower"])
+@pytest.mark.parametrize("before, after, message", [
+    ((False, False), (True, True), None),
+    ((False, True), (True, True), "flag high on a read 20 mV beyond the trip point before the ramp"),
+    ((True, False), (True, True), "flag high on a read 20 mV beyond the trip point before the ramp"),
+    ((False, False), (True, False), "flag low on a read 20 mV beyond the trip point after the ramp"),
+    ((False, False), (False, True), "flag low on a read 20 mV beyond the trip point after the ramp"),
+])
+def test_away_reads_must_hold_their_side(comparator, before, after, message):
+    other = "lower" if comparator == "upper" else "upper"
+    problems = measure.away_problems(bracketed(comparator, before, after) + bracketed(other, (False,) * 2, (True,) * 2))
+    assert problems == ([] if message is None else [f"{comparator}: {message}"])
 
 
 def pulses(highs, start=0.5e-6, period=1e-6):

@@ -28,7 +28,7 @@ def test_layout_draws_the_devices_of_the_sizing_netlist(drawn, side):
     cells, _ = window.netlists(window.SIZES)
     schematic = next(cell for cell in cells if cell.name == f"comparator_{side}")
     assert devices(drawn[side].netlist) == devices(schematic.lines)
-    assert sum(devices(schematic.lines).values()) == 185
+    assert sum(devices(schematic.lines).values()) == 189
 
 
 def test_both_comparators_put_their_ports_in_the_same_columns(drawn):

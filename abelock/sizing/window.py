@@ -30,12 +30,14 @@ SIZES = {
     # switches
     "sum_switch_n": 4.05, "sum_switch_p": 8.1,
     "bottom_switch_n": 4.0, "bottom_switch_p": 8.0,
-    "latch_switch_n": 1.0, "latch_switch_p": 2.0, "hold_w": 0.42,
+    "latch_switch_n": 1.0, "latch_switch_p": 2.0, "hold_w": 0.42, "isolate_w": 2.0,
     "switch_l": 0.5,
     # strongarm latch
     "latch_in_w": 8.0, "latch_in_l": 1.0,
     "latch_tail_w": 4.0, "latch_tail_l": 0.5,
     "latch_n_w": 2.0, "latch_p_w": 2.0, "latch_reset_w": 1.0, "latch_l": 0.5,
+    # pmos gate capacitors that hold the strongarm's inputs while they are isolated from the offset capacitors
+    "gate_cap_w": 2.0, "gate_cap_l": 2.0,
     # bias
     "bias_current": 0.4e-6,
     "bias_ratio": 4,
@@ -53,7 +55,7 @@ SIZES = {
     # fingers of each device of the comparator, which the widths above are shared among
     "fingers": {"bottom_switch_n": 2, "bottom_switch_p": 4, "sum_switch": 9, "pre_load": 1, "pre_cross": 1,
                 "latch_switch_n": 1, "latch_switch_p": 2, "latch_tail": 2, "latch_n": 2, "latch_p": 2,
-                "latch_reset": 1, "nor_p": 2, "pre_in": 4, "latch_in": 4},
+                "latch_reset": 1, "nor_p": 2, "pre_in": 4, "latch_in": 4, "isolate": 1, "gate_cap": 1},
 }
 
 
@@ -232,6 +234,13 @@ def comparator_parts(s):
         fet("lp_p", "p", "LP", "SAZB", "VREF", s["latch_switch_p"], l, "latch_switch_p"),
         fet("ln_n", "n", "LN", "SAZ", "VREF", s["latch_switch_n"], l, "latch_switch_n"),
         fet("ln_p", "p", "LN", "SAZB", "VREF", s["latch_switch_p"], l, "latch_switch_p"),
+        # the strongarm's inputs are cut from the offset capacitors through the latch phase, because its kick
+        # reached the preamplifier's outputs through them, and the preamplifier's halves, unequal by the offset it
+        # stores, turned that common kick into a differential one; a pmos capacitor on each input holds it meanwhile
+        fet("isolate_p", "p", "GP", "ISOLATE", "LP", s["isolate_w"], l, "isolate"),
+        fet("isolate_n", "p", "GN", "ISOLATE", "LN", s["isolate_w"], l, "isolate"),
+        fet("gate_cap_p", "p", "VDDA", "GP", "VDDA", s["gate_cap_w"], s["gate_cap_l"], "gate_cap"),
+        fet("gate_cap_n", "p", "VDDA", "GN", "VDDA", s["gate_cap_w"], s["gate_cap_l"], "gate_cap"),
         fet("tail", "n", "XT", "LATCH", "VSS", s["latch_tail_w"], s["latch_tail_l"], "latch_tail"),
         fet("regen_np", "n", "ZP", "ZN", "XP", s["latch_n_w"], ll, "latch_n"),
         fet("regen_nn", "n", "ZN", "ZP", "XN", s["latch_n_w"], ll, "latch_n"),
@@ -260,7 +269,7 @@ def comparator_parts(s):
         Pair("preamp", "n", finger(s["pre_in_w"], f["pre_in"]), s["pre_in_l"], f["pre_in"], "ABBA",
              {"DA": "ON", "GA": "SUMP", "DB": "OP", "GB": "SUMN", "S": "TAIL", "B": "VSS"}),
         Pair("latch", "n", finger(s["latch_in_w"], f["latch_in"]), s["latch_in_l"], f["latch_in"], "ABBA",
-             {"DA": "XP", "GA": "LP", "DB": "XN", "GB": "LN", "S": "XT", "B": "VSS"}),
+             {"DA": "XP", "GA": "GP", "DB": "XN", "GB": "GN", "S": "XT", "B": "VSS"}),
     ]
     return fets, pairs
 
@@ -312,9 +321,10 @@ def comparator(s):
     return c
 
 
-COMPARATOR_PORTS = "VPK VREF Q QB SET RESET TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB"
+COMPARATOR_PORTS = ("VPK VREF Q QB SET RESET TAIL VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB ISOLATE PRST"
+                    " PRSTB")
 PAIR_PORTS = ("VPK VREF Q_UPPER QB_UPPER Q_LOWER QB_LOWER SET_UPPER RESET_UPPER SET_LOWER RESET_LOWER TAIL_UPPER"
-              " TAIL_LOWER VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB PRST PRSTB")
+              " TAIL_LOWER VDDA VSS SAZ SAZB BAZ BAZB BCM BCMB LATCH LATCHB ISOLATE PRST PRSTB")
 OWN = ("Q", "QB", "SET", "RESET", "TAIL")
 
 
@@ -459,7 +469,7 @@ def window(s, resistance):
     w.comment("comparators")
     w.instance("comparator_pair", "VPK", "VREF", "q_upper", "qb_upper", "q_lower", "qb_lower", "set_upper",
                "reset_upper", "set_lower", "reset_lower", "tail_upper", "tail_lower", "VDDA", "VSS", "SAZ", "SAZB",
-               "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "PRST", "PRSTB")
+               "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "phase", "PRST", "PRSTB")
 
     w.comment(f"wake-up count: {s['wake_count']} falling CLK edges after reset, then the flags are enabled")
     # a ripple counter's last bit rises after a power of two of edges
