@@ -24,7 +24,7 @@ SIZES = {
     # preamplifier
     "pre_in_w": 4.0, "pre_in_l": 1.0,
     "pre_load_w": 1.2, "pre_load_l": 2.0,
-    "pre_cross_w": 0.84, "pre_cross_l": 2.0,
+    "pre_cross_w": 0.72, "pre_cross_l": 2.0,
     # tail mirror: reference units and output units, unit w and l, cascode l
     "tail_w": 1.0, "tail_l": 4.0, "tail_cascode_l": 1.0, "tail_ratio": 12,
     # switches
