@@ -181,7 +181,8 @@ auto-zero leaves, and its equation is about a factor of two optimistic here too.
 On that netlist the sample of seed 9 still put the trip points 3.7 mV and 1.8 mV from nominal. The same draw with
 the cross-coupled loads at 0.7 of the diode loads instead of 0.8 gave 0.4 mV and -0.6 mV, and at 0.6 it gave 1.5 mV
 and -1.1 mV, where the lower gain lets more of the latch offset through. At 0.8 the amplified offset of that sample
-was not stored linearly. The ratio is now 0.7 (commit 4d5906a), and the record's gain is 18 against the plan's 20.
+was not stored linearly. The ratio was then 0.7 (commit 4d5906a), and the record's gain 18 against the plan's 20;
+it is 0.6 since commit 90cc128 (section Found while probing the preamplifier's offset).
 A tail of 6.4 uA would restore 21, but the block then drew 25.8 uA from VDDA at fs_hot_high, 3.6 V and 1 MHz
 (22.1 uA with the tail of 4.8 uA and 16.5 uA with 2.4 uA), against the 20 uA of supply_current at 3.3 V and 100 kHz.
 The probes in this section (the 10 mV source, the draw of seed 9 with other loads, the supply currents over 10 us)
@@ -311,9 +312,9 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - The latch phase ends once both SR latches hold a decision, with a 70 ns time-out for a comparator that does
        not decide. The shortest auto-zero phase is reported by the overdrive bench as ``autozero_ns``.
      - project row autozero at every corner; the crossings of signoff/crossings.toml, run outside CI, kept at
-       least 496 ns at the cold ones. A preamplifier offset of 10 mV still leaves up to 1.1 mV at VPK
-       (abelock:study:preamp_residual), and the offset Monte Carlo at sf_cold_low puts the lower trip point
-       0.05 mV past 3 mV at three sigma (abelock:study:cold_mc)
+       least 494 ns at every one. A preamplifier offset of 10 mV leaves at most 0.10 mV at VPK at tt, sf_cold_low
+       and the cold crossings since the StrongARM's inputs are isolated and the cross-coupled loads narrowed
+       (commits 507c165 and 90cc128). The offset Monte Carlo at sf_cold_low is abelock:study:cold_mc
    * - W2
      - The bias start-up was one pulse of about 7 ns at the end of reset, which a fast corner could miss.
      - high
@@ -358,6 +359,67 @@ the design as built (W1 to W7). The table gives the project's answer to each and
        and kicked the StrongARM outputs towards that decision at the next strobe, up to 0.95 mV of hysteresis
        referred to VPK at ss_hot_low.
      - high
-     - A PMOS of 0.42 um on SAZB holds each of these nodes on VDDA through auto-zero. The overdrive bench ramps
-       back after the outward trip point and reports the difference as ``hysteresis_mv``.
+     - A PMOS of 0.42 um on SAZB holds each of these nodes on VDDA through auto-zero. The overdrive bench
+       approaches each trip point from below and from above, each time after two reads 20 mV on the other side,
+       reports the difference as ``hysteresis_mv`` and the centre as the trip point.
      - project row hysteresis at every corner
+
+Found while probing the preamplifier's offset
+---------------------------------------------
+
+A 10 mV source in series with each preamplifier's positive input moved both trip points by -1.00 mV at tt on the
+netlists of commit 645a313 (then listed as abelock:study:preamp_residual), where output offset storage should leave almost none of
+it. Decks that hold VPK at fixed levels near the upper trip point for six periods at tt, of the kind that
+``tests/cases/fixed_vpk_probe.py`` writes, were run on edited copies of that run's deck (netlists of commit 3043d3f).
+Without the source the upper comparator decided high at 0.3 mV above VREF (1 + k) and low at 0.5 mV. With it, the
+latch inputs LP - LN before the strobe differed from the unprobed ones by less than 1 mV at each level, and the
+preamplifier had stored 167.3 mV at its outputs, settled to 0.1 mV, yet the comparator decided low from 0.5 mV down to
+-0.5 mV above VREF (1 + k) and high only at -0.7 mV, where LP - LN was 13.6 mV. So the offset entered during
+regeneration. The StrongARM's kick pulled LP and LN down by about 0.5 V of common mode, and through the offset
+capacitors the preamplifier's outputs, whose two halves stand at currents that differ by the stored offset and
+answer the kick unequally.
+
+Four changes were tried on the same decks, each at 0.3 and 0.5 mV without the source and at -0.3, 0.1, 0.3 and
+0.5 mV with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - with the 10 mV source
+     - latch resolved
+   * - cross-coupled loads at 0.5 and 0.35 of the diode loads (gain about 8 and 6)
+     - decided low down to -0.3 mV, so the trip point stayed below it
+     - not measured
+   * - StrongARM input pair of half or a quarter of its area (W 1 or L 0.5 um)
+     - decided low down to -0.3 mV
+     - 2.7 to 3.2 ns
+   * - NMOS switches on LATCHB between LP, LN and the StrongARM's inputs
+     - high at 0.3 mV, low at 0.5 mV, as without the source
+     - 29 to 36 ns, because the cut-off inputs followed the tail's source down
+   * - the same with a 4 um or 6 um MIM capacitor to VSS on each input
+     - high at 0.3 mV, low at 0.5 mV
+     - 2.8 to 3.0 ns
+
+The last change fixed the residual, but its NMOS switches widened the NMOS row by 4.3 um and its nets added tracks to
+both channels, which grew comparator_pair to 21,027 um2 in a trial layout, past the 20,000 um2 of pair_area. The
+project carries PMOS switches (2/0.5 um) whose gate is the window's net ``phase``, the inverse of LATCHB, brought to
+each comparator as the port ISOLATE, and PMOS capacitors of 2/2 um on VDDA (commit 507c165). Both fit the PMOS row,
+which was shorter than the NMOS row and the two pairs beside it, so comparator_pair keeps its 19,721 um2. The PMOS
+switch turns off as ISOLATE rises, two gates before LATCH turns the StrongARM's tail on. With the committed probe on
+the netlist of commit 507c165 at tt, the comparator decided high at 0.3 mV and low at 0.5 mV above VREF (1 + k) with
+and without the source, and the latch resolved in 3.1 to 3.4 ns. The offset capacitors now couple a little less of
+the preamplifier's output to the latch (LP - LN moves 8.8 mV for each mV of VPK, 10.5 mV before), so the latch's
+own offset reaches VPK about 20 % larger.
+
+The probe of ``tests/cases/preamp_offset_probe.py`` on the overdrive runs of that commit then left 0.05 to 0.10 mV at
+tt, sf_cold_low and ss at -40 C, but 0.50 to 0.55 mV at sf, -40 C, 3.6 V with R and C high and 0.60 mV at ff, -40 C,
+3.6 V with R and C high. The fixed-VPK probe at the last of these showed why: with the 10 mV source the preamplifier
+stored 223 mV at its outputs, which settled with a time constant of about 200 ns, so 2.2 time constants of auto-zero
+after the reset left about a tenth of it unstored. With 10 mV of offset the cross-coupled loads at 0.7 of the diode
+loads come close to latching at cold and 3.6 V. At 0.6 of the diode loads the time constant there was 100 ns (86 ns
+at sf_cold_low), and at 0.5 it was 42 ns, with a gain of about 9. The project carries 0.6 (cross-coupled loads of
+0.72/2 um, commit 90cc128): the gain at tt is 11.6 by simulation and 13.4 by the record, against the plan's 20, and
+the latch's offset reaches VPK divided by that. On the overdrive runs of commit 90cc128 the probe left at most
+0.10 mV at tt, sf_cold_low and the three cold crossings (doc/window.rst, section Corner crossings and the
+preamplifier's offset).

@@ -63,7 +63,9 @@ nine), so the charge they inject and the node's settling time constant match the
 still arrives as common mode. The dummy takes 3 units instead of the 27 of the plan, because the plan's dummy would
 have made the two capacitor arrays alone larger than the pair's area limit. At the compare step the positive node moves by C_in (VREF (1 + k) - VPK) / C_sum, so the trip point is
 VREF (1 + k) with k = C_th / C_in. The preamplifier is an NMOS pair with diode loads and a cross-coupled PMOS pair of
-0.7 times their width, for a gain near 18 by the record. Its outputs reach the latch through the offset capacitors,
+0.6 times their width, for a gain of 13.4 by the record and 11.6 simulated at tt. At 0.7 times (gain 16 at tt) the
+output that holds a 10 mV input offset settled with a time constant of about 200 ns at ff, -40 C, 3.6 V with R and C
+high, too slow for auto-zero at 1 MHz (design review, section Found while probing the preamplifier's offset). Its outputs reach the latch through the offset capacitors,
 whose latch side is held on VREF during auto-zero, so the preamplifier's offset is stored and the latch sees only the
 change.
 
@@ -117,7 +119,12 @@ capacitor (70 ns) ends it when a comparator does not decide. Auto-zero takes the
 at 1 MHz with the time-out taken, against the plan's 300 ns. The first version held the latch phase for a fixed
 200 ns, which left 300 ns of auto-zero at 1 MHz less the gate delays. The non-overlapping bottom-plate phases come from a
 cross-coupled NOR pair. A ripple counter of three ``hv_dffr`` counts four falling CLK edges after the wake-up reset
-ends and enables the flags. UP is the lower comparator's decision and the upper's complement, DOWN the reverse, so
+ends and enables the flags. Four is the least count that the flags need. The reset can end anywhere in a period, so
+the auto-zero phase that ends at the first falling edge after it may have started before the bias was good, and the
+strobe after that edge may decide wrongly. The auto-zero that ends at the second edge runs wholly with the bias
+good, so the strobe after it is the first that can be trusted. Once the count has ended at its last edge, the flags
+show the decision of the strobe before that edge, which is the trusted one from the third edge on; a ripple
+counter ends on a power of two, so the count is four (``wake_count`` in the record, which the benches read). UP is the lower comparator's decision and the upper's complement, DOWN the reverse, so
 the two are never high together.
 
 The supply, startup and powerdown benches are not built yet. ``python tests/cases/bias_probe.py RUN SPICEINIT
@@ -184,7 +191,7 @@ The main values of the record, and what they give by the record's equations:
      - 2.8 % / sqrt(area in um2) per unit
      - trip sigma 0.683 mV (upper) and 0.612 mV (lower)
    * - preamplifier
-     - 4.8 uA tail, input W/L 4/1, loads 1.2/2 with 0.84/2 cross-coupled
+     - 4.8 uA tail, input W/L 4/1, loads 1.2/2 with 0.72/2 cross-coupled
      - gm 43 uS, gain 18, settling tau 41 ns with 75 fF offset capacitors (6 um), 5.6 tau after the reset
    * - summing-node switches
      - nine fingers of NMOS 0.45/0.5 and PMOS 0.9/0.5 on the positive node, one of each on the negative node
@@ -258,17 +265,18 @@ the gap, encloses both.
      - wiring (fF)
    * - comparator_upper
      - 9,534.3
-     - 869.3
+     - 902.3
    * - comparator_lower
      - 9,534.3
-     - 873.0
+     - 906.0
    * - comparator_pair
      - 19,721
-     - 1,743
+     - 1,809
 
-The figures are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` in ``signoff run signoff/window.toml`` on the tree
-of commit 645a313, where all three cells passed drc, lvs (185, 185 and 370 devices) and pex with
-``parasitics = "c"``. The hold PMOS of the SR latch's gates grew the pair from 19,397 um2 (commit e3311bd). The
+The figures are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` in ``signoff run signoff/window.toml --only
+drc,lvs,pex`` on the tree of commit 90cc128, where all three cells passed drc, lvs (189, 189 and 378 devices) and
+pex with ``parasitics = "c"``. The hold PMOS of the SR latch's gates grew the pair from 19,397 um2 (commit e3311bd);
+the isolating switches and the gate capacitors of commit 507c165 fit the PMOS row and left the area as it was. The
 comparators are extracted with capacitance alone because the pair's RC netlist (10,603 resistors, 2,321 of them
 above 1 MOhm on the tap meshes) ran more than 24 times slower than the schematic (W5 of the design review). The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules
 pass on all three cells in ``make check-layout``.
@@ -277,7 +285,8 @@ The two halves of each pair are routed symmetrically inside the primitive. The c
 each other: the preamplifier loads and the StrongARM devices are placed in mirrored order in their rows, but their
 stubs land on tracks in the order the channel assigns them, so the wiring of the two halves differs in length.
 
-The C-extracted comparator_pair was simulated in place of its schematic inside the window at tt. The run deck
+The C-extracted comparator_pair was simulated in place of its schematic inside the window at tt, before the
+StrongARM's inputs were isolated; it was not run again on the layout of commit 90cc128. The run deck
 that ``signoff run signoff/window.toml`` wrote for the overdrive bench at tt on the tree of commit 645a313 was
 copied, the schematic comparator_pair in its cells.spice replaced by signoff's extracted netlist of the same run
 (615 capacitors, no resistors), and the copy run with ngspice and measured with ``benches/measure.py overdrive``
@@ -359,10 +368,11 @@ built (W5 of the design review).
 Results on the schematic
 ------------------------
 
-The overdrive bench runs at every corner on the schematic in CI. The figures below are from ``signoff run
-signoff/window.toml`` on the netlists of commit 645a313 (trtol 7). Its search finds both trip points, which it
-reports against VREF (1 + k) of the drawn units, then ramps each comparator back from its outward trip point and
-reports the difference as the hysteresis.
+The overdrive bench runs at every corner on the schematic in CI. The figures below are from ``signoff sim
+signoff/window.toml overdrive --schematic --corner tt,sf_cold_low,ss_hot_low,ff_cold_high,fs_hot_high -j 5`` on the
+netlists of commit 90cc128 (trtol 7), the same runs that CI makes. Its search approaches each trip point from below
+and from above, each time after two reads 20 mV on the other side, and reports the centre against VREF (1 + k) of
+the drawn units and the difference as the hysteresis.
 
 .. list-table::
    :header-rows: 1
@@ -376,45 +386,48 @@ reports the difference as the hysteresis.
      - hysteresis (mV)
      - shortest auto-zero (ns)
    * - tt
+     - 0.475
+     - 0.475
+     - 1.5819
+     - 3.65
+     - 3.26
+     - 0
+     - 495.8
+   * - ss_hot_low
      - 0.425
      - 0.475
      - 1.5810
-     - 3.60
-     - 3.18
+     - 5.27
+     - 4.98
      - 0
-     - 496.0
-   * - ss_hot_low
-     - 0.375
-     - 0.425
-     - 1.5811
-     - 5.14
-     - 4.74
-     - 0
-     - 494.6
+     - 494.0
    * - sf_cold_low
-     - 0.225
      - 0.275
-     - 1.5817
-     - 3.54
-     - 3.23
+     - 0.275
+     - 1.5826
+     - 3.62
+     - 3.36
      - 0
-     - 496.9
+     - 496.7
    * - ff_cold_high
-     - 0.475
      - 0.525
-     - 1.5808
-     - 2.65
-     - 2.29
+     - 0.525
+     - 1.5817
+     - 2.66
+     - 2.33
      - 0
-     - 497.1
+     - 497.0
    * - fs_hot_high
-     - 0.625
      - 0.675
-     - 1.5802
-     - 4.09
-     - 3.68
+     - 0.675
+     - 1.5811
+     - 4.16
+     - 3.82
      - 0
-     - 495.2
+     - 494.9
+
+Before the StrongARM's inputs were isolated and the cross-coupled loads narrowed (commit 645a313), the trip points
+lay up to 0.05 mV lower and the decisions were up to 0.25 ns faster.
 
 ``signoff sim signoff/window.toml overdrive --corner ss_hot_low --schematic -D trtol=1`` gave the same trip points,
 ratio and hysteresis as trtol 7, and decision times within 0.01 ns, at 839 s of CPU against 483 s. The same at
@@ -428,7 +441,8 @@ VREF (1 + k) at ss_hot_low, because auto-zero left 0.6 to 0.9 mV on the summing 
 gives the steps and the runs that led to the present sizes.
 
 The thresholds bench, with the testbench counter stepping between codes 31 and 32 on the shared package model, runs
-outside CI. ``signoff sim signoff/design.toml thresholds --schematic -j 4`` on the netlists of commit 645a313 gave:
+outside CI. ``signoff sim signoff/design.toml thresholds --schematic -j 4`` on the netlists of commit 645a313 gave
+the figures below; it has not been run since the StrongARM's inputs were isolated (commits 507c165 and 90cc128):
 
 .. list-table::
    :header-rows: 1
@@ -494,7 +508,8 @@ the schematic, and at 1 MHz each is the overdrive bench's figure without the cou
 through the package model moved no trip point by a step of the search (0.05 mV).
 
 Forty Monte Carlo samples of the offset bench at tt (``signoff sim signoff/design.toml offset --corner tt
---schematic``, netlists of commit 645a313, trtol 7) gave 39 values. In sample 13 ngspice stopped at 2.50 us, about
+--schematic``, netlists of commit 645a313, trtol 7) gave 39 values; they have not been run since the StrongARM's
+inputs were isolated. In sample 13 ngspice stopped at 2.50 us, about
 2 ns after a rising CLK edge of the wake-up, with a time step too small at the bench's VPK source, so signoff reports
 the three rows as not measured. The deck of sample 13, rerun with ngspice outside signoff at trtol 1, finished and gave -0.375 mV,
 0.575 mV and 1.564 dB (415 s of CPU), so the stop comes with the looser time-step control of trtol 7. The other 39
@@ -536,7 +551,7 @@ Corner crossings and the preamplifier's offset
 
 signoff/crossings.toml adds the crossings that CI leaves out. ``signoff sim signoff/crossings.toml overdrive
 --schematic --corner ss_cold_low,sf_cold_high_res_high,ff_cold_high_res_high -j 3`` on the netlists of commit
-645a313 (1,712 s of CPU for the three runs) gave:
+90cc128 gave:
 
 .. list-table::
    :header-rows: 1
@@ -548,27 +563,26 @@ signoff/crossings.toml adds the crossings that CI leaves out. ``signoff sim sign
      - hysteresis (mV)
      - shortest auto-zero (ns)
    * - ss, -40 C, 3.0 V
-     - 0.175
-     - 0.225
-     - 4.09
+     - 0.275
+     - 0.275
+     - 4.17
      - 0
-     - 496.2
+     - 495.8
    * - sf, -40 C, 3.6 V, R and C high
      - 0.225
      - 0.225
-     - 2.83
+     - 2.87
      - 0
-     - 497.1
+     - 496.9
    * - ff, -40 C, 3.6 V, R and C high
      - 0.375
      - 0.375
-     - 2.65
+     - 2.67
      - 0
-     - 497.2
+     - 497.0
 
 The hot crossings of the plan, ``signoff sim signoff/crossings.toml overdrive --schematic --corner
-ff_hot_low,ff_hot_res_low,fs_hot_res_low,ss_hot_res_low -j 2`` on the same netlists (1,829 s of CPU for the four runs),
-gave:
+ff_hot_low,ff_hot_res_low,fs_hot_res_low,ss_hot_res_low -j 4`` on the same netlists, gave:
 
 .. list-table::
    :header-rows: 1
@@ -580,37 +594,39 @@ gave:
      - hysteresis (mV)
      - shortest auto-zero (ns)
    * - ff, 125 C, 3.0 V
-     - 0.575
      - 0.625
-     - 4.04
+     - 0.675
+     - 4.14
      - 0
-     - 495.6
+     - 495.3
    * - ff, 125 C, 3.3 V, R and C low
+     - 0.775
+     - 0.825
+     - 3.80
+     - 0
+     - 495.4
+   * - fs, 125 C, 3.3 V, R and C low
      - 0.725
      - 0.775
-     - 3.72
+     - 4.44
      - 0
-     - 495.8
-   * - fs, 125 C, 3.3 V, R and C low
-     - 0.675
-     - 0.725
-     - 4.35
-     - 0
-     - 495.1
+     - 494.8
    * - ss, 125 C, 3.0 V, R and C low
-     - 0.525
-     - 0.575
-     - 5.13
+     - 0.625
+     - 0.675
+     - 5.26
      - 0
-     - 494.6
+     - 494.1
 
-Every crossing keeps the trip points within 0.8 mV of VREF (1 + k), no hysteresis and at least 494 ns of auto-zero.
+Every crossing keeps the trip points within 0.9 mV of VREF (1 + k), no hysteresis and at least 494 ns of auto-zero.
 The supply-current crossings of the first review (R5) wait for the supply bench.
 
 The share of a preamplifier offset that auto-zero leaves was probed with ``python tests/cases/preamp_offset_probe.py
 RUN SPICEINIT OUT``, which copies an overdrive run folder of signoff with a 10 mV source in series with each
-comparator's positive preamplifier input. Each copy was run with ngspice and measured with ``benches/measure.py
-overdrive``, and the figures below are the trip points minus those of the same deck without the source.
+comparator's positive preamplifier input. Each copy of the runs above (commit 90cc128) was run with ngspice (730 s
+to 760 s of CPU each, with other runs beside them) and measured with ``benches/measure.py overdrive``, and the
+figures below are the trip points minus those of the same deck without the source. The last two columns are the same
+on the netlists of commit 645a313, before the StrongARM's inputs were isolated and the cross-coupled loads narrowed.
 
 .. list-table::
    :header-rows: 1
@@ -618,21 +634,39 @@ overdrive``, and the figures below are the trip points minus those of the same d
    * - corner
      - upper (mV)
      - lower (mV)
+     - upper, 645a313 (mV)
+     - lower, 645a313 (mV)
    * - tt
+     - +0.05
+     - +0.05
      - -1.00
      - -1.00
    * - sf_cold_low
+     - 0
+     - +0.05
      - -0.75
      - -0.75
    * - ss, -40 C, 3.0 V
+     - +0.05
+     - +0.10
      - -1.10
      - -1.05
    * - sf, -40 C, 3.6 V, R and C high
+     - +0.10
+     - +0.10
      - -0.25
      - -0.25
    * - ff, -40 C, 3.6 V, R and C high
+     - +0.10
+     - +0.10
      - -0.10
      - -0.10
+
+Every residual is at most 0.10 mV, two steps of the search, against 0.5 mV asked. On the netlists of commit 507c165,
+with the inputs isolated but the loads at 0.7 of the diode loads, the same probe left 0.05 to 0.10 mV at tt,
+sf_cold_low and ss at -40 C, but +0.50 to +0.55 mV at sf, -40 C, 3.6 V with R and C high and +0.60 mV at ff, -40 C,
+3.6 V with R and C high, where the preamplifier's output settled with a time constant of about 200 ns (design review,
+section Found while probing the preamplifier's offset).
 
 Forty Monte Carlo samples at sf_cold_low (``signoff sim signoff/design.toml offset --corner sf_cold_low --schematic
 -j 3`` on the netlists of commit 645a313, 11,643 s of CPU) all finished:
@@ -669,13 +703,13 @@ The offset rows are judged at tt, where they hold, but at sf_cold_low the lower 
 0.05 mV at three sigma, and one sample lay at -3.27 mV. Its sigma is 0.94 mV against 0.74 mV at tt and the 0.61 mV
 that its capacitors give, which fits a preamplifier offset that auto-zero leaves in part (abelock:study:cold_mc).
 
-The self-timed latch phase removed the collapse at cold that the first review found (3.1 to 3.3 mV at sf_cold_low),
-but 10 mV at the preamplifier still leaves up to 1.1 mV at VPK at the slow and typical corners, against 0.5 mV asked,
-which points to the preamplifier's settling within auto-zero. No change was tried, and the figure stays listed as
-abelock:study:preamp_residual.
+The self-timed latch phase removed the collapse at cold that the first review found (3.1 to 3.3 mV at sf_cold_low).
+The 1.1 mV that 10 mV at the preamplifier still left on the netlists of commit 645a313 came from the StrongARM's kick
+through the offset capacitors, and the isolated inputs with the narrower cross-coupled loads leave at most 0.10 mV
+(table above).
 
 The drawn ratio is 1.584 dB. The hand figures of the sizing record agree: the trip points lie within 0.7 mV of
-VREF (1 + k) at every corner, and the decision at 50 mV took 3.18 ns at tt against the estimate of 3.32 ns. The
+VREF (1 + k) at every corner, and the decision at 50 mV took 3.26 ns at tt against the estimate of 3.32 ns. The
 project rows hand_trip_upper, hand_trip_lower and hand_decision hold these at tt, and hysteresis and autozero hold
 the comparator's memory and the auto-zero time at every corner, in every sign-off run.
 

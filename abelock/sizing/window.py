@@ -116,6 +116,14 @@ def record(sizes):
     say(f"  C_os = {c_os * 1e15:.1f} fF; tau = (C_os + 20 fF) / (gm_d - gm_x) = {tau * 1e9:.1f} ns")
     say(f"  auto-zero after the reset at 1 MHz: {settle * 1e9:.0f} ns = {settle / tau:.1f} tau, exp(-t / tau) ="
         f" {math.exp(-settle / tau):.1%} of the preamplifier's offset left (at most 2 % asked)")
+    # the square-law load and the record's bias current miss the simulated gain and settling by more than 30 %
+    simulated_tau = 100e-9
+    say(f"  simulated with tests/cases/fixed_vpk_probe.py on the netlist of commit 90cc128: gain 11.6 at tt; with"
+        f" 10 mV of preamplifier offset the stored output settles with tau = 86 ns at sf_cold_low and"
+        f" {simulated_tau * 1e9:.0f} ns at ff, -40 C, 3.6 V with res high, {settle / simulated_tau:.1f} tau in the"
+        f" {settle * 1e9:.0f} ns above = {math.exp(-settle / simulated_tau):.0%} left; the self-timed latch phase"
+        f" leaves about 495 ns of auto-zero at 1 MHz (overdrive bench), {(495e-9 - 60e-9) / simulated_tau:.1f} tau"
+        f" after a 60 ns reset = {math.exp(-(495e-9 - 60e-9) / simulated_tau):.1%} left")
 
     ron = 1 / (d.KP_N * s["bottom_switch_n"] / s["switch_l"] * (VDDA - VREF - d.VTH_N))
     say("switches")
@@ -158,6 +166,11 @@ def record(sizes):
     say("clock")
     say(f"  latch phase: ends once both sr latches hold the decision, {decision * 1e9:.1f} ns at 50 mV, or at the"
         f" time-out (C + 8 fF of gates) (VDDA / 2) / I = {timeout * 1e9:.0f} ns")
+    # the bias probe's reference current is some 25 % below the record's, which lengthens every timer
+    reference = 0.30e-6
+    say(f"  with the simulated reference of about {reference * 1e6:.2f} uA at tt (bias probe, above) the time-out is"
+        f" {timeout * s['bias_current'] / reference * 1e9:.0f} ns, and at sf_cold_low (tails 2.23 uA, a reference of"
+        f" {2.23e-6 / s['tail_ratio'] * 1e6:.3f} uA) {timeout * s['bias_current'] / (2.23e-6 / s['tail_ratio']) * 1e9:.0f} ns")
     say(f"  strongarm reset {s['latch_hold_stages']} inverters, a nor and an inverter after LATCHB rises:"
         f" {hold * 1e9:.2f} ns")
     say(f"  auto-zero at 1 MHz with the time-out taken: 500 ns - {timeout * 1e9:.0f} ns - {hold * 1e9:.1f} ns ="
