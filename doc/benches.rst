@@ -22,6 +22,15 @@ the simulation, and writes its waveforms to ``BENCH.raw`` in its run folder. The
      - the search from both sides of each trip point, then 1, 2, 5, 10 and 50 mV beyond it in both directions
      - ``upper_mv``, ``lower_mv``, ``ratio_db``, ``decision_1mv_ns`` to ``decision_50mv_ns``, ``hysteresis_mv``,
        ``autozero_ns``
+   * - startup
+     - a 1 us and a 20 us VDDA ramp, a dip to 1.2 V and a PD pulse, with VPK stepping through the window
+     - ``bad_flag_ns``
+   * - supply
+     - the supplies up and VPK stepping through the window
+     - ``mean_ua``
+   * - powerdown
+     - PD high from the sixth period after the wake-up count
+     - ``current_na``
 
 Fixture
 -------
@@ -56,6 +65,9 @@ the window's inner net SAZ and the die's VDDA, both referred to VSS, for the aut
    * - ``cflag``
      - 5 fF
      - deck
+
+The startup, supply and powerdown benches read ``wake_count`` from the same threshold file, which the sizing script
+writes from its record. Their post script is ``benches/supplies.py``.
 
 The threshold file and the counter netlist reach the decks through ``[spice] include`` in ``signoff/window.toml``,
 whose ``[vars]`` entries ``thresholds`` and ``counter`` name them, so that ``-D counter=tests/cases/counter_ideal.spice``
@@ -291,6 +303,102 @@ thresholds and offset rows are from before, as those benches did not change.
 On the window schematic a period takes 4 s to 6 s of CPU, so a run takes minutes (doc/window.rst gives the measured
 times).
 
+Supply benches
+--------------
+
+The startup, supply and powerdown benches share the fixture above, but step VPK through four levels, one each
+period: midway between the thresholds, 20 mV above the upper one, 20 mV below the lower one and 20 mV above the
+upper one again. Each level starts a quarter period before a falling CLK edge. So DOWN rises from no flag, UP takes
+over from DOWN, DOWN takes over from UP and both fall, once in every four periods.
+
+The startup bench runs at the clock of each row (100 kHz and 1 MHz for flag_integrity). Its events fall on
+period boundaries, counted from the start:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - when
+   * - VDDA and VCCD ramp from 0 V in 1 us
+     - at 0
+   * - VDDA falls to 0 V in 1 us, and 2 us later ramps back in 20 us
+     - 0.6 periods into the first midway period at least ``wake_count`` + 6 periods after the first ramp
+   * - VDDA dips to 1.2 V in 1 us, stays 20 us and comes back in 1 us
+     - 0.6 periods into the first midway period at least ``wake_count`` + 6 periods after the 20 us ramp
+   * - PD is high for 5 periods
+     - from a quarter period into the period after the first midway period at least ``wake_count`` + 6 periods
+       after the dip, while CLK is low and clear of its falling edge
+   * - end
+     - ``wake_count`` + 6 periods after PD falls
+
+Each supply event starts after the decision on the midway level has dropped both flags, because no block can drop a
+flag before it sees its supply fall. A flag that is high as VDDA starts to fall stays high until the level detector
+resets the count, and this bench does not time that.
+
+``bad_flag_ns`` adds up, without counting any instant twice, the time in which
+
+* UP and DOWN are both high,
+* either flag is high while VDDA at the supply source is below 3.0 V or VCCD there below 1.6 V, with 1 uV allowed
+  for the rounding of the sources' plateaus, so that a corner at 3.0 V is not below 3.0 V,
+* either flag is high while the window's wake-up count has not ended: from the start until the falling CLK edge
+  number ``wake_count`` after its reset (the window's net ``wake_rn``) was last released, and whenever that reset
+  holds.
+
+A flag is high above half of VCCD on the die and never below 0.1 V. A block whose flags never rise would pass that
+sum, so each stretch with both supplies up and PD low that outlasts the wake-up count by four periods must see UP
+and DOWN each rise after the count has ended; otherwise the script prints no figure and fails.
+
+The supply bench runs at 3.3 V and 100 kHz (the row's ``at``). After the 1 us ramp, the wake-up count and two more
+periods, ``mean_ua`` is the mean of the currents that the VDDA and VCCD sources deliver, together, over the next four
+periods, one turn of VPK's levels, by the trapezoid rule.
+
+The powerdown bench holds VPK 20 mV above the upper threshold, so that DOWN is high, and raises PD a quarter period
+into the period ``wake_count`` + 2 after the ramp. ``current_na`` is the mean current of both sources over the sixth
+period with PD high; the run fails if PD is not high or DOWN is high during that period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - exit status
+   * - the raw file is missing, garbled or truncated, or lacks a vector
+     - 2
+   * - ``count_edges`` is not one whole number of at least 1 (startup)
+     - 2
+   * - the averaging window lies outside the run (supply, powerdown)
+     - 2
+   * - a flag never rises after the count in a stretch that outlasts it (startup)
+     - 1
+   * - PD is not high or DOWN is high in the averaging window (powerdown)
+     - 1
+
+The stand-in tests of ``tests/test_supplies.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - checks
+   * - clean block
+     - with the flags 20 ns apart at each swap, ``bad_flag_ns`` is 0 at 1 MHz and at 100 kHz
+   * - overlapping flags
+     - DOWN falling 0.01 ns after UP rises, and UP falling 0.01 ns after DOWN rises, each give more than 0 ns
+   * - early flags
+     - flags that ignore the count give more than 100 ns
+   * - low supply
+     - a count that runs from VDDA 1.0 V gives more than 1,000 ns over the slow ramp and the dip
+   * - dead block
+     - flags that never rise give no figure and fail
+   * - supply and powerdown
+     - 10 uA drawn while running gives 10.00 uA, and 200 nA drawn with PD high gives 200 nA
+   * - made-up waveforms
+     - a flag 0.5 us before the fourth falling edge after the release gives 500 ns and one after it 0; 1 us of both
+       flags high gives 1,000 ns with either rising first; a flag high through 1 us of VDDA at 2.9 V that overlaps
+       the other flag for 1 us gives 1,500 ns, each instant once; a flag that never rises, a count of 0 or 2.5
+       edges, PD low in the powerdown window and a window outside the run are refused
+   * - input
+     - missing and garbled raw files fail for every bench
+
 Stand-ins
 ---------
 
@@ -298,7 +406,9 @@ Stand-ins
 and XSPICE digital models. It compares VPK with VREF (1 + k) plus an offset, samples the result at the falling CLK
 edge, decides at the rising edge and holds the flag for a period. While a comparator's last decision is high, its
 threshold moves inward by its hysteresis, which keeps that decision. Each flag is gated by the other's complement and
-by a 4-stage wake-up register that PD, VDDA below 2.5 V or VCCD below 1.2 V resets. Its inner net SAZ rises to VDDA
+by a 4-stage wake-up register, clocked by falling CLK edges, that PD, VDDA below 2.5 V or VCCD below 1.2 V resets;
+the register's reset is also the inner net ``wake_rn``, which rises to VDDA on release. A B-source draws
+``run_current`` from VDDA while the register is out of reset and ``stop_current`` while it is held. Its inner net SAZ rises to VDDA
 one latch phase after each rising CLK edge and falls at the falling edge. Because of the XSPICE models, ngspice runs
 the stand-in tests at trtol 1.
 
@@ -323,10 +433,19 @@ the stand-in tests at trtol 1.
    * - ``frozen``
      - 0
      - 1 keeps both flags low
+   * - ``run_current``, ``stop_current``
+     - 0
+     - VDDA current while the wake-up register runs and while it is held, in A
+   * - ``ungated``
+     - 0
+     - 1 lets the flags through before the wake-up register has counted four edges
+   * - ``reset_below``
+     - 2.5
+     - VDDA, in V, below which the wake-up register is held
 
 ``tests/cases/counter_ideal.spice`` is a behavioural 6-bit up-down counter with the interface of the netlist in
 ``build/netlist/counter.spice`` and draws no supply current. ``tests/cases/window_thresholds.spice`` holds the ratios
-6/21 and 5/21 in the form that the sizing script writes.
+6/21 and 5/21 and a wake-up count of 4 in the form that the sizing script writes.
 
 Tests
 -----

@@ -321,7 +321,9 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - A weak pull-up against a copy of the reference keeps the start-up path on whenever the loop carries no
        current, and BIAS_GOOD holds the wake-up count in reset until the loop runs. The bias probe of
        doc/window.rst started the loop at all five corners on a 20 us ramp.
-     - not built yet: the startup bench (window:spec:flag_integrity)
+     - the startup bench (flag_integrity, every corner and both clocks in CI), whose post script fails a run in
+       which a flag never rises after the count, as it would with a dead bias; it also ran at ss at -40 C, ff at
+       125 C and 3.0 V, and ff and fs at 125 C with R and C low outside CI
    * - W3
      - The power-on detector was an RC of about 0.25 us, so a slow VDDA ramp or a dip released the wake-up count
        and let the flags toggle.
@@ -329,8 +331,9 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - A VDDA level detector with hysteresis and BIAS_GOOD hold the count in reset, and release it for good
        between 2.53 V and 2.72 V over the five corners. At ss_hot_low and fs_hot_high both are also high for a while
        near 1.1 V, before the bias starts, and two changes tried did not remove that (doc/window.rst, Block).
-     - still open: abelock:study:low_supply_release; the startup bench is not built yet
-       (window:spec:flag_integrity)
+     - the startup bench (flag_integrity) with a 1 us and a 20 us ramp, a dip to 1.2 V for 20 us and a PD
+       pulse; still open: abelock:study:low_supply_release, because the 20 us ramp crosses 1.1 V within about one
+       period and a slower ramp is not run
    * - W4
      - The MIM-shield check passed a shield joined to its metal-4 ring only through the dummy pads' via4.
      - medium

@@ -113,8 +113,12 @@ that drops it again, for hysteresis. The wake-up count stays in reset while PD i
 or VDDA_OK is low, so it restarts after any of them, at any supply ramp rate. This replaces the RC power-on detector
 of the first version, which reset the count only after a fast ramp.
 
-The clock generator shifts CLK up and ends the latch phase once both comparators' SR latches hold a decision (SET or
-RESET high in each), about 3.3 ns after the edge at 50 mV by the record. A 0.4 uA current charging a 2 um MIM
+The clock generator shifts CLK up and gates it with ``run``, so that inside the block the clock stops low while PD
+is high or VCCD is lost: SAZ then stays low, the bottom plates on VREF and the StrongARM in reset, and nothing
+switches but the up-shifter itself. Without that gate the block drew 1,727 nA from VDDA and VCCD at tt and 1 MHz with
+PD high, nearly all of it on the clock's edges, and with it 136 nA (``signoff sim signoff/window.toml powerdown
+--corner tt --schematic``, before and after the gate). The clock generator ends the latch phase once both
+comparators' SR latches hold a decision (SET or RESET high in each), about 3.3 ns after the edge at 50 mV by the record. A 0.4 uA current charging a 2 um MIM
 capacitor (70 ns) ends it when a comparator does not decide. Auto-zero takes the rest of CLK high, at least 428 ns
 at 1 MHz with the time-out taken, against the plan's 300 ns. The first version held the latch phase for a fixed
 200 ns, which left 300 ns of auto-zero at 1 MHz less the gate delays. The non-overlapping bottom-plate phases come from a
@@ -429,6 +433,11 @@ the drawn units and the difference as the hysteresis.
 Before the StrongARM's inputs were isolated and the cross-coupled loads narrowed (commit 645a313), the trip points
 lay up to 0.05 mV lower and the decisions were up to 0.25 ns faster.
 
+On the netlists of commit 90cc128, ``signoff sim signoff/window.toml overdrive --corner ss_hot_low,fs_hot_high
+--schematic -D trtol=1 -j 2`` gave at fs_hot_high the same trip points, ratio and hysteresis as trtol 7 and decision
+times within 0.004 ns, but at ss_hot_low ngspice stopped at 42.0015 us, 1.5 ns after a falling CLK edge, with a time
+step too small on the source of PD, so the comparison at ss_hot_low is open on those netlists
+(abelock:study:wakeup_step). On the netlists of commit 645a313,
 ``signoff sim signoff/window.toml overdrive --corner ss_hot_low --schematic -D trtol=1`` gave the same trip points,
 ratio and hysteresis as trtol 7, and decision times within 0.01 ns, at 839 s of CPU against 483 s. The same at
 fs_hot_high gave the same figures with decision times within 0.005 ns, at 901 s against 458 s. Before the hold

@@ -41,7 +41,8 @@ R5 Q5 VCCD 1
 """
 
 
-def run_bench(folder, bench, fclk=1e6, vdd=3.3, vccd=1.8, counter=CASES / "counter_ideal.spice", **standin):
+def run_bench(folder, bench, fclk=1e6, vdd=3.3, vccd=1.8, counter=CASES / "counter_ideal.spice", post=MEASURE,
+              **standin):
     """Run a bench on the stand-in as signoff does, then its post; return the figures, exit status and messages."""
     text = (CASES / "window_ideal.spice").read_text()
     for name, value in standin.items():
@@ -60,7 +61,7 @@ def run_bench(folder, bench, fclk=1e6, vdd=3.3, vccd=1.8, counter=CASES / "count
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
                          timeout=120)
     assert run.returncode == 0 and (folder / f"{bench}.raw").exists(), run.stdout[-2000:] + run.stderr
-    post = subprocess.run([sys.executable, str(MEASURE), bench], cwd=ROOT, env=environment, capture_output=True,
+    post = subprocess.run([sys.executable, str(post), bench], cwd=ROOT, env=environment, capture_output=True,
                           text=True, timeout=60)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M)}
     return figures, post.returncode, post.stderr

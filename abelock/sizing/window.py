@@ -187,6 +187,15 @@ def record(sizes):
     read = d.VTH_N + math.sqrt(2 * s["bias_current"] / (d.KP_N * s["level_read_w"] / s["level_read_l"]))
     say(f"  VDDA level: |Vgs| of the pmos diode + Vgs of the nmos read, each at {s['bias_current'] * 1e6:g} uA"
         f" = {diode:.2f} V + {read:.2f} V = {diode + read:.2f} V")
+
+    # every branch that carries a copy of the reference while the block runs: the multiplier's two, the mirror's input
+    # and cascode bias, both tails, the level detector's two, and the start-up pull-up against its sink
+    branches = 2 + 2 + 2 * s["tail_ratio"] + 2
+    static = branches * s["bias_current"] + pull_up
+    say("supply")
+    say(f"  static VDDA current = ({branches} x {s['bias_current'] * 1e6:g} uA) + the start-up pull-up"
+        f" {pull_up * 1e6:.2f} uA = {static * 1e6:.2f} uA; with the simulated reference of about 0.30 uA,"
+        f" {(branches * 0.30e-6 + pull_up) * 1e6:.2f} uA")
     return lines, resistance, decision
 
 
@@ -435,8 +444,13 @@ def window(s, resistance):
     w.instance("hv_nand3", "run", "bias_good", "vdda_ok", "wake_r", "VDDA", "VSS")
     w.instance("hv_inv", "wake_r", "wake_rn", "VDDA", "VSS")
 
+    w.comment("the clock inside the block stops low while PD is high or VCCD is lost, so that the block then draws")
+    w.comment("only leakage and the shifter's own edges")
+    w.instance("hv_nand2", "CLK_h", "run", "ck_gb", "VDDA", "VSS")
+    w.instance("hv_inv", "ck_gb", "ck", "VDDA", "VSS")
+
     w.comment("latch phase: from the strobe until both sr latches have taken the decision, or the time-out")
-    w.instance("hv_inv", "CLK_h", "ck_b", "VDDA", "VSS")
+    w.instance("hv_inv", "ck", "ck_b", "VDDA", "VSS")
     timer(w, s, "tmo", "ck_b", s["timeout_cap"])
     w.instance("hv_nor2", "set_upper", "reset_upper", "open_upper", "VDDA", "VSS")
     w.instance("hv_nor2", "set_lower", "reset_lower", "open_lower", "VDDA", "VSS")
@@ -445,7 +459,7 @@ def window(s, resistance):
     w.instance("hv_inv", "end_b", "end", "VDDA", "VSS")
     w.instance("hv_nor2", "end", "ended", "ended_b", "VDDA", "VSS")
     w.instance("hv_nor2", "ck_b", "ended_b", "ended", "VDDA", "VSS")
-    w.instance("hv_nand2", "CLK_h", "ended_b", "LATCHB", "VDDA", "VSS")
+    w.instance("hv_nand2", "ck", "ended_b", "LATCHB", "VDDA", "VSS")
 
     w.comment("the strongarm resets a few gates after LATCHB has closed the sr latch's inputs, so that no dip of its")
     w.comment("outputs can reach the sr latch whatever the time step")
@@ -458,7 +472,7 @@ def window(s, resistance):
     w.instance("hv_inv", "latch_off", "LATCH", "VDDA", "VSS")
 
     w.comment("auto-zero: the rest of CLK high once the strongarm is reset")
-    w.instance("hv_nand3", "CLK_h", "ended", "latch_off", "az_b", "VDDA", "VSS")
+    w.instance("hv_nand3", "ck", "ended", "latch_off", "az_b", "VDDA", "VSS")
     w.instance("hv_inv", "az_b", "SAZ", "VDDA", "VSS")
     w.instance("hv_inv", "SAZ", "SAZB", "VDDA", "VSS")
     w.comment("bottom-plate phases: BAZ follows SAZ late, BCM is its non-overlapping complement")
@@ -489,7 +503,7 @@ def window(s, resistance):
     bits = s["wake_count"].bit_length()
     if s["wake_count"] != 1 << (bits - 1):
         raise ValueError(f"a wake-up count of {s['wake_count']} edges is not a power of two")
-    w.instance("hv_nor2", "CLK_h", "enable", "count_ck", "VDDA", "VSS")
+    w.instance("hv_nor2", "ck", "enable", "count_ck", "VDDA", "VSS")
     previous = "count_ck"
     for bit in range(bits):
         w.instance("hv_dffr", f"count_qb{bit}", previous, "wake_rn", f"count_q{bit}", f"count_qb{bit}", "VDDA", "VSS")
@@ -537,7 +551,8 @@ def main(argv=None):
         head + "".join(by_name[name].text() for name in ("comparator_upper", "comparator_lower", "comparator_pair")))
     k_upper, k_lower = thresholds(SIZES)
     (args.out / "window_thresholds.spice").write_text(
-        head + f".param k_upper = {k_upper:.10g} k_lower = {k_lower:.10g}\n")
+        head + f".param k_upper = {k_upper:.10g} k_lower = {k_lower:.10g}\n"
+        f".param wake_count = {SIZES['wake_count']}\n")
     (args.out / "window_sizing.txt").write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}/window.spice, window_thresholds.spice and window_sizing.txt")
 
