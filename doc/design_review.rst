@@ -201,9 +201,14 @@ close. The options then set trtol = 1 for every bench. Since W6 (last section) t
 StrongARM resets only after the SR latch's gates have closed, and every bench runs at trtol 7.
 
 The latch_tail fault of the plan (the StrongARM tail ten times its design length) cannot fail decision_time. The
-latch resolves in well under a nanosecond and the decision time is set by the clock and flag logic, so the patched
-schematic decides in 8.3 ns at ss_hot_low against the 200 ns limit. The patch stays in tests/faults and the fault
-stays listed as abelock:fault:latch_tail.
+patched schematic of commit 5b65f2c decided in 8.3 ns at ss_hot_low against the 200 ns limit. On edited copies of the
+ss_hot_low run deck of commit 90cc128, the fixed-VPK probe (``tests/cases/fixed_vpk_probe.py``, VPK 5 mV above and
+below the trip point) resolved the StrongARM in 4.0 ns with the tail as drawn (two fingers of 2/0.5 um), 8.0 ns with
+the patch's length of 5 um, 27.6 ns at 20 um and 33.2 ns with two fingers of 0.42/20 um, the weakest tail the kit
+models. No error of a unit or a digit in the tail's size reaches 200 ns, and a tail weak enough to do so would first
+meet the latch phase's time-out, which resets the StrongARM after about 94 ns at tt and 152 ns at sf_cold_low by the
+record with the simulated reference; the flag then keeps its old value and decision_time gives no value. The patch
+stays in tests/faults and the fault stays listed as abelock:fault:latch_tail.
 
 One offset sample of the window schematic takes minutes of CPU, not the 30 s of the plan's budget, so the 40
 Monte Carlo samples and the threshold corners do not fit a 60-minute CI on two cores. CI runs the overdrive bench at
@@ -314,7 +319,8 @@ the design as built (W1 to W7). The table gives the project's answer to each and
      - project row autozero at every corner; the crossings of signoff/crossings.toml, run outside CI, kept at
        least 494 ns at every one. A preamplifier offset of 10 mV leaves at most 0.10 mV at VPK at tt, sf_cold_low
        and the cold crossings since the StrongARM's inputs are isolated and the cross-coupled loads narrowed
-       (commits 507c165 and 90cc128). The offset Monte Carlo at sf_cold_low is abelock:study:cold_mc
+       (commits 507c165 and 90cc128), and the 40-sample offset Monte Carlo at sf_cold_low, run outside CI, gives
+       -2.17 to 2.46 mV and -2.02 to 2.79 mV at three sigma (doc/window.rst)
    * - W2
      - The bias start-up was one pulse of about 7 ns at the end of reset, which a fast corner could miss.
      - high
@@ -426,3 +432,18 @@ at sf_cold_low), and at 0.5 it was 42 ns, with a gain of about 9. The project ca
 the latch's offset reaches VPK divided by that. On the overdrive runs of commit 90cc128 the probe left at most
 0.10 mV at tt, sf_cold_low and the three cold crossings (doc/window.rst, section Corner crossings and the
 preamplifier's offset).
+
+Found by the startup bench
+--------------------------
+
+The first CI run with the startup bench (commit 1942a02) gave flag_integrity 4,997.6 ns at ff_cold_high and 100 kHz
+and 0 ns in the nine other runs. After the dip to 1.2 V the wake-up count's reset was released at 307.6 us, with
+VDDA back near 2.6 V, and DOWN rose at 335.0 us, after three falling CLK edges instead of four. Saving the count's
+nets in a copy of that run showed its first flip-flop toggling at the rising CLK edge of 325 us, which is the falling
+edge of its own clock. The flip-flop's transmission gates were switched by the clock and one inverted copy of it, so
+on the falling edge the master's PMOS opened while the slave's PMOS was still open, and the flip-flop's own
+complement ran through both latches. ``hv_dffr`` now opens master and slave with two non-overlapping phases, each of
+which waits until the other phase and its complement have switched off (``abelock/sizing/devices.py``). On copies of
+the same run folders with that flip-flop, the startup bench gave 0 ns at ff_cold_high (100 kHz) and at tt (100 kHz).
+The counter of the integration tile is built from the kit's standard cells, not from ``hv_dffr``.
+

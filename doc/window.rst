@@ -31,7 +31,8 @@ beside the value it gives and writes it to ``build/netlist/window_sizing.txt``. 
 
 Every device is an nfet_g5v0d10v5 or pfet_g5v0d10v5, a cap_mim_m3_1 or the bias resistor, and no ideal element is
 used. The logic gates are the project's own thick-oxide gates (``hv_inv``, ``hv_nand2``, ``hv_nand3``, ``hv_nor2``,
-``hv_tg`` and the reset flip-flop ``hv_dffr``) in ``abelock/sizing/devices.py``. The models bin g5v0d10v5 channels up
+``hv_tg`` and the reset flip-flop ``hv_dffr``, whose master and slave open on two non-overlapping phases) in
+``abelock/sizing/devices.py``. The models bin g5v0d10v5 channels up
 to 20 um long, so longer devices are drawn as two in series.
 
 Comparator
@@ -678,39 +679,43 @@ sf_cold_low and ss at -40 C, but +0.50 to +0.55 mV at sf, -40 C, 3.6 V with R an
 section Found while probing the preamplifier's offset).
 
 Forty Monte Carlo samples at sf_cold_low (``signoff sim signoff/design.toml offset --corner sf_cold_low --schematic
--j 3`` on the netlists of commit 645a313, 11,643 s of CPU) all finished:
+-j 4`` on the netlists of commit 90cc128, 11,837 s of CPU beside other runs) all finished:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - mean
+     - samples from
+     - samples to
      - sigma
      - mean - 3 sigma
      - mean + 3 sigma
      - limits at tt
    * - upper trip point (mV)
-     - 0.191
-     - 0.599
-     - -1.605
-     - 1.988
+     - -1.475
+     - 2.175
+     - 0.771
+     - -2.170
+     - 2.455
      - -3 to 3
    * - lower trip point (mV)
-     - 0.243
-     - 0.937
-     - -2.568
-     - 3.053
+     - -1.575
+     - 1.725
+     - 0.801
+     - -2.020
+     - 2.785
      - -3 to 3
    * - window ratio (dB)
-     - 1.582
-     - 0.024
-     - 1.509
-     - 1.655
+     - 1.5415
+     - 1.6231
+     - 0.0207
+     - 1.516
+     - 1.640
      - 1.3 to 1.7
 
-The offset rows are judged at tt, where they hold, but at sf_cold_low the lower trip point would miss them by
-0.05 mV at three sigma, and one sample lay at -3.27 mV. Its sigma is 0.94 mV against 0.74 mV at tt and the 0.61 mV
-that its capacitors give, which fits a preamplifier offset that auto-zero leaves in part (abelock:study:cold_mc).
+On the netlists of commit 645a313, before the StrongARM's inputs were isolated, the same run gave the lower trip point
+a sigma of 0.937 mV and -2.568 mV to 3.053 mV at three sigma, 0.05 mV past the 3 mV of the offset rows, with one
+sample at -3.27 mV. The offset rows are judged at tt, and the cold corner now holds them as well, with 0.2 mV to spare.
 
 The self-timed latch phase removed the collapse at cold that the first review found (3.1 to 3.3 mV at sf_cold_low).
 The 1.1 mV that 10 mV at the preamplifier still left on the netlists of commit 645a313 came from the StrongARM's kick

@@ -79,7 +79,7 @@ def test_settling_that_is_not_exponential_gives_no_time_constant():
 
 def test_a_latch_that_does_not_resolve_fails():
     with pytest.raises(probe.measure.BadInput, match="did not resolve"):
-        probe.strobes(*waves(resolve_ns=200))
+        probe.strobes(*waves(resolve_ns=460))
 
 
 def test_no_end_of_auto_zero_fails():

@@ -118,17 +118,26 @@ def gates():
     tg.pfet("A", "ENB", "B", p, l, "VDD")
     cells.append(tg)
 
-    # positive-edge flip-flop with an active-low reset that clears Q
+    # positive-edge flip-flop with an active-low reset that clears Q. Master and slave are opened by two
+    # non-overlapping phases: each phase waits until the other phase and its complement have both switched off, so
+    # that no edge leaves the two latches open together. With the clock and its one complement on the switches, a
+    # flip-flop of the wake-up count toggled on the falling edge at ff, -40 C and 3.6 V.
     dff = Netlist("hv_dffr", "D CK RN Q QB VDD VSS")
     dff.instance("hv_inv", "CK", "ckb", "VDD", "VSS")
-    dff.instance("hv_tg", "D", "m", "ckb", "CK", "VDD", "VSS")
+    dff.instance("hv_nor2", "CK", "slave_late", "master", "VDD", "VSS")
+    dff.instance("hv_inv", "master", "master_b", "VDD", "VSS")
+    dff.instance("hv_inv", "master_b", "master_late", "VDD", "VSS")
+    dff.instance("hv_nor2", "ckb", "master_late", "slave", "VDD", "VSS")
+    dff.instance("hv_inv", "slave", "slave_b", "VDD", "VSS")
+    dff.instance("hv_inv", "slave_b", "slave_late", "VDD", "VSS")
+    dff.instance("hv_tg", "D", "m", "master", "master_b", "VDD", "VSS")
     dff.instance("hv_nand2", "m", "RN", "mb", "VDD", "VSS")
     dff.instance("hv_inv", "mb", "mf", "VDD", "VSS")
-    dff.instance("hv_tg", "mf", "m", "CK", "ckb", "VDD", "VSS")
-    dff.instance("hv_tg", "mb", "s", "CK", "ckb", "VDD", "VSS")
+    dff.instance("hv_tg", "mf", "m", "master_b", "master", "VDD", "VSS")
+    dff.instance("hv_tg", "mb", "s", "slave", "slave_b", "VDD", "VSS")
     dff.instance("hv_inv", "RN", "r", "VDD", "VSS")
     dff.instance("hv_nor2", "s", "r", "Q", "VDD", "VSS")
     dff.instance("hv_inv", "Q", "QB", "VDD", "VSS")
-    dff.instance("hv_tg", "QB", "s", "ckb", "CK", "VDD", "VSS")
+    dff.instance("hv_tg", "QB", "s", "slave_b", "slave", "VDD", "VSS")
     cells.append(dff)
     return cells

@@ -27,6 +27,8 @@ COMPARATOR = "xdut.xx41.xx1"
 NODES = {"q": "xdut.q_upper", "saz": "xdut.saz", "clock": "clk", "rail": "vdda"}
 NODES |= {name: f"{COMPARATOR}.{name}" for name in ("op", "on", "lp", "ln", "gp", "gn", "zp", "zn", "sump", "sumn")}
 PERIODS = 6
+# how long after a strobe the latch may take to resolve: less than the rest of CLK high at 1 MHz
+RESOLVE = 450e-9
 
 SOURCES = """.param tedge = 1n
 Vvdda vdda_board 0 PWL(0 0 1u {{vdd}})
@@ -83,11 +85,12 @@ def strobes(time, vectors):
             return measure.interpolate(time, vectors[name], moment)
 
         first = measure.index_before(time, strobe)
-        last = measure.index_before(time, strobe + 100e-9)
+        last = measure.index_before(time, strobe + RESOLVE)
         split = [time[index] for index in range(first, last + 1)
                  if abs(vectors["zp"][index] - vectors["zn"][index]) > 0.5 * rail[index]]
         if not split:
-            raise measure.BadInput(f"the latch did not resolve within 100 ns of the strobe at {strobe:.6g} s")
+            raise measure.BadInput(f"the latch did not resolve within {RESOLVE * 1e9:.0f} ns of the strobe at"
+                                   f" {strobe:.6g} s")
         ends = [moment for moment, direction in measure.crossings(time, vectors["saz"], rail, last) if direction < 0]
         if not ends:
             raise measure.BadInput(f"no end of auto-zero after the strobe at {strobe:.6g} s")
