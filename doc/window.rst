@@ -132,7 +132,7 @@ show the decision of the strobe before that edge, which is the trusted one from 
 counter ends on a power of two, so the count is four (``wake_count`` in the record, which the benches read). UP is the lower comparator's decision and the upper's complement, DOWN the reverse, so
 the two are never high together.
 
-The supply, startup and powerdown benches are not built yet. ``python tests/cases/bias_probe.py RUN SPICEINIT
+``python tests/cases/bias_probe.py RUN SPICEINIT
 build/netlist/window.spice OUT`` writes a deck of the bias cell alone at the corner of a signoff run folder, with
 VDDA and RUN ramped from 0 V in 20 us and both tails sinking into 1 V. Run on the netlist of commit 645a313 with the
 overdrive run folders of each corner, it gave:
@@ -174,6 +174,65 @@ short pulses at tt, ff_cold_high and sf_cold_low and raised the level to 2.62 V 
 corners at 1.04 V to 1.27 V and 0.77 V to 1.15 V; a read path that also needs the reference's gate voltage left them
 at 1.12 V to 1.20 V and 0.71 V to 1.11 V and raised the level to 2.87 V at the hot corners, too near the 3.0 V of
 the lowest supply. W3 of the design review stays open.
+
+Start-up, supply and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup, supply and powerdown benches (doc/benches.rst) run on the schematic at every corner in CI. The figures
+below are from the CI run of commit 1c07080 (``bash .ci/run`` on a clean clone, ``signoff run
+signoff/window.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bad flag time, 100 kHz (ns)
+     - bad flag time, 1 MHz (ns)
+     - supply current, 3.3 V and 100 kHz (uA)
+     - current with PD high (nA)
+   * - tt
+     - 0
+     - 0
+     - 9.80
+     - 136.2
+   * - ss_hot_low
+     - 0
+     - 0
+     - 11.71
+     - 119.1
+   * - ff_cold_high
+     - 0
+     - 0
+     - 8.55
+     - 198.5
+   * - sf_cold_low
+     - 0
+     - 0
+     - 6.75
+     - 89.5
+   * - fs_hot_high
+     - 0
+     - 0
+     - 14.06
+     - 208.5
+
+flag_integrity (0 ns), supply_current (20 uA) and the stretch row powerdown_current (1,000 nA) hold at every corner
+on the schematic. In each startup run the post script also found UP and DOWN rising after the wake-up count in every
+stretch with the supplies up and PD low, so the bias started after each of the two ramps, the dip and the PD pulse.
+The sizing record's static current is 12.44 uA with its 0.4 uA reference and 9.44 uA with the simulated 0.30 uA,
+against 9.80 uA from the supply bench at tt, which also carries the clock's edges at 100 kHz.
+
+``signoff sim signoff/crossings.toml startup --schematic --corner ss_cold_low,ff_hot_low,ff_hot_res_low,fs_hot_res_low
+--at fclk=1e5 -j 4`` on the netlists of commit 1942a02 (with the clock gate and the old flip-flop) gave
+0 ns at all four crossings, with both flags rising after the count in every stretch. The 100 kHz case is the shorter
+one: at tt it took 279 s of CPU against 386 s at 1 MHz (section CI budget).
+
+The first CI run of the startup bench (commit 1942a02) gave 4,997.6 ns at ff_cold_high and 100 kHz: a flip-flop of
+the wake-up count toggled on the falling edge of its clock after the dip, and the count ended one edge early. The
+flip-flop now opens its latches on non-overlapping phases (design review, section Found by the startup bench).
+
+A VDDA ramp slower than 20 us, on which the early release near 1.1 V at the hot corners (table above) would last
+long enough for the count to finish, is not run (abelock:study:low_supply_release).
 
 Sizing
 ------
@@ -730,8 +789,13 @@ the comparator's memory and the auto-zero time at every corner, in every sign-of
 CI budget
 ---------
 
-The times are the user CPU seconds that ``/usr/bin/time`` gave for ``signoff sim`` on the netlists of commit
-645a313 at trtol 7, on a machine of eight cores with other simulations running, not pinned with taskset.
+Each bench's seconds are the user CPU that ``/usr/bin/time`` gave for one ``signoff sim`` of that bench at tt on the
+tree of commit 1c07080 (trtol 7), seven of them at once on the eight cores of this machine with nothing else running:
+``signoff sim signoff/window.toml overdrive --corner tt --schematic``, the same for startup (``--at fclk=1e6`` and
+``--at fclk=1e5``), supply (``--at vdd=3.3 --at fclk=1e5``) and powerdown, ``signoff sim signoff/design.toml offset
+--corner tt --schematic --samples 2 -j 2`` (517 s for both samples) and ``signoff sim signoff/design.toml thresholds
+--corner tt --schematic --at fclk=1e6``. A run at another corner or at 100 kHz was not timed alone, so the totals
+scale the tt figure.
 
 .. list-table::
    :header-rows: 1
@@ -741,49 +805,65 @@ The times are the user CPU seconds that ``/usr/bin/time`` gave for ``signoff sim
      - seconds a run
      - seconds
      - in CI
+   * - decision_time, the hand rows, hysteresis and autozero (overdrive bench, 5 corners)
+     - 5
+     - 433
+     - 2,165
+     - yes
+   * - flag_integrity (startup bench, 5 corners by 2 clocks)
+     - 10
+     - 386 at 1 MHz, 279 at 100 kHz
+     - 3,325
+     - yes
+   * - supply_current (supply bench, 5 corners)
+     - 5
+     - 64
+     - 320
+     - yes
+   * - powerdown_current, stretch (powerdown bench, 5 corners)
+     - 5
+     - 51
+     - 255
+     - yes
    * - offset_upper_mc, offset_lower_mc, window_ratio_mc (offset bench, 40 samples)
      - 40
-     - 294
-     - 11,743
+     - 258
+     - 10,320
      - no
    * - az_cap_eighth (offset bench again)
      - 40
-     - 294
-     - 11,743
+     - 258
+     - 10,320
      - no
    * - offset and window_ratio corners (thresholds bench with the counter, 5 corners by 2 clocks)
      - 10
-     - 874
-     - 8,741
+     - 786 at 1 MHz
+     - about 7,900
      - no
    * - ladder_unit (thresholds bench again)
      - 10
-     - 874
-     - 8,741
+     - 786 at 1 MHz
+     - about 7,900
      - no
-   * - decision_time, the hand rows, hysteresis and autozero (overdrive bench, 5 corners)
-     - 5
-     - 458 to 483
-     - about 2,400
-     - yes
    * - latch_tail (overdrive bench again)
      - 5
-     - 458 to 483
-     - about 2,400
+     - 433
+     - 2,165
      - no, the fault cannot fail its row
 
-The offset figure is ``signoff sim signoff/design.toml offset --corner tt --schematic``, 11,743 s for its 40
-samples. The overdrive figures are ``signoff sim signoff/window.toml overdrive --corner ss_hot_low --schematic``
-(483 s) and the same at fs_hot_high (458 s); at ss_hot_low with trtol 1 the run took 839 s. The thresholds figure is
-``signoff sim signoff/design.toml thresholds --schematic -j 4``, 8,741 s for its ten runs. The whole of
-``signoff run signoff/window.toml`` (layout checks, the overdrive bench at five corners and three faults) took
-2,861 s, and pytest 92 s.
+The whole CI of commit 1c07080 (``bash .ci/run`` on a clean clone with an empty HOME) took 23 min 11 s and 8,121 s of
+user CPU (45 s of system), of which ``signoff run`` spent 1,103 s of wall time in spec, 92 s in the faults and 166 s
+in drc, lvs and pex, and pytest 93 s. The benches of the table that run in CI add up to about 6,065 s; the build,
+the layout checks, pytest and the faults take the rest.
 
-CI has 14,000 s of CPU. The overdrive bench and the rest of CI take about 3,500 s, and the offset Monte Carlo alone
-would take 11,743 s more, so neither the offset nor the thresholds bench fits beside it, and the plan's budget of
-30 s for an offset sample is missed by a factor of ten. The thresholds and offset benches are configured in
-``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for ``signoff sim
-signoff/design.toml BENCH`` while designing.
+CI has 14,000 s of CPU. The offset Monte Carlo alone would add 10,320 s to the 8,121 s of CI as it is, 18,441 s in
+all, before the thresholds bench and the two faults that repeat these benches, so neither fits. The plan's budget
+of 30 s for an offset sample is missed by a factor of 8.6. The short forms of issue 17 (a longer bisection in place
+of most of the ramp, reads of the comparators' own latches in place of the wake-up count, the overdrive levels of
+the rows alone) are not built; by the period counts of the search they would bring an offset sample from about 46
+periods to about 36, some 200 s, which still leaves 40 samples at 8,000 s beside the 8,121 s. The thresholds and
+offset benches are configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for
+``signoff sim signoff/design.toml BENCH`` while designing.
 
 Shorter runs
 ~~~~~~~~~~~~
