@@ -11,7 +11,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import BadInput, crossings, read_raw  # noqa: E402
+from measure import BadInput, Undecided, crossings, read_raw  # noqa: E402
 
 BENCHES = {
     "startup": ("clock", "up_flag", "down_flag", "logic_rail", "analog_rail", "analog_supply", "logic_supply",
@@ -27,10 +27,6 @@ ROUNDING = 1e-6
 
 # a flag counts as high above half of VCCD on the die, and never below 0.1 V, under any logic threshold
 FLAG_FLOOR = 0.1
-
-
-class Undecided(Exception):
-    """The run does not settle the figure."""
 
 
 def where(time, margins):
@@ -73,6 +69,12 @@ def intersect(first, second):
     return union(found)
 
 
+def complement(intervals, start, end):
+    """The parts of start to end that sorted disjoint intervals leave out."""
+    edges = [start] + [bound for interval in intervals for bound in interval] + [end]
+    return [(low, high) for low, high in zip(edges[::2], edges[1::2]) if high > low]
+
+
 def length(intervals):
     return sum(high - low for low, high in union(intervals))
 
@@ -104,10 +106,8 @@ def startup(time, vectors):
     either = union(up, down)
     low = union(where(time, [ANALOG_LEAST - ROUNDING - value for value in vectors["analog_supply"]]),
                 where(time, [LOGIC_LEAST - ROUNDING - value for value in vectors["logic_supply"]]))
-    whole = [(time[0], time[-1])]
     done = count_done(time, vectors, edges)
-    waiting = [(start, end) for start, end in zip([time[0]] + [high for _, high in done],
-                                                  [low_ for low_, _ in done] + [time[-1]]) if end > start]
+    waiting = complement(done, time[0], time[-1])
     bad = union(intersect(up, down), intersect(either, low), intersect(either, waiting))
 
     # a block whose flags never rise passes the row trivially, so each stretch with the supplies up and PD low that
@@ -118,8 +118,7 @@ def startup(time, vectors):
     period = statistics.median(later - earlier for earlier, later in zip(rising, rising[1:]))
     stopped = union(low, where(time, [value - 0.5 * rail for value, rail in
                                       zip(vectors["powerdown"], vectors["logic_rail"])]))
-    running = [(start, end) for start, end in zip([time[0]] + [high for _, high in stopped],
-                                                  [low_ for low_, _ in stopped] + [time[-1]])
+    running = [(start, end) for start, end in complement(stopped, time[0], time[-1])
                if end - start > (edges + 4) * period]
     if not running:
         raise Undecided("no stretch with the supplies up and PD low outlasts the wake-up count")
@@ -128,7 +127,7 @@ def startup(time, vectors):
             if not intersect(intersect(flag, [(start, end)]), done):
                 raise Undecided(f"{name} never rose after the wake-up count between {start * 1e6:.4g} us and"
                                 f" {end * 1e6:.4g} us")
-    return {"bad_flag_ns": length(intersect(bad, whole)) * 1e9 + 0.0}
+    return {"bad_flag_ns": length(bad) * 1e9 + 0.0}
 
 
 def mean_current(time, vectors):

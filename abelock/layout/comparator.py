@@ -23,7 +23,8 @@ LANE = r.snap(r.VIA2_SIZE + 2 * r.MET3_VIA2_ENCLOSURE)
 LANE_PITCH = r.snap(LANE + r.MET3_SPACE)
 COLUMN = r.snap(r.VIA3_SIZE + 2 * r.MET4_VIA3_ENCLOSURE)
 LANE_LEAST = 0.8
-PAIRED = [("ON", "OP"), ("LP", "LN"), ("GP", "GN"), ("XP", "XN"), ("ZP", "ZN"), ("SET", "RESET"), ("set_m", "reset_m"), ("Q", "QB")]
+PAIRED = [("ON", "OP"), ("LP", "LN"), ("GP", "GN"), ("XP", "XN"), ("ZP", "ZN"), ("SET", "RESET"), ("set_m", "reset_m"),
+          ("Q", "QB")]
 LEAD_PITCH = 0.7
 M3_PAD = r.snap_up(r.MET3_AREA / 0.38)
 LANE_END = 0.2
@@ -268,8 +269,8 @@ N_ORDER = ["bth_vss_n", "bth_ref_n", "bin_vpk_n", "bin_ref_n", "set_na", "set_nb
            "q_nb", "qb_na", "qb_nb", "tail", "regen_np", "regen_nn", "lp_n", "prst_n", "ln_n", "sumn_n", "sump_n"]
 P_ORDER = ["bth_ref_p", "bin_vpk_p", "bin_ref_p", "set_hold", "set_pa", "set_pb", "reset_hold", "reset_pa",
            "reset_pb", "q_pa", "q_pb", "qb_pa", "qb_pb", "reset_xp", "reset_zp", "regen_pp", "regen_pn", "reset_zn",
-           "reset_xn", "gate_cap_p", "isolate_p", "lp_p", "prst_p", "ln_p", "isolate_n", "gate_cap_n", "load_n", "cross_n", "cross_p", "load_p",
-           "sumn_p", "sump_p"]
+           "reset_xn", "gate_cap_p", "isolate_p", "lp_p", "prst_p", "ln_p", "isolate_n", "gate_cap_n", "load_n",
+           "cross_n", "cross_p", "load_p", "sumn_p", "sump_p"]
 PORTS = sizing.COMPARATOR_PORTS.split()
 GAP = 1.0
 

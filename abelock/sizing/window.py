@@ -13,6 +13,11 @@ VDDA = 3.3
 VDDA_LOW = 3.0
 TEMPERATURE = 300.15
 
+# simulated with tests/cases/bias_probe.py on the netlist of commit 645a313: the reference at tt, and the preamplifier
+# tail at sf_cold_low, which the record's equations miss by more than 30 %
+SIMULATED_REFERENCE = 0.30e-6
+SIMULATED_COLD_TAIL = 2.23e-6
+
 # the record every generator reads: device sizes in um, capacitor units in counts
 SIZES = {
     # capacitor ladder
@@ -167,10 +172,11 @@ def record(sizes):
     say(f"  latch phase: ends once both sr latches hold the decision, {decision * 1e9:.1f} ns at 50 mV, or at the"
         f" time-out (C + 8 fF of gates) (VDDA / 2) / I = {timeout * 1e9:.0f} ns")
     # the bias probe's reference current is some 25 % below the record's, which lengthens every timer
-    reference = 0.30e-6
-    say(f"  with the simulated reference of about {reference * 1e6:.2f} uA at tt (bias probe, above) the time-out is"
-        f" {timeout * s['bias_current'] / reference * 1e9:.0f} ns, and at sf_cold_low (tails 2.23 uA, a reference of"
-        f" {2.23e-6 / s['tail_ratio'] * 1e6:.3f} uA) {timeout * s['bias_current'] / (2.23e-6 / s['tail_ratio']) * 1e9:.0f} ns")
+    cold = SIMULATED_COLD_TAIL / s["tail_ratio"]
+    say(f"  with the simulated reference of about {SIMULATED_REFERENCE * 1e6:.2f} uA at tt (bias probe, above) the"
+        f" time-out is {timeout * s['bias_current'] / SIMULATED_REFERENCE * 1e9:.0f} ns, and at sf_cold_low (tails"
+        f" {SIMULATED_COLD_TAIL * 1e6:.2f} uA, a reference of {cold * 1e6:.3f} uA)"
+        f" {timeout * s['bias_current'] / cold * 1e9:.0f} ns")
     say(f"  strongarm reset {s['latch_hold_stages']} inverters, a nor and an inverter after LATCHB rises:"
         f" {hold * 1e9:.2f} ns")
     say(f"  auto-zero at 1 MHz with the time-out taken: 500 ns - {timeout * 1e9:.0f} ns - {hold * 1e9:.1f} ns ="
@@ -194,8 +200,8 @@ def record(sizes):
     static = branches * s["bias_current"] + pull_up
     say("supply")
     say(f"  static VDDA current = ({branches} x {s['bias_current'] * 1e6:g} uA) + the start-up pull-up"
-        f" {pull_up * 1e6:.2f} uA = {static * 1e6:.2f} uA; with the simulated reference of about 0.30 uA,"
-        f" {(branches * 0.30e-6 + pull_up) * 1e6:.2f} uA")
+        f" {pull_up * 1e6:.2f} uA = {static * 1e6:.2f} uA; with the simulated reference of about"
+        f" {SIMULATED_REFERENCE * 1e6:.2f} uA, {(branches * SIMULATED_REFERENCE + pull_up) * 1e6:.2f} uA")
     return lines, resistance, decision
 
 
