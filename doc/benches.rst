@@ -293,12 +293,13 @@ takes one read.
    * - overdrive
      - 90
      - 108
-     - 0.8 s
+     - 0.9 s
 
 The schedule allows at most 79 periods for the thresholds and offset benches and 137 for the overdrive bench, where
 each ramp takes all of its 31 reads and each return ramp all of its 10. The overdrive row was measured again after
-the reads 20 mV away were added, with the same draw of offsets, on the stand-in and ngspice of this machine; the
-thresholds and offset rows are from before, as those benches did not change.
+the reads 20 mV away were added, with ``.venv/bin/python tests/cases/standin_run_length.py overdrive`` on the tree of
+the commit that adds that script (89.8 and 107.8 periods, 0.87 s of CPU with a CI run beside it); the thresholds and
+offset rows are from before, as those benches did not change.
 
 On the window schematic a period takes 4 s to 6 s of CPU, so a run takes minutes (doc/window.rst gives the measured
 times).
