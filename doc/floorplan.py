@@ -1,7 +1,8 @@
-"""Draw the floorplan of the comparator pair as an SVG of its placed blocks, read from the built GDS."""
+"""Draw the floorplan of a cell of the window as an SVG of its placed blocks, read from the built GDS."""
 
 import argparse
 import pathlib
+import re
 
 import gdstk
 
@@ -9,27 +10,34 @@ import gdstk
 KINDS = [
     ("mimarray_", "#c8d8f0", "capacitor array"),
     ("ccpair_", "#f4c9a8", "matched pair"),
+    ("cmirror_", "#e8c8e8", "tail mirror"),
+    ("xhigh_", "#d0d0d0", "resistor"),
     ("guardring_", None, "guard ring"),
     ("comparator_", None, None),
 ]
 ROWS = {"_nrow": ("#d8ecc8", "nfet row"), "_prow": ("#f0e0a0", "pfet row")}
+SUPPORT_ROWS = {"n": ("#d8ecc8", "nfet row"), "p": ("#f0e0a0", "pfet row"), "q": ("#f0d0a0", "pfet row on VCCD")}
+CONTAINERS = ("comparator_pair", "comparator_upper", "comparator_lower", "bias", "clock", "flags")
 SCALE = 4.0
 
 
-def blocks(cell, origin=(0.0, 0.0), reflect=False, depth=0):
-    """(name, x0, y0, x1, y1) of every placed child down to the blocks of a comparator."""
+def blocks(cell, transform=(0.0, 0.0, False), depth=0):
+    """(name, x0, y0, x1, y1, depth) of every placed child, down through the window's own cells."""
+    ox, oy, flipped = transform
     found = []
     for reference in cell.references:
         child = reference.cell
-        (x0, y0), (x1, y1) = reference.bounding_box()
-        ox, oy = origin
-        if reflect:
-            y0, y1 = -y1, -y0
-        found.append((child.name, ox + x0, oy + y0, ox + x1, oy + y1, depth))
-        if child.name in ("comparator_upper", "comparator_lower"):
-            for name, a, b, c, d, _ in blocks(child, (reference.origin[0], reference.origin[1]),
-                                              reference.x_reflection, depth + 1):
-                found.append((name, a, b, c, d, depth + 1))
+        (cx0, cy0), (cx1, cy1) = child.bounding_box()
+        rx, ry = reference.origin
+        if reference.x_reflection:
+            cy0, cy1 = -cy1, -cy0
+        x0, x1 = ox + rx + cx0, ox + rx + cx1
+        y0, y1 = ry + cy0, ry + cy1
+        y0, y1 = (oy - y1, oy - y0) if flipped else (oy + y0, oy + y1)
+        found.append((child.name, x0, y0, x1, y1, depth))
+        if child.name in CONTAINERS:
+            inner = (ox + rx, oy - ry if flipped else oy + ry, flipped != reference.x_reflection)
+            found += blocks(child, inner, depth + 1)
     return found
 
 
@@ -37,12 +45,18 @@ def style(name):
     for suffix, (fill, text) in ROWS.items():
         if name.endswith(suffix):
             return fill, text
+    row = re.fullmatch(r"(bias|clock|flags)_([npq])\d+", name)
+    if row:
+        return SUPPORT_ROWS[row.group(2)]
     for prefix, fill, text in KINDS:
         if name.startswith(prefix):
             if prefix == "mimarray_":
-                text = "offset capacitors" if "_offset" in name else "summing-node array"
+                text = {"timers": "timer capacitors"}.get(name[len(prefix):], text)
+                text = "offset capacitors" if "_offset" in name else text
+                text = "summing-node array" if name.endswith("_sum") else text
             if prefix == "ccpair_":
-                text = "preamplifier pair" if name.endswith("_preamp") else "latch pair"
+                text = {"_preamp": "preamplifier pair", "_latch": "latch pair",
+                        "_multiplier": "multiplier pair"}.get(name[name.rfind("_"):], text)
             return fill, text
     return None, None
 
@@ -62,7 +76,7 @@ def svg(gds, cell_name, generator):
              f'<rect x="0" y="0" width="{width:.1f}" height="{height:.1f}" fill="white" stroke="black"/>']
     for name, a, b, c, d, depth in sorted(blocks(cell), key=lambda item: item[5]):
         fill, text = style(name)
-        if name in ("comparator_upper", "comparator_lower"):
+        if name in CONTAINERS:
             x, y, w, h = box(a, b, c, d)
             lines.append(f'<rect x="{x:.1f}" y="{y:.1f}" width="{w:.1f}" height="{h:.1f}" fill="none"'
                          f' stroke="black" stroke-dasharray="6,3"/>')

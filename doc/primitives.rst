@@ -152,18 +152,53 @@ body and the rail (port B). The pair's cell is named ``ccpair_...``, which the d
      - metal 1
      - ring, body and dummy rail
 
+Ratioed pair
+------------
+
+``ratioed_pair(kind, w, l, counts, nets=None, dummies=1)`` draws two devices, A with ``counts[0]`` fingers and B with
+``counts[1]``, each with a drain, gate and source of its own (nets DA, GA, SA, DB, GB, SB and the rail B). The gates
+may share a net, and a source or drain may be the rail. ``ratio_pattern`` orders the fingers in one row that reads
+the same from both ends, so A and B have their centroid at its centre. Each half takes up to two fingers of each
+device in turn from the end inward, the larger device first, and the device with an odd count has one finger in the
+middle. A 1:4 pair is B B A B B. Two odd counts are refused, because no such row is symmetric.
+
+Where two neighbouring devices share no net, the diffusion is kept whole by dummy fingers between them, so every
+active finger has a gate on both sides. One dummy is enough where one side is on the rail. Otherwise two are placed
+with a rail region between them, so every dummy runs from one region to the rail and no two signal nets are joined by
+an off device. Both places of a mirrored pair of breaks get the larger number. The row carries ``dummies`` dummy
+fingers at each end as well, and the cell is named ``ccpair_...``, so the dummy-finger check judges it as a pair.
+
+Gates of A are contacted above the row and gates of B below it. Above run the tracks of A's source and drain and below
+those of B, and on the side of each device with a terminal on the rail a metal-1 rail bus is the outermost track. The
+ports are the nets of the tracks on metal 2 and the rail on the ring's metal 1.
+
+The beta multiplier's K = 4 pair (``pair_n1to4``) is an NFET pair of w 2 um and l 4 um with A the diode (drain and
+gate bn, source VSS) and B the K = 4 device (drain BP, gate bn, source br). Its one diffusion holds a dummy, B B,
+two dummies, A, two dummies, B B and a dummy.
+
 Cascoded mirror
 ---------------
 
-``cascoded_mirror(kind, w, l, lc, outputs=(1,), reference=1, wc=None, dummies=1, nets=None)`` draws a reference
-branch of ``reference`` units and one output branch for each ratio in ``outputs``, with ``reference * ratio`` units.
-A unit is two fingers that share a drain. The mirror row (length l) holds all units on one diffusion with their
-sources on the rail. Above it, the cascode row (length lc, width wc, by default w) repeats the same order, broken
-into one diffusion for each run of a branch, because the cascode sources differ from branch to branch.
+``cascoded_mirror(kind, w, l, lc, outputs=(1,), reference=1, wc=None, dummies=1, nets=None, rows=1)`` draws a
+reference branch of ``reference`` units and one output branch for each ratio in ``outputs``, with
+``reference * ratio`` units. A unit is two fingers that share a drain. The mirror row (length l) holds all units on
+one diffusion with their sources on the rail. Above it, the cascode row (length lc, width wc, by default w) repeats
+the same order, broken into one diffusion for each run of a branch, because the cascode sources differ from branch to
+branch.
 
 ``mirror_pattern`` places the units about the centre: each branch puts half its units on either side, in turn, and
 the one branch with an odd count sits in the middle. A 1:4 mirror with one reference unit is O O R O O (in units),
 a 1:1 mirror with two reference units is R O O R. Two branches with odd counts are refused.
+
+With ``rows`` set to an odd number above one, ``mirror_rows`` shares the units over that many pairs of a mirror row
+and its cascode row, stacked from the bottom. Every branch gets its whole share in every pair, what is left over goes
+one unit each to the pairs nearest the middle, above and below alike, and an odd unit goes to the middle pair. Each
+row is ordered by ``mirror_pattern``, so every branch has its centroid at the centre of the middle pair in x and y. A
+row carries tracks only for the branches it holds, and every pair is spaced as the tallest one, so the pairs keep one
+pitch. The tail mirror of the preamplifier (``mirror_n1to12x2``, 1:12:12 over three pairs) holds 4 + 4 units of the
+outputs in the outer pairs and 1 + 4 + 4 with the reference in the middle pair. An even ``rows`` or a pair left
+without units is refused. Every net keeps one name over all pairs, so the middle node of a branch is one net, as in a
+single pair.
 
 The reference's cascode drain is the input (IN) and is joined to the mirror gates by metal-3 columns, which makes the
 low-voltage cascode: the mirror devices keep equal drain voltages as long as VC holds the cascodes in saturation.
@@ -569,6 +604,13 @@ signoff/pending as a 'tool:' row. The capm section of sky130A.lydrc checks capm.
 and capm.11 against metal 2, via2 and via, whereas the MIM's bottom plate is metal 3 and its contacts are via3. The check
 leaves these six rules out and prints each one it left out, because sky130A_mr.drc and Magic check them on the right
 layers.
+
+Two selections of the deck are corrected before it runs. The deck takes the heads of a poly resistor as the poly
+under rpm, which leaves the heads of the xhigh_po resistor (under urpm) to licon.1. Heads are selected under rpm or
+urpm instead, and their 0.19 by 2.0 um contacts are judged by licon.1b/c, licon.2b, licon.2c and licon.2d. The deck
+also applies licon.7, a tap enclosure rule, to every licon and fails a head contact that lies in no tap. licon.7 is
+judged on every licon that touches a tap. The check fails when the deck no longer holds the text that any of its
+edits replaces.
 
 Dummy-finger check
 ~~~~~~~~~~~~~~~~~~

@@ -101,3 +101,13 @@ def test_built_cells_pass(tmp_path):
     assert [line.split(": ")[-1] for line in lines[:-1]] == [
         "1 row, 1 dummy finger at every end", "1 row, 1 dummy finger at every end", "2 rows, 2 dummy fingers at every end"]
     assert lines[-1] == "dummy fingers: 3 passed, 0 failed"
+
+
+def test_built_ratioed_pair_passes(tmp_path):
+    build.write("pair_n1to4", tmp_path)
+    path = str(tmp_path / "gds" / "pair_n1to4.gds")
+    result = subprocess.run([sys.executable, "-m", "abelock.checks.dummy_fingers", path],
+                            capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.splitlines() == [f"PASS {path}: ccpair_n_w2_l4_1to4_1: 1 row, 1 dummy finger at every end",
+                                          "dummy fingers: 1 passed, 0 failed"]

@@ -24,7 +24,7 @@ def test_deck_keeps_the_header_and_holds_vpk():
     assert "overdrive" not in text and "Vclock" not in text
     assert "Vpk vpk vss {1.65*(1 + k_upper) + 0.3m}" in text
     assert ".tran 1n {6/fclk} 0 20n" in text
-    assert "let gp = v(xdut.xx41.xx1.gp) - v(vss)" in text
+    assert "let gp = v(xdut.xx3.xx1.gp) - v(vss)" in text
 
 
 def test_deck_without_the_cells_fails():

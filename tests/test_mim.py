@@ -185,3 +185,17 @@ def test_shield_check_passes_an_edge_ring(tmp_path):
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "mim_edge.gds"))
     assert mim_shield.check_array(layout, layout.cell(f"{MIM_PREFIX}mim_edge")) == []
+
+
+def test_shield_may_be_a_bottom_net_and_joins_its_trunk():
+    array = mim_array(2, 2, ["TP"], {"T": ("CT", "TOPT", "VSS"), "P": ("CP", "TOPP", "VSS")}, dummies=0, shield="VSS")
+    assert list(array.ports) == ["TOPT", "TOPP", "VSS"]
+    assert array.ports["VSS"].layer == rules.MET4
+    vias = [polygon for polygon in array.cell.polygons if (polygon.layer, polygon.datatype) == rules.VIA3]
+    trunk_x = min(polygon.bounding_box()[0][0] for polygon in vias)
+    assert trunk_x < array.ports["VSS"].x
+
+
+def test_shield_may_not_be_a_top_net():
+    with pytest.raises(ValueError, match="must all differ"):
+        mim_array(2, 2, ["T"], {"T": ("CT", "VSS", "BOT")}, dummies=0, shield="VSS")

@@ -71,8 +71,8 @@ def test_window_has_the_pins_of_the_block(cells):
 @pytest.mark.parametrize("count, flops", [(2, 2), (4, 3), (8, 4)])
 def test_wake_up_count_takes_one_flop_per_doubling(count, flops):
     built, _ = netlists(SIZES | {"wake_count": count})
-    window_cell = next(cell for cell in built if cell.name == "window")
-    assert sum(" hv_dffr" in line for line in window_cell.lines) == flops
+    flags = next(cell for cell in built if cell.name == "flags")
+    assert sum(" hv_dffr" in line for line in flags.lines) == flops
 
 
 @pytest.mark.parametrize("count", [3, 5, 6])

@@ -18,6 +18,17 @@ TIMEOUT = 600
 # right layers, and each one left out is still printed.
 WRONG_LAYER = {"capm.2b", "capm.3", "capm.4", "capm.5", "capm.8", "capm.11"}
 
+EDITS = (
+    ("FEOL    = false", "FEOL    = true"),
+    ("BEOL    = true", "BEOL    = false"),
+    ("OFFGRID = true", "OFFGRID = false"),
+    ("threads(4)", "threads(1)"),
+    # the deck misses urpm (xhigh_po) resistor heads and applies licon.7 to licons outside any tap
+    ("poly.interacting(poly_rs).and(rpm)", "poly.interacting(poly_rs).and(rpm.or(urpm))"),
+    ('licon.not_interacting(opposite1).output("licon.7"',
+     'licon.interacting(tap).not_interacting(opposite1).output("licon.7"'),
+)
+
 
 def deck_path():
     root = os.environ.get("PDK_ROOT")
@@ -41,8 +52,7 @@ def runnable_deck(folder):
     if not script:
         raise RuntimeError("the kit's deck has no <text> section")
     body = html.unescape(script.group(1))
-    for old, new in (("FEOL    = false", "FEOL    = true"), ("BEOL    = true", "BEOL    = false"),
-                     ("OFFGRID = true", "OFFGRID = false"), ("threads(4)", "threads(1)")):
+    for old, new in EDITS:
         if old not in body:
             raise RuntimeError(f"the kit's deck no longer holds '{old}'")
         body = body.replace(old, new)

@@ -5,9 +5,10 @@ import gdstk
 from . import rules as r
 from .draw import bounds, label, place, rect
 from .fet import fet
-from .matched import cascoded_mirror, common_centroid_pair
+from .matched import cascoded_mirror, common_centroid_pair, ratioed_pair
 from .rings import deep_nwell_clearance, deep_nwell_ring, guard_ring, reach, tap_bar
 from .mim import TEST_CELLS as MIM_TEST_CELLS
+from .resistor import TEST_CELLS as RESISTOR_TEST_CELLS
 
 LABELS = {r.MET1: r.MET1_LABEL, r.MET2: r.MET2_LABEL}
 
@@ -90,5 +91,11 @@ TEST_CELLS = {
     "mirror_n1to1": lambda name: matched_cell(name, cascoded_mirror("n", 1.0, 2.0, 1.0, (1,), 2)),
     "mirror_n1to4": lambda name: matched_cell(name, cascoded_mirror("n", 1.0, 2.0, 1.0, (4,), 1)),
     "mirror_p1to4": lambda name: matched_cell(name, cascoded_mirror("p", 2.0, 2.0, 1.0, (4,), 1)),
+    "pair_n1to4": lambda name: matched_cell(name, ratioed_pair(
+        "n", 2.0, 4.0, (1, 4), {"DA": "bn", "GA": "bn", "SA": "VSS", "DB": "BP", "GB": "bn", "SB": "br", "B": "VSS"})),
+    "mirror_n1to12x2": lambda name: matched_cell(name, cascoded_mirror(
+        "n", 1.0, 4.0, 1.0, (12, 12), 1, rows=3,
+        nets={"IN": "tail_in", "VC": "vc", "OUT1": "TAIL_UPPER", "OUT2": "TAIL_LOWER", "B": "VSS"})),
 }
 TEST_CELLS |= MIM_TEST_CELLS
+TEST_CELLS |= RESISTOR_TEST_CELLS

@@ -57,7 +57,8 @@ def device(cell, record, x0, y0):
     prefix = f"M{record.name.upper()}_"
     drawn = fet(record.kind, record.w, record.l, record.fingers, "top", name=f"{cell.name}_{record.name}",
                 nets={"D": record.drain, "G": record.gate, "S": record.source,
-                      "B": "VSS" if record.kind == "n" else "VDDA"}, prefix=prefix)
+                      "B": getattr(record, "body", None) or ("VSS" if record.kind == "n" else "VDDA")},
+                prefix=prefix)
     cell.add(gdstk.Reference(drawn.cell, (r.snap(x0), r.snap(y0))))
     pitch = r.snap(record.l + r.LICON_SIZE + 2 * 0.06)
     first = 0.06 + r.LICON_SIZE / 2
@@ -95,7 +96,8 @@ def extents(cell):
 class Row:
     """Devices of one kind side by side in a guard ring, each with its stubs."""
 
-    def __init__(self, name, kind, records, ring_net):
+    def __init__(self, name, kind, records, ring_net, blocked=None):
+        """blocked, given (x, net) of a device's stubs, refuses a place by returning True or else takes it."""
         self.cell = gdstk.Cell(name)
         self.kind = kind
         self.stubs = []
@@ -114,6 +116,8 @@ class Row:
                 x = max(previous[layer][1] + SPACES[layer] - spans[layer][0]
                         for layer in spans if layer in previous)
                 x = r.snap_up(x)
+            while blocked and blocked([(x + stub.x, stub.net) for stub in stubs]):
+                x = r.snap(x + r.GRID * 10)
             drawn, stubs = device(self.cell, record, x, 0)
             self.stubs += stubs
             self.netlist += drawn.netlist
@@ -128,7 +132,10 @@ class Row:
         ring = guard_ring(ring_kind, right - left, top - bottom, net=ring_net,
                           name=f"{RING_PREFIX}{ring_kind}_{name}")
         self.cell.add(gdstk.Reference(ring.cell, (left, bottom)))
-        self.stubs += ring_ties(self.cell, ring_net, left, top, right)
+        corners = tuple(not (blocked and blocked([(x, ring_net)])) for x in (left - 0.2, right + 0.2))
+        if not any(corners):
+            raise ValueError(f"{name}: both ring ties meet a stub from the other side")
+        self.stubs += ring_ties(self.cell, ring_net, left, top, right, corners)
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         rect(self.cell, r.HVI, x0, y0, x1, y1)
 

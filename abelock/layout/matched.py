@@ -1,4 +1,4 @@
-"""Matched thick-oxide devices: the common-centroid pair with dummies and the cascoded current mirror."""
+"""Matched thick-oxide devices: the common-centroid pair, the ratioed pair and the cascoded current mirror."""
 
 import dataclasses
 
@@ -36,7 +36,10 @@ class Device:
 
 @dataclasses.dataclass
 class Row:
-    """One row of fingers; top and bottom list the nets of the metal-2 tracks outward from the diffusion."""
+    """One row of fingers; top and bottom list the nets of the metal-2 tracks outward from the diffusion.
+
+    room is the least number of track pitches between this row's bottom gate head and the top one of the row below.
+    """
     w: float
     l: float
     pattern: list
@@ -44,6 +47,7 @@ class Row:
     top: list
     bottom: list
     dummies: int = 1
+    room: int = 0
 
 
 def islands(pattern, devices):
@@ -120,7 +124,7 @@ class Builder:
         for index, spec in enumerate(rows):
             if index:
                 below, below_y = placed[-1]
-                count = len(below.top) + len(spec.bottom)
+                count = max(len(below.top) + len(spec.bottom), spec.room)
                 top_head = below_y + self.head(below.w, "top")
                 y = r.snap(top_head + TRACK_PITCH * (count + 1) - self.head(spec.w, "bottom"))
             placed.append((spec, y))
@@ -137,7 +141,7 @@ class Builder:
             raise ValueError(f"the kit models no {MODELS[self.kind]} of w {w} um and l {l} um")
         devices = dict(spec.devices)
         devices[DUMMY] = Device(self.rail, self.rail, self.rail, "both")
-        parts = islands(spec.pattern, spec.devices)
+        parts = self.bridged(spec.pattern, spec.devices)
         if spec.dummies < 1:
             raise ValueError("a matched row has at least one dummy finger at each end")
         first, last = parts[0], parts[-1]
@@ -255,6 +259,37 @@ class Builder:
         else:
             well = r.NWELL_DIFF_ENCLOSURE_HV
             rect(self.cell, r.NWELL, row_x0 - well, y0 - well, row_x1 + well, y0 + w + well)
+
+    def bridged(self, pattern, devices):
+        """Islands of a pattern in which each run of dummy labels joins the islands on either side into one diffusion.
+
+        The regions between the dummies of a run are on the rail. A lone dummy needs the rail on one of its sides,
+        because its netlist line runs from the other side to the rail.
+        """
+        segments, gaps = [[]], []
+        for label in pattern:
+            if label != DUMMY:
+                segments[-1].append(label)
+            elif segments[-1]:
+                segments.append([])
+                gaps.append(1)
+            elif gaps:
+                gaps[-1] += 1
+            else:
+                raise ValueError("the row adds the dummies at its ends; a pattern holds only those between devices")
+        if gaps and not segments[-1]:
+            raise ValueError("the row adds the dummies at its ends; a pattern holds only those between devices")
+
+        parts = islands(segments[0], devices)
+        for gap, segment in zip(gaps, segments[1:]):
+            found = islands(segment, devices)
+            fingers, nets = parts.pop()
+            next_fingers, next_nets = found[0]
+            if gap == 1 and self.rail not in (nets[-1], next_nets[0]):
+                raise ValueError(f"one dummy cannot part {nets[-1]} from {next_nets[0]}; it takes two")
+            parts.append((fingers + [DUMMY] * gap + next_fingers, nets + [self.rail] * (gap - 1) + next_nets))
+            parts.extend(found[1:])
+        return parts
 
     def gate_head(self, centre, y0, w, side, head):
         """Poly contact, li, mcon and a metal-1 pad at the end of one finger."""
@@ -393,6 +428,74 @@ def common_centroid_pair(kind, w, l, fingers, style="ABBA", dummies=1, nets=None
     return Primitive(cell, ports, builder.lines)
 
 
+def ratio_pattern(counts):
+    """A and B labels of one row, mirrored about its centre so that both devices have their centroid there.
+
+    Each half takes up to two fingers of each device in turn from the end inward, the larger device first, so that
+    neighbouring fingers of one device can share a drain. The device with an odd count has one finger in the middle.
+    """
+    if len(counts) != 2 or any(int(count) != count or count < 1 for count in counts):
+        raise ValueError(f"counts are two whole numbers of fingers of at least one, not {counts}")
+    a, b = (int(count) for count in counts)
+    if a % 2 and b % 2:
+        raise ValueError(f"{a} and {b} fingers are both odd, so no order of them is symmetric")
+    remaining = {"A": a // 2, "B": b // 2}
+    order = ["B", "A"] if b > a else ["A", "B"]
+    half = []
+    while any(remaining.values()):
+        for label in order:
+            taken = min(2, remaining[label])
+            half += [label] * taken
+            remaining[label] -= taken
+    middle = ["A"] if a % 2 else ["B"] if b % 2 else []
+    return half + middle + half[::-1]
+
+
+def ratioed_pair(kind, w, l, counts, nets=None, dummies=1, name=None, prefix="M"):
+    """Devices A and B of counts fingers, each with nets of its own, in one symmetric row with dummies, in a guard ring.
+
+    Where the diffusion would break between two devices, dummy fingers keep it whole: one where a side is on the
+    rail, else two with a rail region between them, the same number at both mirrored places. Gates of A are
+    contacted above the row and gates of B below it. Above run the tracks of A's source and drain, below those of B's,
+    and a rail bus is the outermost track on the side of each device with a terminal on the rail.
+    """
+    keys = ("DA", "GA", "SA", "DB", "GB", "SB", "B")
+    nets = {key: key for key in keys} | (nets or {})
+    a, b = counts
+    name = name or f"{PAIR_PREFIX}{kind}_w{w:g}_l{l:g}_{a}to{b}_{dummies}".replace(".", "p")
+    if not name.startswith(PAIR_PREFIX):
+        raise ValueError(f"a pair's cell name starts with {PAIR_PREFIX}")
+    rail = nets["B"]
+    devices = {"A": Device(nets["DA"], nets["GA"], nets["SA"], "top"),
+               "B": Device(nets["DB"], nets["GB"], nets["SB"], "bottom")}
+    pattern = ratio_pattern(counts)
+
+    # dummies where the diffusion breaks
+    parts = islands(pattern, devices)
+    gaps = [1 if rail in (left[1][-1], right[1][0]) else 2 for left, right in zip(parts, parts[1:])]
+    gaps = [max(gap, mirrored) for gap, mirrored in zip(gaps, reversed(gaps))]
+    joined = list(parts[0][0])
+    for gap, (fingers, _) in zip(gaps, parts[1:]):
+        joined += [DUMMY] * gap + fingers
+
+    # tracks, with the rail bus outermost
+    sides = {}
+    for side, label in (("top", "A"), ("bottom", "B")):
+        device = devices[label]
+        sides[side] = [net for net in dict.fromkeys((device.source, device.drain)) if net != rail]
+        if rail in (device.source, device.drain):
+            sides[side].append(rail)
+    if max(gaps, default=0) > 1 and not any(rail in nets_on_side for nets_on_side in sides.values()):
+        sides["top"].append(rail)
+
+    cell = gdstk.Cell(name)
+    builder = Builder(cell, kind, rail, prefix)
+    builder.body = rail
+    builder.draw([Row(w, l, joined, devices, sides["top"], sides["bottom"], dummies)])
+    ports = builder.ring(rail)
+    return Primitive(cell, ports, builder.lines)
+
+
 def mirror_pattern(units):
     """Branch labels in one row, each unit twice, mirrored about the centre; odd counts meet in the middle."""
     left, middle = [], []
@@ -409,7 +512,35 @@ def mirror_pattern(units):
     return [label for label in order for _ in range(2)]
 
 
-def cascoded_mirror(kind, w, l, lc, outputs=(1,), reference=1, wc=None, dummies=1, nets=None, name=None, prefix="M"):
+def mirror_rows(units, rows=1):
+    """Units of each branch in each of rows pairs of rows, bottom first.
+
+    Every branch gets its share in every pair. What is left over goes one each to the pairs nearest the middle,
+    above and below alike, and an odd unit to the middle pair, so that the branches keep one centroid in y.
+    """
+    if int(rows) != rows or rows < 1 or rows % 2 == 0:
+        raise ValueError(f"rows is an odd number of pairs of rows, so that one pair is the middle, not {rows}")
+    rows = int(rows)
+    middle = rows // 2
+    shared = [{} for _ in range(rows)]
+    for label, count in units.items():
+        base, rest = divmod(count, rows)
+        counts = [base] * rows
+        if rest % 2:
+            counts[middle] += 1
+        for distance in range(1, rest // 2 + 1):
+            counts[middle - distance] += 1
+            counts[middle + distance] += 1
+        for row_units, share in zip(shared, counts):
+            if share:
+                row_units[label] = share
+    if not all(shared):
+        raise ValueError(f"{sum(units.values())} units leave a pair of rows empty out of {rows}")
+    return shared
+
+
+def cascoded_mirror(kind, w, l, lc, outputs=(1,), reference=1, wc=None, dummies=1, nets=None, name=None, prefix="M",
+                    rows=1):
     """A reference and outputs of whole units, interleaved, under cascodes of their own length, in a guard ring.
 
     Each unit is two fingers with a shared drain. The reference's cascode drain is the input and drives the mirror
@@ -422,22 +553,34 @@ def cascoded_mirror(kind, w, l, lc, outputs=(1,), reference=1, wc=None, dummies=
     units = {"R": reference} | {f"O{n + 1}": reference * ratio for n, ratio in enumerate(outputs)}
     outs = {f"OUT{n + 1}": f"OUT{n + 1}" for n in range(len(outputs))}
     nets = {"IN": "IN", "VC": "VC", "B": "B"} | outs | (nets or {})
+    shared = mirror_rows(units, rows)
     name = name or (f"{MIRROR_PREFIX}{kind}_w{w:g}_l{l:g}_lc{lc:g}_{reference}to"
-                    + "_".join(str(ratio * reference) for ratio in outputs)).replace(".", "p")
+                    + "_".join(str(ratio * reference) for ratio in outputs)
+                    + (f"_rows{rows}" if rows > 1 else "")).replace(".", "p")
     cell = gdstk.Cell(name)
     rail = nets["B"]
     drains = {"R": nets["IN"]} | {label: nets[f"OUT{label[1:]}"] for label in labels[1:]}
     middles = {label: f"MID{label}" for label in labels}
-    pattern = mirror_pattern(units)
-    mirror_devices = {label: Device(middles[label], nets["IN"], rail, "bottom") for label in labels}
-    cascode_devices = {label: Device(drains[label], nets["VC"], middles[label], "top") for label in labels}
-    middle = [middles[label] for label in labels]
-    rows = [Row(w, l, pattern, mirror_devices, middle, [rail], dummies),
-            Row(wc or w, lc, pattern, cascode_devices, [nets["IN"]] + [drains[label] for label in labels[1:]],
-                middle, dummies)]
+    drawn = []
+    for row_units in shared:
+        present = [label for label in labels if label in row_units]
+        pattern = mirror_pattern(row_units)
+        mirror_devices = {label: Device(middles[label], nets["IN"], rail, "bottom") for label in present}
+        cascode_devices = {label: Device(drains[label], nets["VC"], middles[label], "top") for label in present}
+        middle = [middles[label] for label in present]
+        drawn += [Row(w, l, pattern, mirror_devices, middle, [rail], dummies),
+                  Row(wc or w, lc, pattern, cascode_devices, [drains[label] for label in present], middle, dummies)]
+
+    # every pair at the pitch of the tallest
+    inner = max(len(mirror.top) + len(cascode.bottom) for mirror, cascode in zip(drawn[::2], drawn[1::2]))
+    outer = max((len(cascode.top) + len(mirror.bottom) for cascode, mirror in zip(drawn[1::2], drawn[2::2])),
+                default=0)
+    for index, spec in enumerate(drawn):
+        spec.room = inner if index % 2 else outer
+
     builder = Builder(cell, kind, rail, prefix)
     builder.body = rail
-    builder.draw(rows)
+    builder.draw(drawn)
     ports = builder.ring(rail)
     ports = {net: port for net, port in ports.items() if not net.startswith("MID")}
     return Primitive(cell, ports, builder.lines)

@@ -159,8 +159,8 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
         raise ValueError("the map holds no capacitor unit")
     tops = list(dict.fromkeys(capacitors[s][1] for line in assignment for s in line if s != DUMMY))
     bottoms = list(dict.fromkeys(capacitors[s][2] for line in assignment for s in line if s != DUMMY))
-    if set(tops) & set(bottoms) or shield in tops + bottoms:
-        raise ValueError("top nets, bottom nets and the shield net must all differ")
+    if set(tops) & set(bottoms) or shield in tops:
+        raise ValueError("top nets, bottom nets and the shield net must all differ, but the shield may be a bottom net")
     offsets = dict(zip(bottoms, line_offsets(l, len(bottoms))))
 
     # the grid with its dummy ring; row 0 is the top
@@ -298,6 +298,12 @@ def mim_array(w, l, assignment, capacitors, dummies=1, shield="SHIELD", name=Non
                 square(cell, r.VIA2, x, y, r.VIA2_SIZE)
             rect(cell, r.MET2, x - LINE / 2, lower_y[net] - LINE / 2, x + LINE / 2, upper_y[net] + LINE / 2)
         ports[net] = Port(net, r.MET3, x, upper_y.get(net, lower_y.get(net)))
+
+    # a bottom net that is also the shield joins the side ring from its trunk
+    if shield in bottoms:
+        trunk = ports[shield]
+        rect(cell, r.MET4, trunk.x - STRAP / 2, trunk.y - STRAP / 2, left + RING, trunk.y + STRAP / 2)
+        square(cell, r.VIA3, trunk.x, trunk.y, r.VIA3_SIZE)
 
     ports = {net: ports[net] for net in tops + bottoms}
     ports[shield] = Port(shield, r.MET4, left + RING / 2, r.snap((inner_bottom + inner_top) / 2))

@@ -10,6 +10,7 @@ DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
 LI_LABEL = (67, 5)
@@ -34,6 +35,7 @@ PSDM = (94, 20)
 NPC = (95, 20)
 HVI = (75, 20)
 HVNTM = (125, 20)
+URPM = (79, 20)
 BOUNDARY = (235, 4)
 
 # diffusion and tap
@@ -154,6 +156,18 @@ CAPM_VIA3_ENCLOSURE = 0.14    # capm.4
 CAPM_VIA3_SPACE = 0.14        # capm.5
 CAPM_VIA2_SPACE = 0.14        # capm.8 as Magic checks it: 0.1 um from its via2, which is the cut grown by via2.4
 CAPM_MET3_SPACE = 1.34        # capm.11 as Magic checks it, to the metal 3 of any other plate or wire
+
+# xhigh_po precision resistor, 2 kOhm per square
+XHIGH_WIDTH = 0.35            # the 0p35 device, which Magic extracts for a body 0.34 to 0.36 um wide
+XHIGH_LENGTH_MIN = 0.50       # shortest body the kit's device generator draws
+XHIGH_LICON_WIDTH = 0.19      # licon.1b
+XHIGH_LICON_LENGTH = 2.0      # licon.1c
+XHIGH_LICON_ENCLOSURE = 0.08  # licon.8a and li.5, on every side of the head contact as Magic draws it
+URPM_ENCLOSURE = 0.20         # rpm.3, which Magic applies to urpm too
+URPM_WIDTH = 1.27             # urpm.1a
+XHIGH_PSDM_ENCLOSURE = 0.11   # rpm.4
+XHIGH_NPC_ENCLOSURE = 0.095   # rpm.5
+XHIGH_TAP_SPACE = 0.48        # poly.9, resistor to diffusion or tap
 
 # the project's own guard-ring rule: contacts along a ring side at most this far apart
 RING_CONTACT_GAP = 0.60

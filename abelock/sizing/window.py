@@ -365,27 +365,59 @@ def comparator_pair():
     return pair
 
 
-def timer(w, s, node, enable_b, cap):
+TIMERS = {"T": ("CTMO", "tmo", "VSS"), "P": ("CPRS", "prs", "VSS")}
+
+
+def timer_array(s):
+    """The two timers' MIM units side by side, with dummies and a shield on ground."""
+    from ..layout.mim import mim_array
+    if s["timeout_cap"] != s["reset_cap"]:
+        raise ValueError("the time-out and reset capacitors share one array of equal units")
+    return mim_array(s["timeout_cap"], s["timeout_cap"], ["TP"], TIMERS, dummies=0, shield="VSS", name="mimarray_timers")
+
+
+def timer(w, s, node, enable_b):
     """A node charged by a copy of the bias current while enable_b is low, emptied while it is high, and read."""
     l = d.LOGIC["l"]
     w.pfet(node, enable_b, f"{node}_src", 1.0, l)
-    w.pfet(f"{node}_src", "bp", "VDDA", s["bias_p_w"], s["bias_p_l"])
+    w.pfet(f"{node}_src", "BP", "VDDA", s["bias_p_w"], s["bias_p_l"])
     w.nfet(node, enable_b, "VSS", 1.0, l)
-    w.mim(node, "VSS", cap, cap)
     w.instance("hv_inv", node, f"{node}_b", "VDDA", "VSS")
     w.instance("hv_inv", f"{node}_b", f"{node}_done", "VDDA", "VSS")
 
 
+def tail_mirror(s):
+    from ..layout.matched import cascoded_mirror
+    return cascoded_mirror("n", s["tail_w"], s["tail_l"], s["tail_cascode_l"], (s["tail_ratio"], s["tail_ratio"]), 1,
+                           rows=3, nets={"IN": "tail_in", "VC": "vc", "B": "VSS", "OUT1": "TAIL_UPPER",
+                                         "OUT2": "TAIL_LOWER"}, name="cmirror_bias_tail", prefix="MTAIL_")
+
+
+def resistor_length(resistance):
+    """Body length in um of the 0.35 um xhigh_po that makes this resistance, as drawn and netlisted."""
+    return round(resistance / d.XHIGH_SHEET * 0.35, 2)
+
+
+def multiplier_pair(s):
+    from ..layout.matched import ratioed_pair
+    return ratioed_pair("n", s["bias_n_w"], s["bias_n_l"], (1, s["bias_ratio"]),
+                        {"DA": "bn", "GA": "bn", "SA": "VSS", "DB": "BP", "GB": "bn", "SB": "br", "B": "VSS"},
+                        name="ccpair_bias_multiplier", prefix="MBETA_")
+
+
+BIAS_PORTS = "RUN STOP BP TAIL_UPPER TAIL_LOWER BIAS_GOOD VDDA_OK WAKE_RN VDDA VSS"
+
+
 def bias(s, resistance):
-    """Beta multiplier with its start-up, the preamplifier tails, and the bias-good and VDDA-level detectors."""
-    b = Netlist("bias", "RUN STOP BP TAIL_UPPER TAIL_LOWER BIAS_GOOD VDDA_OK VDDA VSS")
+    """Beta multiplier with its start-up, the preamplifier tails, the bias-good and VDDA-level detectors, and the
+    wake-up count's reset."""
+    b = Netlist("bias", BIAS_PORTS)
     l = d.LOGIC["l"]
 
     b.comment("beta multiplier; PD pulls the gates to their rails")
-    n_w, n_l, p_w, p_l = s["bias_n_w"], s["bias_n_l"], s["bias_p_w"], s["bias_p_l"]
-    b.nfet("bn", "bn", "VSS", n_w, n_l)
-    b.nfet("BP", "bn", "br", n_w * s["bias_ratio"], n_l)
-    b.resistor("br", "VSS", round(resistance / d.XHIGH_SHEET * 0.35, 2))
+    p_w, p_l = s["bias_p_w"], s["bias_p_l"]
+    b.lines += multiplier_pair(s).netlist
+    b.resistor("br", "VSS", resistor_length(resistance))
     b.pfet("bn", "BP", "VDDA", p_w, p_l)
     b.pfet("BP", "BP", "VDDA", p_w, p_l)
     b.pfet("BP", "RUN", "VDDA", 1.0, l)
@@ -397,12 +429,8 @@ def bias(s, resistance):
     b.nfet("vc", "vc", "VSS", s["cascode_bias_w"], s["cascode_bias_l"])
     b.nfet("tail_in", "STOP", "VSS", 1.0, l)
     b.nfet("vc", "STOP", "VSS", 1.0, l)
-    tw, tl, tc = s["tail_w"], s["tail_l"], s["tail_cascode_l"]
-    b.nfet("tail_mid", "tail_in", "VSS", tw * 2, tl)
-    b.nfet("tail_in", "vc", "tail_mid", tw * 2, tc)
-    for side in ("UPPER", "LOWER"):
-        b.nfet(f"mid_{side.lower()}", "tail_in", "VSS", tw * 2 * s["tail_ratio"], tl)
-        b.nfet(f"TAIL_{side}", "vc", f"mid_{side.lower()}", tw * 2 * s["tail_ratio"], tc)
+    tw, tl = s["tail_w"], s["tail_l"]
+    b.lines += tail_mirror(s).netlist
 
     b.comment("start-up: a weak pull-up on starve against a copy of the tail reference; while the loop carries no")
     b.comment("current starve stays high and pulls the pmos gates down, and the loop's own current cuts it off")
@@ -424,11 +452,20 @@ def bias(s, resistance):
     b.nfet("low", "lvl", "low_h", s["level_read_w"], s["level_read_l"])
     b.nfet("low_h", "VDDA_OK", "VSS", 1.0, l)
     b.instance("hv_inv", "low", "VDDA_OK", "VDDA", "VSS")
+
+    b.comment("the wake-up count stays in reset until the bias is good and VDDA is up")
+    b.instance("hv_nand3", "RUN", "BIAS_GOOD", "VDDA_OK", "wake_r", "VDDA", "VSS")
+    b.instance("hv_inv", "wake_r", "WAKE_RN", "VDDA", "VSS")
     return b
 
 
-def window(s, resistance):
-    w = Netlist("window", "VPK VREF CLK PD UP DOWN VDDA VCCD VSS")
+CLOCK_PORTS = ("CLK PD RUN STOP CK BP SET_UPPER RESET_UPPER SET_LOWER RESET_LOWER LATCH LATCHB PHASE SAZ SAZB BAZ"
+               " BAZB BCM BCMB PRST PRSTB VDDA VCCD VSS")
+
+
+def clock(s):
+    """Up-shifters, power-down, the latch phase, the auto-zero and bottom-plate phases and the preamplifier reset."""
+    w = Netlist("clock", CLOCK_PORTS)
     l = d.LOGIC["l"]
 
     w.comment("up-shifters: CLK and PD to VDDA; PD reads as asserted while VCCD is absent")
@@ -442,43 +479,38 @@ def window(s, resistance):
     w.pfet("vccd_lost", "VCCD", "vccd_lost_m", 0.42, 20.0)
     w.pfet("vccd_lost_m", "VCCD", "VDDA", 0.42, 20.0)
     w.nfet("vccd_lost", "VCCD", "VSS", 1.0, 1.0)
-    w.instance("hv_nor2", "PD_h", "vccd_lost", "run", "VDDA", "VSS")
-    w.instance("hv_inv", "run", "stop", "VDDA", "VSS")
-
-    w.comment("bias; the wake-up count stays in reset until the bias is good and VDDA is up")
-    w.instance("bias", "run", "stop", "bp", "tail_upper", "tail_lower", "bias_good", "vdda_ok", "VDDA", "VSS")
-    w.instance("hv_nand3", "run", "bias_good", "vdda_ok", "wake_r", "VDDA", "VSS")
-    w.instance("hv_inv", "wake_r", "wake_rn", "VDDA", "VSS")
+    w.instance("hv_nor2", "PD_h", "vccd_lost", "RUN", "VDDA", "VSS")
+    w.instance("hv_inv", "RUN", "STOP", "VDDA", "VSS")
 
     w.comment("the clock inside the block stops low while PD is high or VCCD is lost, so that the block then draws")
     w.comment("only leakage and the shifter's own edges")
-    w.instance("hv_nand2", "CLK_h", "run", "ck_gb", "VDDA", "VSS")
-    w.instance("hv_inv", "ck_gb", "ck", "VDDA", "VSS")
+    w.instance("hv_nand2", "CLK_h", "RUN", "ck_gb", "VDDA", "VSS")
+    w.instance("hv_inv", "ck_gb", "CK", "VDDA", "VSS")
 
     w.comment("latch phase: from the strobe until both sr latches have taken the decision, or the time-out")
-    w.instance("hv_inv", "ck", "ck_b", "VDDA", "VSS")
-    timer(w, s, "tmo", "ck_b", s["timeout_cap"])
-    w.instance("hv_nor2", "set_upper", "reset_upper", "open_upper", "VDDA", "VSS")
-    w.instance("hv_nor2", "set_lower", "reset_lower", "open_lower", "VDDA", "VSS")
+    w.instance("hv_inv", "CK", "ck_b", "VDDA", "VSS")
+    timer(w, s, "tmo", "ck_b")
+    w.instance("hv_nor2", "SET_UPPER", "RESET_UPPER", "open_upper", "VDDA", "VSS")
+    w.instance("hv_nor2", "SET_LOWER", "RESET_LOWER", "open_lower", "VDDA", "VSS")
     w.instance("hv_nor2", "open_upper", "open_lower", "resolved", "VDDA", "VSS")
     w.instance("hv_nor2", "resolved", "tmo_done", "end_b", "VDDA", "VSS")
     w.instance("hv_inv", "end_b", "end", "VDDA", "VSS")
     w.instance("hv_nor2", "end", "ended", "ended_b", "VDDA", "VSS")
     w.instance("hv_nor2", "ck_b", "ended_b", "ended", "VDDA", "VSS")
-    w.instance("hv_nand2", "ck", "ended_b", "LATCHB", "VDDA", "VSS")
+    w.instance("hv_nand2", "CK", "ended_b", "LATCHB", "VDDA", "VSS")
 
     w.comment("the strongarm resets a few gates after LATCHB has closed the sr latch's inputs, so that no dip of its")
     w.comment("outputs can reach the sr latch whatever the time step")
-    w.instance("hv_inv", "LATCHB", "phase", "VDDA", "VSS")
-    previous = "phase"
+    w.instance("hv_inv", "LATCHB", "PHASE", "VDDA", "VSS")
+    previous = "PHASE"
     for stage in range(1, s["latch_hold_stages"] + 1):
         w.instance("hv_inv", previous, f"phase_{stage}", "VDDA", "VSS")
         previous = f"phase_{stage}"
-    w.instance("hv_nor2", "phase", previous, "latch_off", "VDDA", "VSS")
+    w.instance("hv_nor2", "PHASE", previous, "latch_off", "VDDA", "VSS")
     w.instance("hv_inv", "latch_off", "LATCH", "VDDA", "VSS")
 
     w.comment("auto-zero: the rest of CLK high once the strongarm is reset")
-    w.instance("hv_nand3", "ck", "ended", "latch_off", "az_b", "VDDA", "VSS")
+    w.instance("hv_nand3", "CK", "ended", "latch_off", "az_b", "VDDA", "VSS")
     w.instance("hv_inv", "az_b", "SAZ", "VDDA", "VSS")
     w.instance("hv_inv", "SAZ", "SAZB", "VDDA", "VSS")
     w.comment("bottom-plate phases: BAZ follows SAZ late, BCM is its non-overlapping complement")
@@ -495,34 +527,55 @@ def window(s, resistance):
 
     w.comment("preamplifier reset: the first part of auto-zero, timed by the bias current so that it does not shrink")
     w.comment("at high VDDA while the bottom plates still swing")
-    timer(w, s, "prs", "SAZB", s["reset_cap"])
+    timer(w, s, "prs", "SAZB")
     w.instance("hv_nor2", "SAZB", "prs_done", "PRST", "VDDA", "VSS")
     w.instance("hv_inv", "PRST", "PRSTB", "VDDA", "VSS")
 
-    w.comment("comparators")
-    w.instance("comparator_pair", "VPK", "VREF", "q_upper", "qb_upper", "q_lower", "qb_lower", "set_upper",
-               "reset_upper", "set_lower", "reset_lower", "tail_upper", "tail_lower", "VDDA", "VSS", "SAZ", "SAZB",
-               "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "phase", "PRST", "PRSTB")
+    w.comment("timing capacitors")
+    w.lines += timer_array(s).netlist
+    return w
 
+
+FLAGS_PORTS = "CK WAKE_RN Q_UPPER QB_UPPER Q_LOWER QB_LOWER UP DOWN VDDA VCCD VSS"
+
+
+def flags(s):
+    """The wake-up count, the flag gating and the down-shifters."""
+    w = Netlist("flags", FLAGS_PORTS)
     w.comment(f"wake-up count: {s['wake_count']} falling CLK edges after reset, then the flags are enabled")
     # a ripple counter's last bit rises after a power of two of edges
     bits = s["wake_count"].bit_length()
     if s["wake_count"] != 1 << (bits - 1):
         raise ValueError(f"a wake-up count of {s['wake_count']} edges is not a power of two")
-    w.instance("hv_nor2", "ck", "enable", "count_ck", "VDDA", "VSS")
+    w.instance("hv_nor2", "CK", "enable", "count_ck", "VDDA", "VSS")
     previous = "count_ck"
     for bit in range(bits):
-        w.instance("hv_dffr", f"count_qb{bit}", previous, "wake_rn", f"count_q{bit}", f"count_qb{bit}", "VDDA", "VSS")
+        w.instance("hv_dffr", f"count_qb{bit}", previous, "WAKE_RN", f"count_q{bit}", f"count_qb{bit}", "VDDA", "VSS")
         previous = f"count_qb{bit}"
     w.instance("hv_inv", previous, "enable", "VDDA", "VSS")
 
     w.comment("flags: each gated by the other's complement, then down to VCCD")
-    w.instance("hv_nand3", "enable", "q_lower", "q_upper", "up_b", "VDDA", "VSS")
-    w.instance("hv_nand3", "enable", "qb_lower", "qb_upper", "down_b", "VDDA", "VSS")
+    w.instance("hv_nand3", "enable", "Q_LOWER", "Q_UPPER", "up_b", "VDDA", "VSS")
+    w.instance("hv_nand3", "enable", "QB_LOWER", "QB_UPPER", "down_b", "VDDA", "VSS")
     for flag in ("up", "down"):
         w.instance("hv_inv", f"{flag}_b", f"{flag}_h", "VDDA", "VSS")
         w.instance("hv_inv", f"{flag}_h", f"{flag}_l", "VCCD", "VSS")
         w.instance("hv_inv", f"{flag}_l", flag.upper(), "VCCD", "VSS")
+    return w
+
+
+def window(s):
+    w = Netlist("window", "VPK VREF CLK PD UP DOWN VDDA VCCD VSS")
+    w.instance("bias", "run", "stop", "bp", "tail_upper", "tail_lower", "bias_good", "vdda_ok", "wake_rn", "VDDA",
+               "VSS")
+    w.instance("clock", "CLK", "PD", "run", "stop", "ck", "bp", "set_upper", "reset_upper", "set_lower",
+               "reset_lower", "LATCH", "LATCHB", "phase", "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "PRST", "PRSTB",
+               "VDDA", "VCCD", "VSS")
+    w.instance("comparator_pair", "VPK", "VREF", "q_upper", "qb_upper", "q_lower", "qb_lower", "set_upper",
+               "reset_upper", "set_lower", "reset_lower", "tail_upper", "tail_lower", "VDDA", "VSS", "SAZ", "SAZB",
+               "BAZ", "BAZB", "BCM", "BCMB", "LATCH", "LATCHB", "phase", "PRST", "PRSTB")
+    w.instance("flags", "ck", "wake_rn", "q_upper", "qb_upper", "q_lower", "qb_lower", "UP", "DOWN", "VDDA", "VCCD",
+               "VSS")
     return w
 
 
@@ -536,8 +589,7 @@ def netlists(sizes):
         cells.append(cell)
     cells.append(comparator_pair())
     lines, resistance, _ = record(sizes)
-    cells.append(bias(sizes, resistance))
-    cells.append(window(sizes, resistance))
+    cells += [bias(sizes, resistance), clock(sizes), flags(sizes), window(sizes)]
     return cells, lines
 
 
@@ -555,6 +607,9 @@ def main(argv=None):
         (args.out / f"comparator_{side}.spice").write_text(head + by_name[f"comparator_{side}"].text())
     (args.out / "comparator_pair.spice").write_text(
         head + "".join(by_name[name].text() for name in ("comparator_upper", "comparator_lower", "comparator_pair")))
+    gates = "".join(cell.text() for cell in d.gates())
+    for name in ("bias", "clock", "flags"):
+        (args.out / f"{name}.spice").write_text(head + gates + by_name[name].text())
     k_upper, k_lower = thresholds(SIZES)
     (args.out / "window_thresholds.spice").write_text(
         head + f".param k_upper = {k_upper:.10g} k_lower = {k_lower:.10g}\n"

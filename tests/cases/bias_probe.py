@@ -17,7 +17,7 @@ Vrun run 0 PWL(0 0 {{ramp}} {{vdd}})
 Vstop stop 0 0
 Vtu tail_upper 0 1.0
 Vtl tail_lower 0 1.0
-Xbias run stop bp tail_upper tail_lower bias_good vdda_ok vdda 0 bias
+Xbias run stop bp tail_upper tail_lower bias_good vdda_ok wake_rn vdda 0 bias
 .tran 10n {{2*ramp}} 0 {{ramp/1000}}
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import measure  # noqa: E402
 import preamp_offset_probe  # noqa: E402
 
-COMPARATOR = "xdut.xx41.xx1"
+COMPARATOR = "xdut.xx3.xx1"
 NODES = {"q": "xdut.q_upper", "saz": "xdut.saz", "clock": "clk", "rail": "vdda"}
 NODES |= {name: f"{COMPARATOR}.{name}" for name in ("op", "on", "lp", "ln", "gp", "gn", "zp", "zn", "sump", "sumn")}
 PERIODS = 6

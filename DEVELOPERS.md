@@ -34,6 +34,13 @@ The comparator cells are drawn by ``abelock/layout/comparator.py`` from ``compar
 the sizing script, which also writes their schematics. A device added to the record needs a place in ``N_ORDER`` or
 ``P_ORDER``; the generator refuses a record whose devices and rows differ.
 
+The support cells (bias, clock and flags) are drawn by ``abelock/layout/support.py`` from the subcircuits of the
+same names in the sizing script. Every transistor of a subcircuit, through the project's gates, is placed in order,
+so a gate added to the schematic is laid out without further work. The matched pair, the tail mirror, the resistor
+and the timer capacitors are blocks whose netlist lines come from their primitives, and the layout leaves those lines
+out of its rows. ``python -m abelock.layout.floorplan --plan build/gds`` (part of ``make``) places the support cells
+beside comparator_pair in build/gds/window_plan.gds, which ``doc/floorplan.py`` draws.
+
 ## Benches
 
 A bench is an ngspice deck in benches/ with a post script, listed as a `[[bench]]` in signoff/window.toml. The
