@@ -99,7 +99,8 @@ are ports of the cell, because the clock generator ends the latch phase on them.
 Block
 -----
 
-The bias cell (``bias``) is a beta multiplier (K = 4, 34.3 um of xhigh_po) that makes the 0.4 uA reference. PD, or
+The bias cell (``bias``) is a beta multiplier (K = 4, 34.3 um of xhigh_po) sized for a 0.4 uA reference, which the
+models put at about 0.25 uA at tt. PD, or
 VCCD lost, pulls its gates to their rails. The reference feeds a low-voltage cascode mirror of ratio 12 for each
 preamplifier tail, with its cascode bias from a long diode-connected NMOS. Its start-up is a weak pull-up (four PMOS
 of 0.42/20 in series, 0.44 uA by the record) on a node ``starve`` against a copy of the reference of four times its
@@ -119,9 +120,10 @@ is high or VCCD is lost: SAZ then stays low, the bottom plates on VREF and the S
 switches but the up-shifter itself. Without that gate the block drew 1,727 nA from VDDA and VCCD at tt and 1 MHz with
 PD high, nearly all of it on the clock's edges, and with it 136 nA (``signoff sim signoff/window.toml powerdown
 --corner tt --schematic``, before and after the gate). The clock generator ends the latch phase once both
-comparators' SR latches hold a decision (SET or RESET high in each), about 3.3 ns after the edge at 50 mV by the record. A 0.4 uA current charging a 2 um MIM
-capacitor (70 ns) ends it when a comparator does not decide. Auto-zero takes the rest of CLK high, at least 428 ns
-at 1 MHz with the time-out taken, against the plan's 300 ns. The first version held the latch phase for a fixed
+comparators' SR latches hold a decision (SET or RESET high in each), about 3.3 ns after the edge at 50 mV by the
+record. A copy of the reference charging a 2 um MIM capacitor ends it when a comparator does not decide (107 ns in
+the extracted clock cell at tt, see Support cells). Auto-zero takes the rest of CLK high, 391 ns at 1 MHz with the
+time-out taken in the same run, against the plan's 300 ns. The first version held the latch phase for a fixed
 200 ns, which left 300 ns of auto-zero at 1 MHz less the gate delays. The non-overlapping bottom-plate phases come from a
 cross-coupled NOR pair. A ripple counter of three ``hv_dffr`` counts four falling CLK edges after the wake-up reset
 ends and enables the flags. Four is the least count that the flags need. The reset can end anywhere in a period, so
@@ -134,8 +136,10 @@ the two are never high together.
 
 ``python tests/cases/bias_probe.py RUN SPICEINIT
 build/netlist/window.spice OUT`` writes a deck of the bias cell alone at the corner of a signoff run folder, with
-VDDA and RUN ramped from 0 V in 20 us and both tails sinking into 1 V. Run on the netlist of commit 645a313 with the
-overdrive run folders of each corner, it gave:
+VDDA and RUN ramped from 0 V in 20 us and both tails sinking into 1 V. Run on the netlist of commit 11ac6a8 with the
+powerdown run folders of each corner (``signoff sim signoff/window.toml powerdown --corner CORNER --schematic``), it
+gave the following. The tails of commit 645a313, before the multiplier pair and the tail mirror were drawn in equal
+units, are in brackets. The levels and early windows were the same on both.
 
 .. list-table::
    :header-rows: 1
@@ -145,27 +149,27 @@ overdrive run folders of each corner, it gave:
      - VDDA_OK up for good at (V)
      - VDDA_OK and BIAS_GOOD both high early
    * - tt
-     - 3.64
+     - 2.96 (3.64)
      - 2.61
-     - no (VDDA_OK alone for 0.06 us at 1.36 V)
+     - no (VDDA_OK alone for 0.05 us at 1.36 V)
    * - ss_hot_low
-     - 4.46
+     - 3.37 (4.46)
      - 2.72
      - from 1.06 V to 1.27 V
    * - ff_cold_high
-     - 3.05
+     - 2.79 (3.05)
      - 2.53
-     - no (VDDA_OK alone for 0.02 us at 1.40 V)
+     - no (VDDA_OK alone for 0.01 us at 1.40 V)
    * - sf_cold_low
-     - 2.23
+     - 2.23 (2.23)
      - 2.54
-     - no (VDDA_OK alone for 0.02 us at 1.47 V)
+     - no (VDDA_OK alone for 0.01 us at 1.47 V)
    * - fs_hot_high
-     - 5.54
+     - 4.06 (5.54)
      - 2.71
      - from 1.09 V to 1.20 V
 
-The tails lie 54 % below to 15 % above the 4.8 uA of the record. Below about 1.3 V nothing in the bias cell carries
+The tails lie 54 % to 15 % below the 4.8 uA of the record. Below about 1.3 V nothing in the bias cell carries
 current, and at 125 C the leakage of the level detector's read device and the start-up's weak pull-up leave both
 VDDA_OK and BIAS_GOOD high for a while, so the wake-up count is released at about 1.1 V until the bias starts and
 resets it. On a slow ramp that window lasts long enough for the count to finish, if the logic counts at that
@@ -428,6 +432,172 @@ the Monte Carlo sigma of the schematic (0.66 mV), the extracted upper trip point
 on the offset_upper_mc limit, so the extracted comparator may miss the offset rows. Matching the latch halves'
 wiring is the next layout change (abelock:study:extracted_comparator in signoff/pending). The resistive view is not
 built (W5 of the design review).
+
+Support cells
+~~~~~~~~~~~~~
+
+``python -m abelock.layout.support`` (part of ``make``) draws the rest of the window as three cells, each from the
+subcircuit of the same name that the sizing script writes into the window netlist, so the schematic of each cell is
+its LVS schematic. The window's schematic is those three cells and ``comparator_pair``, wired at the top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - size (um)
+     - area (um2)
+     - devices
+   * - bias
+     - beta multiplier with its resistor and start-up, cascode bias, tail mirror, VDDA level detector, bias-good,
+       and the wake-up count's reset (WAKE_RN)
+     - 101.0 by 81.7
+     - 8,256.6
+     - 162
+   * - clock
+     - up-shifters of CLK and PD, the loss-of-VCCD detector, the clock gate, the latch phase with its time-out,
+       the strobe's delay chain, the auto-zero and bottom-plate phases, and the preamplifier reset
+     - 83.8 by 73.2
+     - 6,136.6
+     - 135
+   * - flags
+     - the wake-up count (three ``hv_dffr``), the flag gating and the down-shifters to VCCD
+     - 92.6 by 43.5
+     - 4,030.3
+     - 150
+
+The device counts are those of the extracted netlists, dummies included. The areas are signoff's
+``CELL.area_um2`` in ``signoff run signoff/window.toml --only drc,lvs,pex`` on the tree of commit 11ac6a8, where
+all three passed drc (Magic's full rules and the KLayout deck), lvs and pex with ``parasitics = "c"``. ``make
+check-layout`` passes on them: their guard rings, the dummy fingers of the multiplier pair, the timer capacitors'
+shield and the kit deck's front-end rules.
+
+Every transistor of a cell's subcircuit, through the project's gates, is drawn by the fet primitive in the order of
+the netlist, with devices wider than 2 um split into fingers. The devices are cut into tiers of whole gates of about
+equal length. A tier is an NMOS row in a p+ ring, a channel of metal-3 lanes above it, and the PMOS row in an n+ ring,
+mirrored so that its stubs come down into the same channel. PMOS whose body is VCCD (the first inverter of each
+up-shifter and the down-shifters) sit in a row of their own, in a separate n-well 3 um further along. A stub from
+below and one from above that pass each other within 0.45 um force their nets' lanes into order (the lower stub's
+net below), and a device whose stubs would close a loop of such orders is moved along its row until they do not.
+Lanes are then given left edge first, each net above every net it must pass. Nets that reach more than one channel,
+and every port, take a metal-4 column. Every port ends at the cell's lower edge and is labelled there on metal 4.
+
+Blocks from the primitives sit below the first tier or above the last. Their metal-2 pins are led aside to metal-4
+columns, and a block's ring is tied at its upper right corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - cell
+     - drawn as
+   * - multiplier pair
+     - bias
+     - the ratioed pair, K = 4: the diode (2/4 um) and four fingers of 2/4 um with their source on the resistor, in
+       one row B B A B B with dummies
+   * - tail mirror
+     - bias
+     - the cascoded mirror over three pairs of rows, 1:12:12 in units of two 1/4 um fingers under 1/1 um cascodes,
+       common-centroid in x and y
+   * - resistor
+     - bias
+     - one straight xhigh_po of 0.35 by 34.28 um in its own p+ ring, turned to lie along the cell
+   * - timer capacitors
+     - clock
+     - two 2 um MIM units (time-out and preamplifier reset) side by side under a metal-5 shield on VSS, with no
+       dummy ring, because a 2 um dummy leaves Magic no whole top contact beside its via4
+
+The timers' gates open the clock cell's top tier, right under their capacitors, to keep their nodes short.
+
+Drawing the multiplier pair and the mirror as matched units changed the bias. The earlier schematic had one 8/4 um
+device against the 2/4 um diode and one 24/4 um output against a 2/4 um reference, whose narrow-width effects made
+the ratios differ from 4 and 12. With equal units the tails carry 2.96 uA at tt (``tests/cases/support_figures.py``
+below) against 3.64 uA before (``tests/cases/bias_probe.py`` on commit 645a313).
+
+The figure each cell sets was measured at tt on its schematic and on its C-extracted netlist, each cell alone
+(``PYTHONPATH=. .venv/bin/python tests/cases/support_figures.py RUN SPICEINIT`` with the tt run folder of
+``signoff sim signoff/window.toml powerdown --corner tt --schematic`` and the netlists of ``signoff extract`` on the
+tree of commit COMMIT; 13 s of wall time, 27 s of CPU for six runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand
+     - schematic
+     - extracted
+     - difference
+   * - tail current, each (uA)
+     - 4.8
+     - 2.9635
+     - 2.9636
+     - +0.00 %
+   * - VDDA_OK rise (V)
+     - 3.05
+     - 2.5685
+     - 2.5819
+     - +0.52 %
+   * - VDDA_OK fall (V)
+     - 2.97
+     - 2.4787
+     - 2.4689
+     - -0.40 %
+   * - latch-phase time-out (ns)
+     - 114
+     - 62.48
+     - 107.16
+     - +71.5 %
+   * - preamplifier reset (ns)
+     - 114
+     - 59.95
+     - 119.21
+     - +98.8 %
+   * - auto-zero with the time-out taken (ns)
+     - 386
+     - 436.98
+     - 391.25
+     - -10.5 %
+   * - UP delay from Q_UPPER, 10 fF load (ns)
+     - none
+     - 0.50
+     - 1.33
+     - +163 %
+
+The tails' hand figure is the record's 12 times 0.4 uA. The timers' is the record's (C + 8 fF) (VDDA / 2) / I with
+the simulated reference of 0.247 uA, which also drives the clock cell's bench through a PMOS diode of the timers'
+size. The timers and the flag path differ by more than 5 %, all from wiring. In an earlier run of the same benches
+with a 0.30 uA reference, removing the extracted netlist's wiring capacitors brought the time-out from 89.5 ns to
+49.5 ns (51.2 ns on the schematic) and the UP delay from 1.33 ns to 0.62 ns. The time-out node carries 14.0 fF of
+wiring (5.39 fF to VSS, most of it the capacitor's top-plate strap under the shield, 1.79 fF to the reset timer's
+node, 1.53 fF to VDDA and 1.52 fF to ck_b) beside its 9.09 fF capacitor, and the reset node 16.0 fF. The record
+allows 8 fF for gates and wiring, so the extracted time-out lies within 7 % of its hand figure, while the schematic,
+with about 1 fF, runs short. Auto-zero with the time-out taken stays above 300 ns at tt. BP, the mirror gate that
+the timers share with the bias cell, carries 20.6 fF of wiring in the clock cell, 2.58 fF of it to ck_b, so each
+clock edge kicks the reference; the window's layout is to keep BP off the clock lines. The flag path's four nets
+carry 8 fF to 12 fF each, which adds 0.8 ns to a path whose budget is the decision time's.
+
+The VDDA_OK thresholds are below the plan's release near 2.7 V, and are listed under W3 in signoff/pending.
+
+Floorplan
+~~~~~~~~~
+
+.. figure:: window_plan.svg
+
+   The window's floorplan, drawn by ``doc/floorplan.py`` from build/window_plan.gds, which ``python -m
+   abelock.layout.floorplan --plan build/gds`` writes from the built cells.
+
+The support cells stand in one column left of ``comparator_pair``, 12 um away, which leaves a routing channel for the
+window's wiring. The clock cell is centred on the pair's middle line, where the comparators' port columns meet, with
+the bias cell above it and the flags cell below, 4 um apart. The plan spans 241.5 by 206.4 um (49,853 um2 of
+bounding box), of which the cells take 38,145 um2.
+
+The most sensitive nodes are the summing nodes in the arrays at the top and bottom of the pair, and of those the
+negative nodes, whose dummy column lies at the arrays' right edge, about 120 um from the column. The positive
+nodes' units reach the arrays' left edge, 14.2 um from the column. The clock cell faces the comparators' device rows
+(within 31.7 um of the pair's middle line) and comes within 14.2 um of the arrays only at its corners. The bias cell,
+which switches only at power-up, faces the upper array, and the flags cell, whose gating and down-shifters switch
+with each decision, faces the lower array. Guard rings between these parts and the arrays, and the wiring, are the
+window's layout.
 
 Results on the schematic
 ------------------------

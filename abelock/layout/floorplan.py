@@ -86,13 +86,14 @@ def window_plan(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abelock.layout.floorplan")
     parser.add_argument("--columns", type=int, default=9)
-    parser.add_argument("--plan", type=pathlib.Path, help="write window_plan.gds from the cells built in this folder")
+    parser.add_argument("--plan", type=pathlib.Path, help="place the cells built in this folder")
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/window_plan.gds"))
     args = parser.parse_args(argv)
     if args.plan:
         plan, library = window_plan(args.plan)
-        library.write_gds(args.plan / "window_plan.gds")
+        library.write_gds(args.out)
         (x0, y0), (x1, y1) = plan.bounding_box()
-        print(f"wrote {args.plan}/window_plan.gds, {x1 - x0:.1f} by {y1 - y0:.1f} um")
+        print(f"wrote {args.out}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
         return
     print("\n".join(study(columns=args.columns)))
 

@@ -13,9 +13,9 @@ VDDA = 3.3
 VDDA_LOW = 3.0
 TEMPERATURE = 300.15
 
-# simulated with tests/cases/bias_probe.py on the netlist of commit 645a313: the reference at tt, and the preamplifier
+# simulated with tests/cases/bias_probe.py on the netlist of commit 11ac6a8: the reference at tt, and the preamplifier
 # tail at sf_cold_low, which the record's equations miss by more than 30 %
-SIMULATED_REFERENCE = 0.30e-6
+SIMULATED_REFERENCE = 0.247e-6
 SIMULATED_COLD_TAIL = 2.23e-6
 
 # the record every generator reads: device sizes in um, capacitor units in counts
@@ -163,8 +163,9 @@ def record(sizes):
     say("bias")
     say(f"  R = n Vt ln K / I = {resistance / 1e3:.0f} kOhm, {resistance / d.XHIGH_SHEET * 0.35:.1f} um of 0.35 um xhigh_po")
     # the square-law and weak-inversion estimates above miss the simulated currents by more than 30 % at cold
-    say("  simulated with tests/cases/bias_probe.py on the netlist of commit 645a313: preamplifier tail 3.64 uA at tt,"
-        " 2.23 uA at sf_cold_low and 5.54 uA at fs_hot_high, so the reference is about 0.30 uA at tt")
+    say("  simulated with tests/cases/bias_probe.py on the netlist of commit 11ac6a8: preamplifier tail 2.96 uA at tt,"
+        " 2.23 uA at sf_cold_low and 4.06 uA at fs_hot_high, so the reference is about 0.247 uA at tt; with the"
+        " multiplier pair and the tail mirror drawn in equal units the tt tail fell from 3.64 uA (commit 645a313)")
 
     timeout = (d.mim_capacitance(s["timeout_cap"], s["timeout_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
     hold = (s["latch_hold_stages"] + 3) * gate

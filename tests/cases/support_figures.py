@@ -200,8 +200,8 @@ class Bench:
 
 BENCHES = {
     "bias": Bench(bias_deck, [
-        Figure("bias.tail_upper_ua", "tail_upper", window.SIZES["tail_ratio"] * window.SIMULATED_REFERENCE, "uA"),
-        Figure("bias.tail_lower_ua", "tail_lower", window.SIZES["tail_ratio"] * window.SIMULATED_REFERENCE, "uA"),
+        Figure("bias.tail_upper_ua", "tail_upper", window.SIZES["tail_ratio"] * window.SIZES["bias_current"], "uA"),
+        Figure("bias.tail_lower_ua", "tail_lower", window.SIZES["tail_ratio"] * window.SIZES["bias_current"], "uA"),
         Figure("bias.ok_rise_v", "ok_rise", level(1), "V"),
         Figure("bias.ok_fall_v", "ok_fall", level(2), "V")],
         ("upper_before", "lower_before", "ok_top"), bias_check),

@@ -39,7 +39,7 @@ same names in the sizing script. Every transistor of a subcircuit, through the p
 so a gate added to the schematic is laid out without further work. The matched pair, the tail mirror, the resistor
 and the timer capacitors are blocks whose netlist lines come from their primitives, and the layout leaves those lines
 out of its rows. ``python -m abelock.layout.floorplan --plan build/gds`` (part of ``make``) places the support cells
-beside comparator_pair in build/gds/window_plan.gds, which ``doc/floorplan.py`` draws.
+beside comparator_pair in build/window_plan.gds, which ``doc/floorplan.py`` draws.
 
 ## Benches
 

@@ -36,7 +36,7 @@ signoff/pending, which is not a sign-off.
 | path | contents |
 |---|---|
 | build/gds/CELL.gds | layout of each test cell, with its primitives as subcells, of comparator_upper, comparator_lower and comparator_pair, and of the support cells bias, clock and flags |
-| build/gds/window_plan.gds | the window's floorplan: comparator_pair and the support cells placed, without wiring |
+| build/window_plan.gds | the window's floorplan: comparator_pair and the support cells placed, without wiring |
 | build/netlist/CELL.spice | schematic netlist of each test cell, written by the same generator, and of each comparator and support cell, written by the sizing script |
 | build/netlist/window.spice | schematic of the window block with its gates and comparators |
 | build/counter.json | testbench counter mapped to sky130_fd_sc_hd by rtl/counter.tcl, with its cell count in build/counter.stat |
