@@ -517,7 +517,7 @@ below) against 3.64 uA before (``tests/cases/bias_probe.py`` on commit 645a313).
 The figure each cell sets was measured at tt on its schematic and on its C-extracted netlist, each cell alone
 (``PYTHONPATH=. .venv/bin/python tests/cases/support_figures.py RUN SPICEINIT`` with the tt run folder of
 ``signoff sim signoff/window.toml powerdown --corner tt --schematic`` and the netlists of ``signoff extract`` on the
-tree of commit COMMIT; 13 s of wall time, 27 s of CPU for six runs):
+tree of commit dc270db; 13 s of wall time, 27 s of CPU for six runs):
 
 .. list-table::
    :header-rows: 1
