@@ -54,7 +54,9 @@ Cup up vss {cflag}
 Cdown down vss {cflag}
 Bedges edges 0 V = {wake_count}
 
-.tran 1n {tstop} 0 {0.02/fclk}
+* the step never exceeds the 20 ns of a 1 MHz run: with 200 ns steps at 100 kHz a wake-up flip-flop toggled within
+* one step as the next CLK edge began, at ff_cold_high in the startup bench, and did not with 20 ns steps or trtol 1
+.tran 1n {tstop} 0 {min(0.02/fclk, 20n)}
 .control
 set num_threads=1
 save v(clk) v(up) v(down) v(vccd) v(vss) v(vdda) v(vdda_board) v(vccd_board) v(pd) v(xdut.wake_rn) v(edges)

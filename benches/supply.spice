@@ -38,7 +38,9 @@ Cup up vss {cflag}
 Cdown down vss {cflag}
 Bwindow window 0 V = {start/fclk}
 
-.tran 1n {tstop} 0 {0.02/fclk}
+* the step never exceeds the 20 ns of a 1 MHz run: with 200 ns steps at 100 kHz a wake-up flip-flop toggled within
+* one step as the next CLK edge began, at ff_cold_high in the startup bench, and did not with 20 ns steps or trtol 1
+.tran 1n {tstop} 0 {min(0.02/fclk, 20n)}
 .control
 set num_threads=1
 save v(clk) v(vss) v(vccd) i(vvdda) i(vvccd) v(window)

@@ -45,7 +45,9 @@ Xcounter clk reset_n step count_up count_down q0 q1 q2 q3 q4 q5 vccd vss counter
 Bcode code vss V = (v(q0, vss) + 2*v(q1, vss) + 4*v(q2, vss) + 8*v(q3, vss) + 16*v(q4, vss) + 32*v(q5, vss))
 + /max(v(vccd, vss), 0.1)
 
-.tran 1n {tstop} 0 {0.02/fclk}
+* the step never exceeds the 20 ns of a 1 MHz run: with 200 ns steps at 100 kHz a wake-up flip-flop toggled within
+* one step as the next CLK edge began, at ff_cold_high in the startup bench, and did not with 20 ns steps or trtol 1
+.tran 1n {tstop} 0 {min(0.02/fclk, 20n)}
 .control
 set num_threads=1
 stop when v(done) > 0.5

@@ -40,6 +40,13 @@ block powers up as it does on the chip. VPK, VREF, CLK and PD are driven from so
 and the logic inputs swing to the board-side VCCD. PD is held low, VREF is 1.65 V, and UP and DOWN each carry 5 fF
 to VSS for the counter's inputs.
 
+The simulator's time step is at most 2 % of a period and never more than 20 ns, so runs at 100 kHz step as finely
+as runs at 1 MHz. With 200 ns steps at 100 kHz, the CI run of commit 11ac6a8 gave 4,997.6 ns of ``bad_flag_ns`` in
+the startup bench at ff_cold_high: the first flip-flop of the wake-up count toggled within the one step in which the
+next CLK edge began, 1 ns before the clock reached it, and DOWN rose one edge early. Copies of that run deck (350 us,
+trtol 7) with the step held to 20 ns (341 s of CPU) or with trtol 1 and 200 ns steps (513 s) counted all four edges,
+so the toggle came from the time step and not from the flip-flop.
+
 CLK is low for the first half of each period and rises at half a period, with 1 ns edges. The rising edge at
 (k + 0.5) / fclk is strobe k, and it decides on the VPK sampled at the falling edge before it. Every deck also writes
 the window's inner net SAZ and the die's VDDA, both referred to VSS, for the auto-zero figure.
