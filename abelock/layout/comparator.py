@@ -169,7 +169,8 @@ class Channel:
     def nets(self):
         return sorted({stub.net for stub in self.stubs} | set(self.reach))
 
-    def assign(self):
+    def extents(self):
+        """Per net, the x span its track must cover: its stubs and its columns, at least LANE_LEAST long."""
         spans = {}
         for stub in self.stubs:
             low, high = spans.get(stub.net, (stub.x, stub.x))
@@ -181,6 +182,10 @@ class Channel:
         for net, (low, high) in spans.items():
             if high - low < LANE_LEAST:
                 spans[net] = (low, low + LANE_LEAST)
+        return spans
+
+    def assign(self):
+        spans = self.extents()
 
         # the two nets of each differential pair take one span on neighbouring lanes, so their tracks match
         groups = []

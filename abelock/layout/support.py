@@ -10,7 +10,7 @@ import gdstk
 from ..sizing import devices as d
 from ..sizing import window as sizing
 from . import rules as r
-from .comparator import (CHANNEL_MARGIN, COLUMN, LANE, LANE_END, LANE_LEAST, LANE_PITCH, LEAD_PITCH, PAD_ACROSS,
+from .comparator import (CHANNEL_MARGIN, COLUMN, LANE, LANE_END, LANE_PITCH, LEAD_PITCH, PAD_ACROSS,
                          PAD_ALONG, STUB, Channel, Row, Stub, ring_ties, via3, write)
 from .draw import Port, Primitive, bounds, label, rect, square
 from .resistor import xhigh_resistor
@@ -134,17 +134,7 @@ class Lanes(Channel):
         self.graph = graph
 
     def assign(self):
-        spans = {}
-        for stub in self.stubs:
-            low, high = spans.get(stub.net, (stub.x, stub.x))
-            spans[stub.net] = (min(low, stub.x), max(high, stub.x))
-        for net, xs in self.reach.items():
-            for x in xs:
-                low, high = spans.get(net, (x, x))
-                spans[net] = (min(low, x), max(high, x))
-        for net, (low, high) in spans.items():
-            if high - low < LANE_LEAST:
-                spans[net] = (low, low + LANE_LEAST)
+        spans = self.extents()
 
         # left edge first, each net above every net whose stub it passes
         before = collections.defaultdict(set)
