@@ -370,7 +370,8 @@ TIMERS = {"T": ("CTMO", "tmo", "VSS"), "P": ("CPRS", "prs", "VSS")}
 
 
 def timer_array(s):
-    """The two timers' MIM units side by side, with dummies and a shield on ground."""
+    """The two timers' MIM units side by side under a shield on ground, without a dummy ring, because dummies 2 um
+    long leave Magic no whole top contact beside their via4."""
     from ..layout.mim import mim_array
     if s["timeout_cap"] != s["reset_cap"]:
         raise ValueError("the time-out and reset capacitors share one array of equal units")
