@@ -311,7 +311,23 @@ comparator's C_th and C_in. A capacitor of odd count takes the centre place wher
 odd unit sits next to the centre with a dummy in the mirrored place. The sizing script reads it for the comparator's
 summing-node map.
 
+The shield may be one of the bottom nets (a timer capacitor on ground, for example): that net's trunk is then joined
+to the side ring by a metal-4 strap and via3, and the net has the one port of the shield. A top net may not be the
+shield.
+
 Every array cell is named with the prefix ``mimarray_``, and the MIM-shield check finds arrays by that prefix.
+
+Poly resistor
+-------------
+
+``xhigh_resistor(length, nets=None)`` draws one straight sky130_fd_pr__res_xhigh_po_0p35: poly 0.35 um wide, with a
+0.19 by 2.0 um head contact at each end and the body between the heads' inner edges marked by poly.res (66/13),
+whose length Magic extracts as L. urpm (79/20) covers the poly 0.2 um beyond it and at least 1.27 um wide, npc covers
+it, and p+ implant fills the hole of a p+ guard ring that keeps poly.9 from the poly. The ring is the body terminal
+(BODY); A and B are metal-2 pads over the heads. The netlist line is the one ``Netlist.resistor`` writes, with the
+drawn L. A body off the grid, shorter than the kit draws, or not a number is refused. Magic extracted
+``l=34.28`` for the bias resistor, the schematic's L; signoff's lvs compares L (a 10 % error failed) but not the body
+terminal.
 
 Rules used
 ----------
@@ -468,12 +484,21 @@ under its source bus, which is its body. The ring cells use the ring as the body
    * - mirror_p1to4
      - PFET mirror, w 2, l 2, cascodes l 1, one reference unit and four output units
      - 362.29
+   * - pair_n1to4
+     - the ratioed NFET pair of the beta multiplier, w 2, l 4, one finger against four
+     - 298.54
+   * - mirror_n1to12x2
+     - the preamplifier tail mirror, NFET, w 1, l 4, cascodes l 1, 1:12:12 over three pairs of rows
+     - 2,583.4
+   * - res_xhigh
+     - the bias resistor, one 0.35 um xhigh_po of 34.28 um in a p+ ring
+     - 91.191
 
 The FET and ring cells have the ports D, G, S and B, and nfet_dnwring adds W for the deep n-well ring. The pairs and
 mirrors have the ports of their primitive, labelled on the metal that carries them. Every cell passed drc (Magic's
 full rules and the KLayout deck), lvs and pex. The areas are signoff's ``CELL.area_um2`` figures in the run of
 ``signoff run signoff/window.toml`` made by ``bash .ci/run`` on a clean clone of commit ac9501e (the FET and ring
-cells) and of commit 2a0f029 (the pairs and mirrors).
+cells), of commit 2a0f029 (the pairs and mirrors) and of commit f55d7f2 (pair_n1to4, mirror_n1to12x2 and res_xhigh).
 
 The extracted mirror_n1to4 is simulated at tt by ``tests/test_mirror_ratio.py``, with 0.4 uA into IN, VC at 1.2 V and
 OUT1 at 1.65 V. In the same run the output carried 4.0032 times the input against the four units drawn, IN sat at

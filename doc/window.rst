@@ -183,7 +183,7 @@ Start-up, supply and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The startup, supply and powerdown benches (doc/benches.rst) run on the schematic at every corner in CI. The figures
-below are from the CI run of commit 1c07080 (``bash .ci/run`` on a clean clone, ``signoff run
+below are from the CI run of commit f55d7f2 (``bash .ci/run`` on a clean clone, ``signoff run
 signoff/window.toml``):
 
 .. list-table::
@@ -197,43 +197,47 @@ signoff/window.toml``):
    * - tt
      - 0
      - 0
-     - 9.80
-     - 136.2
+     - 8.37
+     - 135.8
    * - ss_hot_low
      - 0
      - 0
-     - 11.71
-     - 119.1
+     - 9.38
+     - 119.0
    * - ff_cold_high
      - 0
      - 0
-     - 8.55
-     - 198.5
+     - 7.99
+     - 198.4
    * - sf_cold_low
      - 0
      - 0
-     - 6.75
-     - 89.5
+     - 6.76
+     - 89.4
    * - fs_hot_high
      - 0
      - 0
-     - 14.06
+     - 10.93
      - 208.5
 
 flag_integrity (0 ns), supply_current (20 uA) and the stretch row powerdown_current (1,000 nA) hold at every corner
 on the schematic. In each startup run the post script also found UP and DOWN rising after the wake-up count in every
 stretch with the supplies up and PD low, so the bias started after each of the two ramps, the dip and the PD pulse.
-The sizing record's static current is 12.44 uA with its 0.4 uA reference and 9.44 uA with the simulated 0.30 uA,
-against 9.80 uA from the supply bench at tt, which also carries the clock's edges at 100 kHz.
+The sizing record's static current is 12.44 uA with its 0.4 uA reference and 7.85 uA with the simulated 0.247 uA,
+against 8.37 uA from the supply bench at tt, which also carries the clock's edges at 100 kHz. In the CI run of commit
+1c07080, before the multiplier pair and the tail mirror were drawn in equal units, the supply currents were 6.75 uA
+to 14.06 uA, and the PD currents the same as now.
 
 ``signoff sim signoff/crossings.toml startup --schematic --corner ss_cold_low,ff_hot_low,ff_hot_res_low,fs_hot_res_low
 --at fclk=1e5 -j 4`` on the netlists of commit 1942a02 (with the clock gate and the old flip-flop) gave
-0 ns at all four crossings, with both flags rising after the count in every stretch. The 100 kHz case is the shorter
-one: at tt it took 279 s of CPU against 386 s at 1 MHz (section CI budget).
+0 ns at all four crossings, with both flags rising after the count in every stretch. It has not been run since.
 
 The first CI run of the startup bench (commit 1942a02) gave 4,997.6 ns at ff_cold_high and 100 kHz: a flip-flop of
 the wake-up count toggled on the falling edge of its clock after the dip, and the count ended one edge early. The
-flip-flop now opens its latches on non-overlapping phases (design review, section Found by the startup bench).
+flip-flop now opens its latches on non-overlapping phases (design review, section Found by the startup bench). The
+CI run of commit 11ac6a8 gave the same 4,997.6 ns with that flip-flop, and that toggle came from the 200 ns time step
+of the 100 kHz runs (doc/benches.rst, Fixture), which every bench now holds to 20 ns. The run of commit 1942a02 was
+not repeated with the finer step, so whether its toggle was the same is not known.
 
 A VDDA ramp slower than 20 us, on which the early release near 1.1 V at the hot corners (table above) would last
 long enough for the count to finish, is not run (abelock:study:low_supply_release).
@@ -602,11 +606,10 @@ window's layout.
 Results on the schematic
 ------------------------
 
-The overdrive bench runs at every corner on the schematic in CI. The figures below are from ``signoff sim
-signoff/window.toml overdrive --schematic --corner tt,sf_cold_low,ss_hot_low,ff_cold_high,fs_hot_high -j 5`` on the
-netlists of commit 90cc128 (trtol 7), the same runs that CI makes. Its search approaches each trip point from below
-and from above, each time after two reads 20 mV on the other side, and reports the centre against VREF (1 + k) of
-the drawn units and the difference as the hysteresis.
+The overdrive bench runs at every corner on the schematic in CI. The figures below are from the CI run of commit
+f55d7f2 (``bash .ci/run`` on a clean clone, ``signoff run signoff/window.toml``, trtol 7). Its search approaches each
+trip point from below and from above, each time after two reads 20 mV on the other side, and reports the centre
+against VREF (1 + k) of the drawn units and the difference as the hysteresis.
 
 .. list-table::
    :header-rows: 1
@@ -620,45 +623,51 @@ the drawn units and the difference as the hysteresis.
      - hysteresis (mV)
      - shortest auto-zero (ns)
    * - tt
+     - 0.425
      - 0.475
-     - 0.475
-     - 1.5819
-     - 3.65
-     - 3.26
+     - 1.5810
+     - 3.38
+     - 2.98
      - 0
-     - 495.8
+     - 496.3
    * - ss_hot_low
      - 0.425
      - 0.475
      - 1.5810
-     - 5.27
-     - 4.98
+     - 4.83
+     - 4.51
      - 0
-     - 494.0
+     - 494.8
    * - sf_cold_low
      - 0.275
      - 0.275
      - 1.5826
-     - 3.62
-     - 3.36
+     - 3.34
+     - 3.08
      - 0
-     - 496.7
+     - 497.1
    * - ff_cold_high
+     - 0.475
      - 0.525
-     - 0.525
-     - 1.5817
-     - 2.66
-     - 2.33
+     - 1.5808
+     - 2.49
+     - 2.16
      - 0
-     - 497.0
+     - 497.2
    * - fs_hot_high
+     - 0.625
      - 0.675
-     - 0.675
-     - 1.5811
-     - 4.16
-     - 3.82
+     - 1.5802
+     - 3.87
+     - 3.49
      - 0
-     - 494.9
+     - 495.5
+
+The CI run of commit 1c07080, before the multiplier pair and the tail mirror were drawn in equal units, gave the same
+decision times and hysteresis, and upper trip points 0.05 mV higher at tt, ff_cold_high and fs_hot_high. ``signoff
+sim signoff/window.toml overdrive --schematic --corner tt,sf_cold_low,ss_hot_low,ff_cold_high,fs_hot_high -j 5`` on
+the netlists of commit 90cc128 gave trip points within 0.05 mV of these and decisions at 5 mV 0.17 ns to 0.44 ns
+slower.
 
 Before the StrongARM's inputs were isolated and the cross-coupled loads narrowed (commit 645a313), the trip points
 lay up to 0.05 mV lower and the decisions were up to 0.25 ns faster.
@@ -960,12 +969,12 @@ CI budget
 ---------
 
 Each bench's seconds are the user CPU that ``/usr/bin/time`` gave for one ``signoff sim`` of that bench at tt on the
-tree of commit 1c07080 (trtol 7), seven of them at once on the eight cores of this machine with nothing else running:
+tree of commit 01e7230 (trtol 7, steps of at most 20 ns), five of them at once on the eight cores of this machine:
 ``signoff sim signoff/window.toml overdrive --corner tt --schematic``, the same for startup (``--at fclk=1e6`` and
-``--at fclk=1e5``), supply (``--at vdd=3.3 --at fclk=1e5``) and powerdown, ``signoff sim signoff/design.toml offset
---corner tt --schematic --samples 2 -j 2`` (517 s for both samples) and ``signoff sim signoff/design.toml thresholds
---corner tt --schematic --at fclk=1e6``. A run at another corner or at 100 kHz was not timed alone, so the totals
-scale the tt figure.
+``--at fclk=1e5``), supply (``--at vdd=3.3 --at fclk=1e5``) and powerdown. The offset and thresholds figures are
+those of commit 1c07080 (``signoff sim signoff/design.toml offset --corner tt --schematic --samples 2 -j 2``, 517 s
+for both samples, and ``signoff sim signoff/design.toml thresholds --corner tt --schematic --at fclk=1e6``), which
+have not been timed since. A run at another corner was not timed alone, so the totals scale the tt figure.
 
 .. list-table::
    :header-rows: 1
@@ -977,63 +986,71 @@ scale the tt figure.
      - in CI
    * - decision_time, the hand rows, hysteresis and autozero (overdrive bench, 5 corners)
      - 5
-     - 433
-     - 2,165
+     - 760
+     - 3,800
      - yes
    * - flag_integrity (startup bench, 5 corners by 2 clocks)
      - 10
-     - 386 at 1 MHz, 279 at 100 kHz
-     - 3,325
+     - 706 at 1 MHz, 627 at 100 kHz
+     - 6,665
      - yes
    * - supply_current (supply bench, 5 corners)
+     - 5
+     - 118
+     - 590
+     - yes
+   * - powerdown_current, stretch (powerdown bench, 5 corners)
      - 5
      - 64
      - 320
      - yes
-   * - powerdown_current, stretch (powerdown bench, 5 corners)
-     - 5
-     - 51
-     - 255
-     - yes
    * - offset_upper_mc, offset_lower_mc, window_ratio_mc (offset bench, 40 samples)
      - 40
-     - 258
+     - 258 (commit 1c07080)
      - 10,320
      - no
    * - az_cap_eighth (offset bench again)
      - 40
-     - 258
+     - 258 (commit 1c07080)
      - 10,320
      - no
    * - offset and window_ratio corners (thresholds bench with the counter, 5 corners by 2 clocks)
      - 10
-     - 786 at 1 MHz
+     - 786 at 1 MHz (commit 1c07080)
      - about 7,900
      - no
    * - ladder_unit (thresholds bench again)
      - 10
-     - 786 at 1 MHz
+     - 786 at 1 MHz (commit 1c07080)
      - about 7,900
      - no
    * - latch_tail (overdrive bench again)
      - 5
-     - 433
-     - 2,165
+     - 760
+     - 3,800
      - no, the fault cannot fail its row
 
-The whole CI of commit 1c07080 (``bash .ci/run`` on a clean clone with an empty HOME) took 23 min 11 s and 8,121 s of
-user CPU (45 s of system), of which ``signoff run`` spent 1,103 s of wall time in spec, 92 s in the faults and 166 s
-in drc, lvs and pex, and pytest 93 s. The benches of the table that run in CI add up to about 6,065 s; the build,
-the layout checks, pytest and the faults take the rest.
+The same runs on the tree of commit 1c07080 took 433 s (overdrive), 386 s and 279 s (startup), 64 s (supply) and
+51 s (powerdown). The window's schematic has since taken the support cells' netlists, whose tail mirror and
+multiplier pair are written finger by finger with their dummies (about 120 more transistors), and the 100 kHz runs
+step at most 20 ns. On the first 15 us of the overdrive deck at tt, the schematic of commit 11ac6a8 took 128.6 s
+against 107.3 s for that of commit 9810e49 (ngspice alone on copies of the run deck, side by side while a CI run
+shared the machine).
 
-CI has 14,000 s of CPU. The offset Monte Carlo alone would add 10,320 s to the 8,121 s of CI as it is, 18,441 s in
-all, before the thresholds bench and the two faults that repeat these benches, so neither fits. The plan's budget
-of 30 s for an offset sample is missed by a factor of 8.6. The short forms of issue 17 (a longer bisection in place
-of most of the ramp, reads of the comparators' own latches in place of the wake-up count, the overdrive levels of
-the rows alone) are not built; by the period counts of the search they would bring an offset sample from about 46
-periods to about 36, some 200 s, which still leaves 40 samples at 8,000 s beside the 8,121 s. The thresholds and
-offset benches are configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for
-``signoff sim signoff/design.toml BENCH`` while designing.
+The whole CI of commit f55d7f2 (``bash .ci/run`` on a clean clone with an empty HOME) took 32 min 57 s and 11,244 s
+of user CPU (70 s of system), of which ``signoff run`` spent 1,452 s of wall time in spec, 161 s in the faults and
+126 s to 130 s in each of drc, lvs and pex, and pytest 150 s. The benches of the table that run in CI add up to
+11,375 s by the tt figures, more than the whole CI, so the tt runs above, five at once, took longer than the average
+run in CI; the CI total is the figure to budget against. The CI of commit 1c07080 took 23 min 11 s and 8,121 s.
+
+CI has 14,000 s of CPU. The offset Monte Carlo alone would add 10,320 s to the 11,244 s of CI as it is, before the
+thresholds bench and the two faults that repeat these benches, so neither fits. The plan's budget of 30 s for an
+offset sample is missed by a factor of 8.6. The short forms of issue 17 (a longer bisection in place of most of the
+ramp, reads of the comparators' own latches in place of the wake-up count, the overdrive levels of the rows alone)
+are not built; by the period counts of the search they would bring an offset sample from about 46 periods to about
+36, some 200 s, which still leaves 40 samples at 8,000 s beside the 11,244 s. The thresholds and offset benches are
+configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for ``signoff sim
+signoff/design.toml BENCH`` while designing.
 
 Shorter runs
 ~~~~~~~~~~~~
