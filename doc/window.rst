@@ -794,6 +794,79 @@ samples give these figures:
 The sigmas are close to the 0.68 mV and 0.61 mV that the capacitor mismatch alone gives by the record. No sample
 started a ramp with its flag already high, which 3 of 40 samples did before the hold PMOS.
 
+Charge-balance model
+~~~~~~~~~~~~~~~~~~~~
+
+``python -m abelock.azmodel NETLIST`` predicts each comparator's trip point from the capacitors on its summing
+nodes. It reads the schematic (flattened through the comparator subcircuits) or the flat extracted netlist, takes
+every MIM unit by the kit's area and perimeter terms and every wiring capacitor with a terminal on SUMP or SUMN, and
+solves the charge balance of all summing nodes together, with every other net at its level when SAZ falls and in the
+compare phase before the strobe. A net without a level in the model's table stops it. The offset against
+VREF (1 + k), with k the ratio of drawn unit counts, is split into a drawn part (the MIM values of C_th and C_in), a
+parasitic part (the rest of the capacitance to the bottom plates and to fixed nets) and the share of each switching
+net. Transistor capacitance, charge injection and the preamplifier's residual after auto-zero are outside the model
+and are left to the offset bench.
+
+The figures below are from the netlists of commit e521efb (``make layouts netlists``, then ``signoff extract
+signoff/window.toml comparator_pair`` for build/extracted/comparator_pair.spice). The bench column is the overdrive
+bench at tt in the CI run of commit f55d7f2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - comparator
+     - offset (mV)
+     - drawn (mV)
+     - parasitic (mV)
+     - switching nets (mV)
+     - bench (mV)
+   * - schematic
+     - upper
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.425
+   * - schematic
+     - lower
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.475
+   * - extracted
+     - upper
+     - 0.026
+     - 0.000
+     - -0.246
+     - 0.272
+     - not run
+   * - extracted
+     - lower
+     - 0.005
+     - 0.000
+     - -0.267
+     - 0.272
+     - not run
+
+On the schematic the summing nodes carry only MIM units of one size, so the model puts both trip points exactly
+on VREF (1 + k). The 0.4 mV to 0.5 mV that the bench finds at tt therefore comes from the switches and the
+preamplifier. tests/test_azmodel.py holds the model's schematic offsets within 2 mV of the bench's.
+
+In the extracted pair the wiring from SUMP to BIN (24.5 fF) and to BTH (7.0 fF upper, 5.8 fF lower) adds about
+0.7 % to C_in and C_th alike, and leaves the ratio within 0.02 mV. The parasitic part comes from the 0.27 fF and
+0.13 fF that SUMN has to BIN and BTH. Because SUMN carries a ninth of SUMP's capacitance, a femtofarad of coupling
+moves it about nine times as far as it moves SUMP. SAZ and SAZB each move the trip points by about 2.5 mV in
+opposite directions (upper +2.566 mV and -2.294 mV, lower +2.452 mV and -2.180 mV), and cancel to 0.27 mV only
+because their coupling to SUMN is nearly equal (0.38 fF and 0.39 fF). Note that the model swings both lines rail to
+rail, so these two shares are bounds. Coupling added from one of them to SUMN alone shifts the trip point by about
+8 mV per femtofarad.
+
+The extracted comparator of commit 645a313, simulated inside the window (Layout, above), moved both trip points up
+by about 0.9 mV with only its summing nodes' capacitors kept. The model gives 0.03 mV on the present layout, and no
+simulation of the present layout has been run to settle the difference.
+
 Corner crossings and the preamplifier's offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
