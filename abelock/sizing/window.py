@@ -70,6 +70,20 @@ def thresholds(sizes):
     return k_upper, k_lower
 
 
+def timer_time(side, current):
+    """Time for a current to charge a timer's MIM capacitor and 8 fF of gates and wiring to VDDA / 2."""
+    return (d.mim_capacitance(side, side) + 8e-15) * VDDA / 2 / current
+
+
+def level_parts(s, read_units=1):
+    """|Vgs| of the level detector's PMOS diode and Vgs of its read devices in parallel, square law at the bias
+    current."""
+    current = s["bias_current"]
+    diode = d.VTH_P + math.sqrt(2 * current / (d.KP_P * s["level_diode_w"] / s["level_diode_l"]))
+    read = d.VTH_N + math.sqrt(2 * current / (d.KP_N * read_units * s["level_read_w"] / s["level_read_l"]))
+    return diode, read
+
+
 def record(sizes):
     """The sizing equations with the chosen values, as lines of text."""
     s = sizes
@@ -116,7 +130,7 @@ def record(sizes):
     say(f"  load: diode with cross-coupled pair of ratio {s['pre_cross_w'] / s['pre_load_w']:.2f}, Vov = {overdrive:.3f} V,"
         f" gm_d - gm_x = {(gm_load - gm_cross) * 1e6:.2f} uS")
     say(f"  gain = gm / (gm_d - gm_x) = {gain:.1f} (at least 20 asked)")
-    reset_time = (d.mim_capacitance(s["reset_cap"], s["reset_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
+    reset_time = timer_time(s["reset_cap"], s["bias_current"])
     settle = 300e-9 - reset_time
     say(f"  C_os = {c_os * 1e15:.1f} fF; tau = (C_os + 20 fF) / (gm_d - gm_x) = {tau * 1e9:.1f} ns")
     say(f"  auto-zero after the reset at 1 MHz: {settle * 1e9:.0f} ns = {settle / tau:.1f} tau, exp(-t / tau) ="
@@ -167,7 +181,7 @@ def record(sizes):
         " 2.23 uA at sf_cold_low and 4.06 uA at fs_hot_high, so the reference is about 0.247 uA at tt; with the"
         " multiplier pair and the tail mirror drawn in equal units the tt tail fell from 3.64 uA (commit 645a313)")
 
-    timeout = (d.mim_capacitance(s["timeout_cap"], s["timeout_cap"]) + 8e-15) * VDDA / 2 / s["bias_current"]
+    timeout = timer_time(s["timeout_cap"], s["bias_current"])
     hold = (s["latch_hold_stages"] + 3) * gate
     say("clock")
     say(f"  latch phase: ends once both sr latches hold the decision, {decision * 1e9:.1f} ns at 50 mV, or at the"
@@ -190,8 +204,7 @@ def record(sizes):
     say("start-up and levels")
     say(f"  start-up pull-up: {s['startup_stack']} pmos of 0.42/{d.LONGEST:g} in series, KP/2 W/L (VDDA - Vth)^2 ="
         f" {pull_up * 1e6:.2f} uA against a sink of {s['starve_ratio']} x {s['bias_current'] * 1e6:g} uA")
-    diode = d.VTH_P + math.sqrt(2 * s["bias_current"] / (d.KP_P * s["level_diode_w"] / s["level_diode_l"]))
-    read = d.VTH_N + math.sqrt(2 * s["bias_current"] / (d.KP_N * s["level_read_w"] / s["level_read_l"]))
+    diode, read = level_parts(s)
     say(f"  VDDA level: |Vgs| of the pmos diode + Vgs of the nmos read, each at {s['bias_current'] * 1e6:g} uA"
         f" = {diode:.2f} V + {read:.2f} V = {diode + read:.2f} V")
 

@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import bias_probe  # noqa: E402
-from abelock.sizing import devices, window  # noqa: E402
+from abelock.sizing import window  # noqa: E402
 
 VDDA = 3.3
 VCCD = 1.8
@@ -118,17 +118,13 @@ class Figure:
 
 
 def timer(side):
-    """(C + 8 fF of gates) (VDDA / 2) / I of one timer, with the simulated reference."""
-    return (devices.mim_capacitance(side, side) + 8e-15) * VDDA / 2 / window.SIMULATED_REFERENCE
+    """The record's time of one timer, with the simulated reference."""
+    return window.timer_time(side, window.SIMULATED_REFERENCE)
 
 
 def level(read_units):
-    """|Vgs| of the level diode plus Vgs of its read devices in parallel, square law at the record's bias current."""
-    s = window.SIZES
-    current = s["bias_current"]
-    diode = devices.VTH_P + math.sqrt(2 * current / (devices.KP_P * s["level_diode_w"] / s["level_diode_l"]))
-    read = devices.VTH_N + math.sqrt(2 * current / (devices.KP_N * read_units * s["level_read_w"] / s["level_read_l"]))
-    return diode + read
+    """The record's VDDA level with this many read devices in parallel."""
+    return sum(window.level_parts(window.SIZES, read_units))
 
 
 def numbers(**values):
