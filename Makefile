@@ -6,9 +6,9 @@ SIZING_SOURCES := $(wildcard abelock/sizing/*.py)
 COMPARATOR_CELLS := comparator_upper comparator_lower comparator_pair
 SUPPORT_CELLS := bias clock flags
 RING_CELLS := nfet_pring pfet_nring nfet_dnwring pair_n1 pair_n4 pair_p4 pair_n1to4 mirror_n1to1 mirror_n1to4 \
-	mirror_p1to4 mirror_n1to12x2 res_xhigh $(COMPARATOR_CELLS) $(SUPPORT_CELLS)
-PAIR_CELLS := pair_n1 pair_n4 pair_p4 pair_n1to4 $(COMPARATOR_CELLS) bias
-MIM_CELLS := mim_2x2 mim_8x8 mim_edge $(COMPARATOR_CELLS) clock
+	mirror_p1to4 mirror_n1to12x2 res_xhigh $(COMPARATOR_CELLS) $(SUPPORT_CELLS) window
+PAIR_CELLS := pair_n1 pair_n4 pair_p4 pair_n1to4 $(COMPARATOR_CELLS) bias window
+MIM_CELLS := mim_2x2 mim_8x8 mim_edge $(COMPARATOR_CELLS) clock window
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
@@ -32,7 +32,7 @@ build/.layouts: $(LAYOUT_SOURCES) $(SIZING_SOURCES) $(VENV)/.installed
 	$(PY) -m abelock.layout.build --out build
 	$(PY) -m abelock.layout.comparator --out build/gds
 	$(PY) -m abelock.layout.support --out build/gds
-	$(PY) -m abelock.layout.floorplan --plan build/gds
+	$(PY) -m abelock.layout.window --out build/gds
 	touch $@
 
 # schematic netlists of the window block and its comparators from the sizing record

@@ -159,13 +159,29 @@ def read(path):
     if len(tops) != 1:
         raise ValueError(f"{path} has no single top subcircuit: {', '.join(tops) or 'none'}")
     capacitors = flatten(cells, cells[tops[0]][1], owners=owners)
-    if not owners and tops[0] == "comparator_pair":
-        # the extracted pair is flat, so its instances are those of the sizing script's pair
-        for line in window.comparator_pair().lines:
-            words = line.split()
-            owners[words[0].lower() + "_"] = words[-1].lower()
+    if not owners:
+        # an extracted netlist is flat, so its instances are those of the sizing script's cell of the same name
+        owners.update(instances(tops[0]))
     owners[""] = tops[0]
     return capacitors, owners
+
+
+def instances(name):
+    """Instance prefixes of the sizing script's subcircuit name, down through every level, with their cells."""
+    library = {cell.name.lower(): cell for cell in window.netlists(window.SIZES)[0]}
+    found = {}
+
+    def walk(cell, prefix):
+        for line in cell.lines:
+            words = line.split()
+            inner = words[-1].lower()
+            if words[0][0] in "Xx" and inner in library:
+                found[prefix + words[0].lower() + "_"] = inner
+                walk(library[inner], prefix + words[0].lower() + "_")
+
+    if name in library:
+        walk(library[name], "")
+    return found
 
 
 def split(net):

@@ -25,24 +25,3 @@ def test_each_row_and_column_takes_at_least_one_pitch():
     assert 11 * step_x <= width <= 11 * step_x + 30
     assert 5 * step_y <= height <= 5 * step_y + 10
     assert larger_width == pytest.approx(width, abs=5) and larger_height >= height + 3 * step_y
-
-
-def test_window_plan_places_the_column_beside_the_pair(tmp_path):
-    import pathlib
-
-    built = pathlib.Path(__file__).parent.parent / "build" / "gds"
-    plan, _ = floorplan.window_plan(built)
-    placed = {reference.cell.name: reference.bounding_box() for reference in plan.references}
-    assert set(placed) == {"comparator_pair", "bias", "clock", "flags"}
-    pair_left = placed["comparator_pair"][0][0]
-    for name in floorplan.COLUMN:
-        assert placed[name][1][0] == pytest.approx(pair_left - floorplan.ROUTING, abs=0.01)
-    (_, clock_bottom), (_, clock_top) = placed["clock"]
-    assert clock_bottom + clock_top == pytest.approx(0, abs=0.01)
-    assert placed["bias"][0][1] == pytest.approx(clock_top + floorplan.STACK_GAP, abs=0.01)
-    assert placed["flags"][1][1] == pytest.approx(clock_bottom - floorplan.STACK_GAP, abs=0.01)
-
-
-def test_window_plan_refuses_a_missing_cell(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        floorplan.window_plan(tmp_path)

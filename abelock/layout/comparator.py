@@ -25,6 +25,9 @@ COLUMN = r.snap(r.VIA3_SIZE + 2 * r.MET4_VIA3_ENCLOSURE)
 LANE_LEAST = 0.8
 PAIRED = [("ON", "OP"), ("LP", "LN"), ("GP", "GN"), ("XP", "XN"), ("ZP", "ZN"), ("SET", "RESET"), ("set_m", "reset_m"),
           ("Q", "QB")]
+# the analog pairs whose tracks are nested where they run side by side, outermost first
+NESTING = [("ON", "OP"), ("XP", "XN"), ("LP", "LN")]
+NESTED_OVERLAP = 0.25
 LEAD_PITCH = 0.7
 M3_PAD = r.snap_up(r.MET3_AREA / 0.38)
 LANE_END = 0.2
@@ -187,32 +190,47 @@ class Channel:
     def assign(self):
         spans = self.extents()
 
-        # the two nets of each differential pair take one span on neighbouring lanes, so their tracks match
-        groups = []
+        # the two nets of each differential pair take one span, so their tracks match
+        pairs = []
         for first, second in PAIRED:
             if first in spans and second in spans:
                 low = min(spans[first][0], spans[second][0])
                 high = max(spans[first][1], spans[second][1])
                 spans[first] = spans[second] = (low, high)
-                groups.append((first, second))
+                pairs.append((first, second))
+
+        # pairs whose tracks run side by side are nested, so that each track's neighbours are the same on both
+        # sides of the comparator; two pairs merely stacked couple one half of one to the other half of the other
+        bundles = []
+        def alongside(one, other):
+            (low, high), (other_low, other_high) = spans[one[0]], spans[other[0]]
+            shared = min(high, other_high) - max(low, other_low)
+            return shared > NESTED_OVERLAP * min(high - low, other_high - other_low)
+
+        for pair in sorted((pair for pair in pairs if pair in NESTING), key=NESTING.index):
+            touching = [bundle for bundle in bundles if any(alongside(pair, other) for other in bundle)]
+            merged = sorted([pair] + [other for bundle in touching for other in bundle], key=NESTING.index)
+            bundles = [bundle for bundle in bundles if bundle not in touching] + [merged]
+        groups = [tuple(first for first, _ in bundle) + tuple(second for _, second in reversed(bundle))
+                  for bundle in bundles]
+        groups += [pair for pair in pairs if pair not in NESTING]
         paired = {net for group in groups for net in group}
         groups += [(net,) for net in spans if net not in paired]
 
         lanes = []
         self.lane = {}
         clear = 2 * LANE_END + r.MET3_SPACE
-        for group in sorted(groups, key=lambda nets: (spans[nets[0]][0], nets)):
-            low, high = spans[group[0]]
+        for group in sorted(groups, key=lambda nets: (min(spans[net][0] for net in nets), nets)):
             for index in range(len(lanes) + 1):
-                wanted = range(index, index + len(group))
-                if all(lane >= len(lanes) or lanes[lane] + clear <= low for lane in wanted):
+                if all(index + offset >= len(lanes) or lanes[index + offset] + clear <= spans[net][0]
+                       for offset, net in enumerate(group)):
                     break
             for offset, net in enumerate(group):
                 lane = index + offset
                 if lane == len(lanes):
-                    lanes.append(high)
+                    lanes.append(spans[net][1])
                 else:
-                    lanes[lane] = high
+                    lanes[lane] = spans[net][1]
                 self.lane[net] = lane
         self.spans = spans
         self.count = len(lanes)
@@ -467,6 +485,16 @@ OWN = sizing.OWN
 FEET_GAP = 0.4
 RING_MARGIN = 0.6
 
+# the ports leave on metal-3 lanes to the pair's left edge, one lane each, at EXIT_PITCH times the index below;
+# the gap between the comparators takes the five nets whose columns lie right of the nrows, where the pairs' leads
+# fill metal 3 above and below it, and the tails take the outer two, clear of the ground column's pad
+EXITS = {12: "VPK", 11: "VREF", 10: "VDDA", 9: "BAZ", 8: "BAZB", 7: "BCM", 6: "SET_UPPER", 5: "RESET_UPPER",
+         4: "QB_UPPER", 3: "Q_UPPER", 2: "TAIL_UPPER", 1: "ISOLATE", 0: "SAZB", -1: "PRSTB", -2: "TAIL_LOWER",
+         -3: "Q_LOWER", -4: "QB_LOWER", -5: "RESET_LOWER", -6: "SET_LOWER", -7: "BCMB", -8: "LATCHB", -9: "LATCH",
+         -10: "PRST", -11: "SAZ"}
+EXIT_PITCH = LANE_PITCH
+GROUND_BAR = 1.0
+
 
 def comparator_pair(sizes=None):
     """The upper comparator above the lower one, which is mirrored so that their port columns meet, in a p+ ring."""
@@ -490,20 +518,35 @@ def comparator_pair(sizes=None):
             rect(top, r.MET4, port.x - COLUMN / 2, -half - 0.3, port.x + COLUMN / 2, half + 0.3)
             label(top, net, r.MET4_LABEL, port.x, 0)
 
-    # outer ring, tied to the ground bridge by metal 1 along the gap
+    # outer ring, tied to the ground bridge by a wide metal-1 bar along the gap, which leaves at the left edge
     (x0, y0), (x1, y1) = top.bounding_box()
     left, bottom = r.snap(x0 - RING_MARGIN), r.snap(y0 - RING_MARGIN)
     ring = guard_ring("p", r.snap(x1 + RING_MARGIN - left), r.snap(y1 + RING_MARGIN - bottom), net="VSS",
                       name=f"{RING_PREFIX}p_comparator_pair")
     top.add(gdstk.Reference(ring.cell, (left, bottom)))
+    (x0, y0), (x1, y1) = top.bounding_box()
     ground = upper.ports["VSS"].x
-    rect(top, r.MET1, left - 0.1, -0.15, ground + PAD_ALONG / 2, 0.15)
+    rect(top, r.MET1, x0, -GROUND_BAR, ground + PAD_ALONG / 2, GROUND_BAR)
     via1(top, ground, 0)
     tie_up(top, ground, 0)
-    (x0, y0), (x1, y1) = top.bounding_box()
+    ports = {"VSS": Port("VSS", r.MET1, x0, 0.0)}
+
+    # every other port on its own lane to the left edge, joined to its column by a via3
+    columns = {net: port.x for net, port in upper.ports.items()}
+    columns.update({f"{net}_{side}": columns[net] for net in OWN for side in ("UPPER", "LOWER")})
+    if sorted(EXITS.values()) != sorted(set(columns) - {"VSS"} - set(OWN)):
+        raise ValueError("the exit lanes and the pair's ports differ")
+    for index, net in EXITS.items():
+        y = r.snap(index * EXIT_PITCH)
+        if (net.endswith("_UPPER") and y < half + 0.2) or (net.endswith("_LOWER") and y > -half - 0.2):
+            raise ValueError(f"{net} leaves on the wrong side of the gap")
+        x = columns[net]
+        rect(top, r.MET3, x0, y - LANE / 2, x + LANE_END, y + LANE / 2)
+        via3(top, x, y)
+        ports[net] = Port(net, r.MET3, x0, y)
     rect(top, r.HVI, x0, y0, x1, y1)
     rect(top, r.BOUNDARY, x0, y0, x1, y1)
-    return Primitive(top, {}, sizing.comparator_pair().lines)
+    return Primitive(top, ports, sizing.comparator_pair().lines)
 
 
 def write(cell, folder):

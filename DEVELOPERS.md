@@ -38,8 +38,16 @@ The support cells (bias, clock and flags) are drawn by ``abelock/layout/support.
 same names in the sizing script. Every transistor of a subcircuit, through the project's gates, is placed in order,
 so a gate added to the schematic is laid out without further work. The matched pair, the tail mirror, the resistor
 and the timer capacitors are blocks whose netlist lines come from their primitives, and the layout leaves those lines
-out of its rows. ``python -m abelock.layout.floorplan --plan build/gds`` (part of ``make``) places the support cells
-beside comparator_pair in build/window_plan.gds, which ``doc/floorplan.py`` draws.
+out of its rows.
+
+``abelock/layout/window.py`` assembles the window. comparator_pair leads every port on its own metal-3 lane to its
+left edge, in the order of ``EXITS`` in ``abelock/layout/comparator.py``. The clock cell stands above those lanes
+with its ports down, the flags cell below them turned over, and the bias cell below the flags cell with a channel
+of its own. Nets between the cells and the pair run straight along the central channel, and the bias nets and the
+inputs take metal-4 tracks in the spine between the support cells' guard ring and the pair. A port added to a
+support cell needs a lane in ``TOP_LANES``, ``BOTTOM_LANES`` or ``BIAS_LANES``, and the generator refuses a port
+without one. ``python doc/floorplan.py --gds build/gds/window.gds --cell window --out doc/window.svg`` redraws the
+floorplan.
 
 ## Benches
 

@@ -6,11 +6,12 @@ nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers, p+ and n+ guard rings, a deep n-well 
 dummy fingers, a cascoded current mirror, and an array of unit MIM capacitors under a metal-5 shield. Each returns
 its cell, its port positions and its netlist lines, and each is signed off through a set of test cells.
 
-The window block exists as a schematic, written by the sizing script ``abelock.sizing.window`` (doc/window.rst).
-Its two comparators and the comparator pair are laid out by ``abelock.layout.comparator`` from the same size record,
-and the rest of the block has no layout yet. The thresholds, offset and overdrive benches (doc/benches.rst) run on it; CI runs the overdrive
-bench, and the other two run through signoff/design.toml while designing, because they do not fit the CI budget yet. signoff/crossings.toml adds the corner crossings that CI leaves out,
-for `signoff sim signoff/crossings.toml BENCH --corner NAME` while designing.
+The window block is written as a schematic by the sizing script ``abelock.sizing.window`` (doc/window.rst) and
+laid out by ``abelock.layout.window`` from comparator_pair and the support cells bias, clock and flags, which are
+drawn from the same size record. The benches (doc/benches.rst) run on the window's extracted netlist. CI runs the
+overdrive, startup, supply and powerdown benches, and the thresholds and offset benches run through
+signoff/design.toml while designing, because they do not fit the CI budget yet. signoff/crossings.toml adds the
+corner crossings that CI leaves out, for `signoff sim signoff/crossings.toml BENCH --corner NAME` while designing.
 signoff/pending lists everything that is still open.
 
 ## Set-up
@@ -35,8 +36,7 @@ signoff/pending, which is not a sign-off.
 
 | path | contents |
 |---|---|
-| build/gds/CELL.gds | layout of each test cell, with its primitives as subcells, of comparator_upper, comparator_lower and comparator_pair, and of the support cells bias, clock and flags |
-| build/window_plan.gds | the window's floorplan: comparator_pair and the support cells placed, without wiring |
+| build/gds/CELL.gds | layout of each test cell, with its primitives as subcells, of comparator_upper, comparator_lower and comparator_pair, of the support cells bias, clock and flags, and of window |
 | build/netlist/CELL.spice | schematic netlist of each test cell, written by the same generator, and of each comparator and support cell, written by the sizing script |
 | build/netlist/window.spice | schematic of the window block with its gates and comparators |
 | build/counter.json | testbench counter mapped to sky130_fd_sc_hd by rtl/counter.tcl, with its cell count in build/counter.stat |
