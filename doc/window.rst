@@ -582,26 +582,80 @@ carry 8 fF to 12 fF each, which adds 0.8 ns to a path whose budget is the decisi
 
 The VDDA_OK thresholds are below the plan's release near 2.7 V, and are listed under W3 in signoff/pending.
 
-Floorplan
-~~~~~~~~~
+Window layout
+~~~~~~~~~~~~~
 
-.. figure:: window_plan.svg
+.. figure:: window.svg
 
-   The window's floorplan, drawn by ``doc/floorplan.py`` from build/window_plan.gds, which ``python -m
-   abelock.layout.floorplan --plan build/gds`` writes from the built cells.
+   The window, drawn by ``doc/floorplan.py`` from build/gds/window.gds, which ``python -m abelock.layout.window``
+   (part of ``make``) writes from the same record as its cells.
 
-The support cells stand in one column left of ``comparator_pair``, 12 um away, which leaves a routing channel for the
-window's wiring. The clock cell is centred on the pair's middle line, where the comparators' port columns meet, with
-the bias cell above it and the flags cell below, 4 um apart. The plan spans 241.5 by 206.4 um (49,853 um2 of
-bounding box), of which the cells take 38,145 um2.
+``comparator_pair`` leads each of its ports on a metal-3 lane of its own to its left edge. The lanes lie 0.63 um
+apart across the 15.6 um between the two comparators' channels, where the StrongARM and switch rows' guard rings and
+the gap between the comparators leave metal 3 free. The five nets whose columns lie right of the nmos rows (TAIL of
+each comparator, ISOLATE, SAZB and PRSTB) take the gap itself, because the pairs' leads fill metal 3 above and below
+it there. The ground leaves on a 2 um metal-1 bar along the gap, which also ties the pair's outer ring. No lane
+passes over the summing-node switches except VDDA's, and the lowest track of each comparator's first channel, VSS,
+lies between the lanes and that channel's SUMN and SUMP tracks. The lanes leave the pair's area as it was
+(19,721 um2).
 
-The most sensitive nodes are the summing nodes in the arrays at the top and bottom of the pair, and of those the
-negative nodes, whose dummy column lies at the arrays' right edge, about 120 um from the column. The positive
-nodes' units reach the arrays' left edge, 14.2 um from the column. The clock cell faces the comparators' device rows
-(within 31.7 um of the pair's middle line) and comes within 14.2 um of the arrays only at its corners. The bias cell,
-which switches only at power-up, faces the upper array, and the flags cell, whose gating and down-shifters switch
-with each decision, faces the lower array. Guard rings between these parts and the arrays, and the wiring, are the
-window's layout.
+The support cells stand left of the pair in one column inside a p+ ring on VSS, which lies between their digital
+swings and the pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - place
+     - ports face
+   * - clock
+     - above the pair's lanes
+     - down, onto the central channel
+   * - flags
+     - below the pair's lanes, turned over
+     - up, onto the central channel
+   * - bias
+     - below flags, turned over
+     - up, onto a channel of its own
+
+Each net between the clock cell, the flags cell and the pair runs straight along the central channel on the pair's
+own lane, so the phases, the SR latches' set and reset and the decisions need no turn. The clock and flags cells'
+own nets (CLK, PD, VCCD, CK, WAKE_RN, UP, DOWN, the bias nets) take lanes above and below the pair's. The flags cell
+is moved left until no two of their metal-4 drops would meet, which at the present sizes is 3.9 um. Between the ring
+and the pair a spine of metal-4 tracks carries the bias nets up to the central channel, and the inputs and VDDA up
+to the top edge. The mirror gate BP runs between a ground track and the 1.5 um VDDA track, and no clock line runs in
+the spine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - edge
+     - metal
+   * - CLK, PD, UP, DOWN, VCCD, VSS
+     - left, facing the counter
+     - metal 3
+   * - VPK, VREF, VDDA
+     - top, beside the pair
+     - metal 4
+
+The window spans 242.9 by 231.9 um (56,328 um2 of bounding box, signoff's ``window.area_um2``), of which the four
+cells take 38,145 um2. The column of support cells is 231.9 um tall against the pair's 153.5 um, so the space
+below the pair is empty. The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules pass
+on the window in ``make check-layout``, and ``signoff run`` passes it in drc, lvs (818 devices, 9 ports) and pex.
+
+Nesting the latch tracks, tried
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The channels stack the tracks of each differential pair on neighbouring lanes, one pair above the other, so the
+upper track of one pair lies next to the lower track of the next only. In the extracted pair of commit 93294c8
+(``signoff extract``) LP had 3.74 fF to XN where LN had 0.10 fF to XP, and LP carried 3.44 fF more than LN. Commit
+06f919d nested ON and OP, XP and XN, LP and LN wherever their tracks ran side by side along at least a quarter of
+the shorter one (ON, XP, LP, LN, XN, OP), at the same lane counts and area. That brought the figures to 1.54 fF
+against 0.10 fF and 1.23 fF, but ``signoff sim signoff/design.toml offset --corner tt --samples 0`` on the extracted
+window moved the trip points from 3.975 mV and 4.125 mV (stacked) to 4.675 mV and 4.825 mV (nested), so the change
+was taken out again. The StrongARM's remaining imbalance lies in the rows' stubs and columns, which no lane order
+reaches (see Results on the extracted window).
 
 Results on the schematic
 ------------------------

@@ -119,16 +119,3 @@ def test_a_differential_pair_takes_neighbouring_lanes_over_one_span():
     assert lanes.spans["ON"] == lanes.spans["OP"] == (0.0, 9.0)
     assert lanes.spans["VSS"] == (1.0, 8.0)
 
-
-def test_pairs_running_side_by_side_are_nested():
-    lanes = channel(("ON", 0.0), ("OP", 20.0), ("XP", 2.0), ("XN", 18.0), ("LP", 4.0), ("LN", 16.0))
-    order = sorted(lanes.lane, key=lanes.lane.get)
-    assert order == ["ON", "XP", "LP", "LN", "XN", "OP"]
-    assert [lanes.lane[net] for net in order] == list(range(lanes.lane["ON"], lanes.lane["ON"] + 6))
-
-
-@pytest.mark.parametrize("start, nested", [(14.0, True), (16.5, False)])
-def test_pairs_are_nested_only_where_a_quarter_of_the_shorter_span_is_shared(start, nested):
-    lanes = channel(("ON", 0.0), ("OP", 20.0), ("LP", start), ("LN", start + 20.0))
-    between = min(lanes.lane["ON"], lanes.lane["OP"]) < lanes.lane["LP"] < max(lanes.lane["ON"], lanes.lane["OP"])
-    assert between is nested

@@ -25,9 +25,6 @@ COLUMN = r.snap(r.VIA3_SIZE + 2 * r.MET4_VIA3_ENCLOSURE)
 LANE_LEAST = 0.8
 PAIRED = [("ON", "OP"), ("LP", "LN"), ("GP", "GN"), ("XP", "XN"), ("ZP", "ZN"), ("SET", "RESET"), ("set_m", "reset_m"),
           ("Q", "QB")]
-# the analog pairs whose tracks are nested where they run side by side, outermost first
-NESTING = [("ON", "OP"), ("XP", "XN"), ("LP", "LN")]
-NESTED_OVERLAP = 0.25
 LEAD_PITCH = 0.7
 M3_PAD = r.snap_up(r.MET3_AREA / 0.38)
 LANE_END = 0.2
@@ -190,47 +187,32 @@ class Channel:
     def assign(self):
         spans = self.extents()
 
-        # the two nets of each differential pair take one span, so their tracks match
-        pairs = []
+        # the two nets of each differential pair take one span on neighbouring lanes, so their tracks match
+        groups = []
         for first, second in PAIRED:
             if first in spans and second in spans:
                 low = min(spans[first][0], spans[second][0])
                 high = max(spans[first][1], spans[second][1])
                 spans[first] = spans[second] = (low, high)
-                pairs.append((first, second))
-
-        # pairs whose tracks run side by side are nested, so that each track's neighbours are the same on both
-        # sides of the comparator; two pairs merely stacked couple one half of one to the other half of the other
-        bundles = []
-        def alongside(one, other):
-            (low, high), (other_low, other_high) = spans[one[0]], spans[other[0]]
-            shared = min(high, other_high) - max(low, other_low)
-            return shared > NESTED_OVERLAP * min(high - low, other_high - other_low)
-
-        for pair in sorted((pair for pair in pairs if pair in NESTING), key=NESTING.index):
-            touching = [bundle for bundle in bundles if any(alongside(pair, other) for other in bundle)]
-            merged = sorted([pair] + [other for bundle in touching for other in bundle], key=NESTING.index)
-            bundles = [bundle for bundle in bundles if bundle not in touching] + [merged]
-        groups = [tuple(first for first, _ in bundle) + tuple(second for _, second in reversed(bundle))
-                  for bundle in bundles]
-        groups += [pair for pair in pairs if pair not in NESTING]
+                groups.append((first, second))
         paired = {net for group in groups for net in group}
         groups += [(net,) for net in spans if net not in paired]
 
         lanes = []
         self.lane = {}
         clear = 2 * LANE_END + r.MET3_SPACE
-        for group in sorted(groups, key=lambda nets: (min(spans[net][0] for net in nets), nets)):
+        for group in sorted(groups, key=lambda nets: (spans[nets[0]][0], nets)):
+            low, high = spans[group[0]]
             for index in range(len(lanes) + 1):
-                if all(index + offset >= len(lanes) or lanes[index + offset] + clear <= spans[net][0]
-                       for offset, net in enumerate(group)):
+                wanted = range(index, index + len(group))
+                if all(lane >= len(lanes) or lanes[lane] + clear <= low for lane in wanted):
                     break
             for offset, net in enumerate(group):
                 lane = index + offset
                 if lane == len(lanes):
-                    lanes.append(spans[net][1])
+                    lanes.append(high)
                 else:
-                    lanes[lane] = spans[net][1]
+                    lanes[lane] = high
                 self.lane[net] = lane
         self.spans = spans
         self.count = len(lanes)
