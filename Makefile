@@ -12,9 +12,9 @@ MIM_CELLS := mim_2x2 mim_8x8 mim_edge $(COMPARATOR_CELLS) clock window
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all install layouts netlists counter check-layout test clean
+.PHONY: all install layouts netlists counter check-layout views test clean
 
-all: install layouts netlists counter
+all: install layouts netlists counter views
 
 install: $(VENV)/.installed
 
@@ -58,6 +58,17 @@ check-layout: build/.layouts
 	$(PY) -m abelock.checks.dummy_fingers $(PAIR_CELLS:%=build/gds/%.gds)
 	$(PY) -m abelock.checks.mim_shield $(MIM_CELLS:%=build/gds/%.gds)
 	$(PY) -m abelock.checks.kit_deck build/gds/*.gds
+
+# the window's netlist with wire resistance on every net but the supplies
+views: build/views/window_rc.spice
+
+# Magic exits 0 on a script that it cannot parse, so the netlist is removed first and looked for afterwards
+build/views/window_rc.spice: build/.layouts abelock/views/rc.tcl
+	mkdir -p build/views
+	rm -f $@
+	RC_GDS=build/gds/window.gds RC_SPICE=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		abelock/views/rc.tcl < /dev/null > build/views/window_rc.log 2>&1 || { tail -3 build/views/window_rc.log; exit 1; }
+	test -f $@
 
 # the pending list comes first so that the verdict stays the last line
 test: all

@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 
 import pytest
 
@@ -115,3 +116,28 @@ def test_the_schematic_pair_trips_where_the_overdrive_bench_does():
     for side, trip in trips.items():
         offset = trip.trip - VREF * (1 + k[side])
         assert offset == pytest.approx(BENCH[side], abs=BENCH_TOLERANCE), side
+
+
+# offset bench at tt without mismatch on the extracted window, trip point minus VREF (1 + k) in V:
+# signoff sim signoff/design.toml offset --corner tt --samples 0 on the tree of commit e15aa6e
+WINDOW_BENCH = {"upper": 3.975e-3, "lower": 4.125e-3}
+
+# The extracted StrongARM holds an offset of its own from the unequal wiring of its halves, which reaches VPK
+# divided by the preamplifier's gain and which the model leaves out; it is about 4 mV at tt (doc/window.rst). 5 mV
+# still fails the nearest wrong answer, upper and lower exchanged, 79 mV away.
+WINDOW_TOLERANCE = 5e-3
+
+
+def test_the_extracted_window_trips_where_the_offset_bench_does():
+    extracted = ROOT / "build/extracted/window.spice"
+    done = subprocess.run(["signoff", "extract", "signoff/window.toml", "window"], cwd=ROOT, capture_output=True,
+                          text=True)
+    if done.returncode or not extracted.is_file():
+        pytest.fail(f"signoff extract gave no window netlist: {done.stdout[-300:]} {done.stderr[-300:]}")
+    k = dict(zip(("upper", "lower"), window.thresholds(window.SIZES)))
+    trips = {trip.name: trip for trip in azmodel.model(extracted)}
+    assert sorted(trips) == ["lower", "upper"]
+    for side, trip in trips.items():
+        assert trip.units_in == 21 and trip.units_th == {"upper": 6, "lower": 5}[side]
+        offset = trip.trip - VREF * (1 + k[side])
+        assert offset == pytest.approx(WINDOW_BENCH[side], abs=WINDOW_TOLERANCE), side

@@ -24,39 +24,24 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import fixed_vpk_probe  # noqa: E402
+
 PERIODS = 12
 INNER = ("sump", "sumn", "op", "on", "lp", "ln", "gp", "gn")
 # the strobe's path from the block's clock to the flags, by window nets
 CHAIN = ("ck", "latchb", "latch", "set_upper", "reset_upper", "q_upper", "qb_upper", "q_lower", "qb_lower")
 PHASES = ("saz", "sazb", "baz", "bazb", "bcm", "bcmb", "prst")
 SUMS = {side: f"xdut.xx3.xx{index}" for index, side in ((1, "upper"), (2, "lower"))}
-WHOLE = {side: (f"xdut.xx3_xx{index}_sump", f"xdut.xx3_xx{index}_sumn") for index, side in ((1, "upper"), (2, "lower"))}
 
-SOURCES = """.param tedge = 1n
-Vvdda vdda_board 0 PWL(0 0 1u {{vdd}})
-Vvccd vccd_board 0 PWL(0 0 1u {{vccd}})
-Rvdda vdda_board vdda 0.5
-Rvccd vccd_board vccd 0.5
-Rvss 0 vss 0.5
-Vclk clk_drive vss PULSE(0 {{vccd}} {{0.5/fclk - tedge/2}} {{tedge}} {{tedge}} {{0.5/fclk - tedge}} {{1/fclk}})
-Rclk clk_drive clk 100
-Vpd pd vss 0
-Vref vref vss 1.65
-Vpk vpk vss PULSE({{1.65*(1 + k_upper) + {above}m}} {{1.65*(1 + k_upper) - {above}m}} {{0.6/fclk}} 1n 1n {{1/fclk - 1n}} {{2/fclk}})
-Xdut vpk vref clk pd up down vdda vccd vss window
-Cup up vss 5f
-Cdown down vss 5f
-.tran 1n {{{periods}/fclk}} 0 20n
-.control
-set num_threads=1
-save {saved} v(vss)
-run
-set filetype=binary
-{lets}
-write probe.raw {names}
-.endc
-.end
-"""
+# the fixed-VPK probe's deck, with VPK stepping across the upper trip point on alternate periods
+FIXED = "Vpk vpk vss {{1.65*(1 + k_upper) + {above}m}}"
+STEPPING = ("Vpk vpk vss PULSE({{1.65*(1 + k_upper) + {above}m}} {{1.65*(1 + k_upper) - {above}m}} {{0.6/fclk}}"
+            " 1n 1n {{1/fclk - 1n}} {{2/fclk}})")
+if FIXED not in fixed_vpk_probe.SOURCES:
+    raise ImportError("the fixed-VPK probe's deck no longer holds its VPK source")
+SOURCES = fixed_vpk_probe.SOURCES.replace(FIXED, STEPPING)
 
 
 def subcircuits(text):
@@ -107,7 +92,8 @@ def deck(run, out, extracted=(), whole=False, above=0.0, periods=PERIODS):
     sums = {f"{node}_{side}": f"{prefix}{node}" for side, prefix in prefixes.items() for node in INNER}
     nodes = {"clock": "clk", "up_flag": "up", "down_flag": "down"} | {net: f"xdut.{net}" for net in CHAIN} | {phase: f"xdut.{phase}" for phase in PHASES} | sums
     header.append(".include cells.spice")
-    body = SOURCES.format(above=above, periods=periods, saved=" ".join(f"v({net})" for net in nodes.values()),
+    body = SOURCES.format(above=above, periods=periods,
+                          saved=" ".join(f"v({net})" for net in nodes.values()) + " v(vss)",
                           lets="\n".join(f"let {name} = v({net}) - v(vss)" for name, net in nodes.items()),
                           names=" ".join(nodes))
     (out / "run.sp").write_text("\n".join(header + [body]))
@@ -128,7 +114,7 @@ def crossing(times, values, level, start, falling):
 def measure_run(out):
     out = pathlib.Path(out)
     names = tuple((out / "nets.txt").read_text().split())
-    times, waves = measure.read_raw(out / "probe.raw", names)
+    times, waves = measure.read_raw(out / "fixed.raw", names)
     period = 1e-6
     fall = round((times[-1] - period) / period) * period
     strobe = fall + 0.5 * period

@@ -16,7 +16,7 @@ signoff/pending lists everything that is still open.
 
 ## Set-up
 
-    make          # creates .venv, installs abelock, builds every layout and netlist
+    make          # creates .venv, installs abelock, builds every layout, netlist and view
     make test     # runs the tests, prints signoff/pending and runs the sign-off
 
 `make check-layout` runs the project's own layout checks on the built GDS. CI runs `.ci/run`, which does all three
@@ -42,6 +42,7 @@ signoff/pending, which is not a sign-off.
 | build/counter.json | testbench counter mapped to sky130_fd_sc_hd by rtl/counter.tcl, with its cell count in build/counter.stat |
 | build/netlist/counter.spice | the same counter as a subcircuit of kit cells, written by abelock.digital |
 | build/extracted/CELL.spice | netlist that `signoff extract` writes for the MIM capacitance and mirror tests |
+| build/views/window_rc.spice | the window's RC netlist, written by Magic from build/gds/window.gds with abelock/views/rc.tcl (`make views`, part of `make`), with no resistance on VDDA, VCCD and VSS |
 | build/signoff/window/ | sign-off reports (report.json), extracted netlists and each tool's log |
 
 GDS, extraction output and waveforms are never committed.
