@@ -356,6 +356,48 @@ A flag is high above half of VCCD on the die and never below 0.1 V. A block whos
 sum, so each stretch with both supplies up and PD low that outlasts the wake-up count by four periods must see UP
 and DOWN each rise after the count has ended; otherwise the script prints no figure and fails.
 
+The startup bench alone runs at reltol 1e-3, the simulator's default, by an ``.options`` line of its own that
+overrides the 1e-4 of ``[spice] options``. The tighter tolerance holds the charge of the floating summing nodes to a
+fraction of a millivolt, which the trip-point benches need: at 1e-3 the charge drifted by about a millivolt over a 5
+us phase and flipped decisions 3 mV from the trip point at 100 kHz (the design review, section Found while bringing up
+the window schematic). Here VPK stays 20 mV or more from each threshold, and the bench judges flags. Both tolerances
+were run on the extracted window of commit d21109e with ``signoff sim`` on copies of the configuration (six runs at
+once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and clock
+     - ``bad_flag_ns`` at 1e-4
+     - ``bad_flag_ns`` at 1e-3
+     - CPU at 1e-4 (s)
+     - CPU at 1e-3 (s)
+     - periods whose flags differ at their end
+   * - tt, 1 MHz
+     - 3,612.1
+     - 4,648.5
+     - 1,114
+     - 516
+     - 2 of 100, on the 20 us ramp with VDDA at 1.48 V and 1.64 V
+   * - tt, 100 kHz
+     - 4,342.4
+     - 4,478.4
+     - 975
+     - 542
+     - 0 of 60
+   * - ff_cold_high, 100 kHz
+     - 13,918.6
+     - 14,019
+     - 1,022
+     - 587
+     - 0 of 60
+
+The time points fell from 58,108 to 23,958 in the run at tt and 1 MHz, from about 650 to about 270 a period. Every
+period with the block powered gave the same flags. The two that differ lie where the extracted comparators decide
+at a supply the block must not work at (W3 again, ``abelock:study:low_supply_release``), and there the figure
+differs by one period of a flag at 1 MHz. Both figures miss the row. The flags were compared at 0.95 of each period
+by a script run from the session (not committed), on the raw files that ``signoff sim`` left.
+
 The supply bench runs at 3.3 V and 100 kHz (the row's ``at``). After the 1 us ramp, the wake-up count and two more
 periods, ``mean_ua`` is the mean of the currents that the VDDA and VCCD sources deliver, together, over the next four
 periods, one turn of VPK's levels, by the trapezoid rule.

@@ -657,11 +657,347 @@ window moved the trip points from 3.975 mV and 4.125 mV (stacked) to 4.675 mV an
 was taken out again. The StrongARM's remaining imbalance lies in the rows' stubs and columns, which no lane order
 reaches (see Results on the extracted window).
 
+Results on the extracted window
+-------------------------------
+
+From commit 06f919d on, the benches take the window's netlist as signoff extracts it from build/gds/window.gds
+with capacitance alone (4,654 fF of wiring), so every row is judged on the laid-out block.
+
+The CI run of commit d21109e (``bash .ci/run`` on a clean clone with an empty HOME, ``signoff run
+signoff/window.toml``) gave these figures of the overdrive bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - upper (mV)
+     - lower (mV)
+     - ratio (dB)
+     - decision at 5 mV (ns)
+     - decision at 50 mV (ns)
+     - hysteresis (mV)
+     - shortest auto-zero (ns)
+   * - tt
+     - 3.975
+     - 4.125
+     - 1.5658
+     - 14.80
+     - 13.69
+     - 0
+     - 485.6
+   * - ss_hot_low
+     - 3.025
+     - 3.225
+     - 1.5682
+     - 21.71
+     - 20.79
+     - 0
+     - 478.7
+   * - sf_cold_low
+     - 4.150
+     - 4.225
+     - 1.5668
+     - 15.17
+     - 14.26
+     - 0.05
+     - 489.1
+   * - ff_cold_high
+     - 4.200
+     - 4.375
+     - 1.5645
+     - 10.68
+     - 9.65
+     - 0.05
+     - 489.8
+   * - fs_hot_high
+     - 2.825
+     - 3.075
+     - 1.5678
+     - 16.41
+     - 15.39
+     - 0
+     - 483.3
+
+decision_time, hysteresis, autozero and both hand trip rows are met at every corner they hold. hand_decision misses
+(below). The same run gave these figures of the other benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply_current at 100 kHz and 3.3 V (uA)
+     - powerdown_current (nA)
+     - flag_integrity at 100 kHz (ns)
+     - flag_integrity at 1 MHz (ns)
+   * - tt
+     - 9.28
+     - 434.4
+     - 4,342.5
+     - 3,612.1
+   * - ss_hot_low
+     - 10.24
+     - 398.5
+     - 10.7
+     - 985.6
+   * - sf_cold_low
+     - 7.69
+     - 369.1
+     - 3,962.2
+     - 3,737.9
+   * - ff_cold_high
+     - 8.99
+     - 524.7
+     - 13,918.6
+     - 2,780.7
+   * - fs_hot_high
+     - 11.84
+     - 542.2
+     - 3,796.0
+     - 2,232.1
+
+supply_current is met at every corner, 0.5 uA to 2.5 uA above the schematic's, which is the wiring's charge at
+100 kHz. The stretch row powerdown_current is met, but at 369.1 nA to 542.2 nA against 89.4 nA to 208.5 nA on the
+schematic, and the cause has not been looked for (abelock:study:powerdown_extracted in signoff/pending).
+
+flag_integrity misses at every corner and both clocks. In every run a flag rises while VDDA lies below 3.0 V. On
+the 20 us ramp at tt and 1 MHz, WAKE_RN follows VDDA from about 1 V until the bias starts and resets it at VDDA
+1.88 V, and DOWN and then UP rise from VDDA 1.14 V on. Through the dip to 1.2 V at ff_cold_high and 100 kHz,
+WAKE_RN stays released and DOWN rises and holds for 11 us. This is W3 of the design review again: the wake-up count
+runs at supplies where nothing else can be trusted. The schematic's comparators could not decide there and hid it,
+and the extracted ones can. The level detector's reset at any low supply is issue 24's.
+
+Offset
+~~~~~~
+
+``signoff sim signoff/design.toml offset --corner tt --samples 0`` on the tree of commit e15aa6e put the upper trip
+point 3.975 mV and the lower 4.125 mV above VREF (1 + k), with a window ratio of 1.5658 dB. The schematic gives
+0.425 mV and 0.475 mV, so both offset rows miss their 3 mV before any mismatch, and offset_upper_corners and
+offset_lower_corners miss at tt.
+
+Fourteen of the forty Monte Carlo samples of ``signoff sim signoff/design.toml offset --corner tt -j 7`` ran on the
+same tree before the run was stopped to free the machine for CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+     - limits
+   * - upper trip point (mV)
+     - 3.096
+     - 1.240
+     - -0.623
+     - 6.815
+     - -3 to 3
+   * - lower trip point (mV)
+     - 3.793
+     - 1.212
+     - 0.157
+     - 7.429
+     - -3 to 3
+   * - window ratio (dB)
+     - 1.557
+     - 0.029
+     - 1.471
+     - 1.643
+     - 1.3 to 1.7
+
+The sigmas are the samples' standard deviation. They are nearly twice the schematic's (0.663 mV and 0.738 mV),
+because the latch nodes' wiring passes less of the preamplifier's output to the StrongARM, whose own mismatch then
+counts for more. The window ratio stays inside its row.
+
+The thresholds bench, with the counter toggling, ran at tt at both clocks and at the other corners at 1 MHz
+(``signoff sim`` of the thresholds bench with ``--corner tt`` and with ``--corner
+ss_hot_low,ff_cold_high,sf_cold_low,fs_hot_high --at fclk=1e6``, the bench allowed 90 minutes a run as
+signoff/design.toml now allows it, 2,000 s to 2,100 s of CPU a run with six at once, against 786 s on the schematic
+of commit 1c07080):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clock
+     - upper (mV)
+     - lower (mV)
+     - ratio (dB)
+   * - tt
+     - 100 kHz
+     - 3.675
+     - 3.875
+     - 1.5658
+   * - tt
+     - 1 MHz
+     - 3.975
+     - 4.125
+     - 1.5658
+   * - ss_hot_low
+     - 1 MHz
+     - 3.025
+     - 3.225
+     - 1.5682
+   * - ff_cold_high
+     - 1 MHz
+     - 4.225
+     - 4.375
+     - 1.5649
+   * - sf_cold_low
+     - 1 MHz
+     - 4.175
+     - 4.225
+     - 1.5673
+   * - fs_hot_high
+     - 1 MHz
+     - 2.825
+     - 3.075
+     - 1.5678
+
+The counter's coupling moved no trip point at tt and 1 MHz from the offset bench's. The four other corners at
+100 kHz were not run.
+
+The offset is the StrongARM's. ``tests/cases/window_probe.py`` builds the schematic window with chosen cells taken
+from ``signoff extract``, steps VPK across the upper trip point on alternate periods and reads the comparator's
+nodes just before each strobe. With VPK at VREF (1 + k) plus and minus 2 mV, SUMP - SUMN came out within 0.4 mV of
+the schematic's in every variant, so the summing nodes store the input as drawn. With only ``comparator_pair``
+extracted (as built before commit 06f919d), the upper comparator decided that VPK lay below its trip point with VPK
+2 mV above it, although its latch inputs held -8.1 mV (LP - LN) where the schematic's decided correctly from
+-9.6 mV. With the nested tracks of commit 06f919d it did the same with VPK 1, 2 and 4 mV above. The two halves of the
+StrongARM are wired unequally:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - positive half (fF)
+     - negative half (fF)
+   * - LP and LN, in all
+     - 37.29
+     - 33.85
+   * - LP to XN, and LN to XP
+     - 3.74
+     - 0.10
+   * - ZP and ZN to VREF
+     - 3.65
+     - 0.34
+   * - GP and GN to VREF
+     - 1.83
+     - 0.12
+   * - XP and XN to the tail node XT
+     - 5.94
+     - 2.45
+
+The figures are the upper comparator's in ``signoff extract signoff/window.toml comparator_pair`` on the tree of
+commit 93294c8, and the window's lanes left them as they were. The latch nodes' wiring also leaves 0.45 of the
+preamplifier's output on the latch inputs, against 0.72 on the schematic, so the StrongARM's offset reaches VPK
+divided by about five. Output offset storage does not cancel it. A mirror-symmetric StrongARM, with its devices
+placed about one axis and its tracks in mirrored order, is the next layout change (abelock:study:extracted_comparator
+in signoff/pending).
+
+Decision time
+~~~~~~~~~~~~~
+
+The decision at 50 mV takes 13.69 ns (CI run of commit d21109e) at tt against 2.98 ns on the schematic, so hand_decision misses. The same
+probe with 50 mV steps timed the strobe's path. With only the clock cell extracted, CK follows the CLK edge after
+4.14 ns (0.98 ns on the schematic) and LATCH after 5.94 ns (1.89 ns), and with only the flags cell extracted the
+flag follows Q_UPPER after 1.59 ns (0.42 ns on the schematic) and the CLK edge after 4.40 ns (2.98 ns). The rest comes from the pair and the window's own wiring,
+which adds 7 fF to 16 fF to each line between the cells (Q_UPPER 44 fF, LATCH 67 fF, UP 25 fF in all). The sizing
+script's estimate of 3.32 ns holds no wiring, and no driver was resized.
+
+Charge-balance model on the extracted window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m abelock.azmodel build/extracted/window.spice`` (after ``signoff extract signoff/window.toml window``, tree
+of commit e15aa6e) gives the same figures as on the extracted pair alone, because no wire of the window's own
+couples to a summing node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparator
+     - model (mV)
+     - parasitic (mV)
+     - switching nets (mV)
+     - summing nodes in the probe (mV)
+     - offset bench (mV)
+   * - upper
+     - 0.017
+     - -0.246
+     - 0.262
+     - 0.16
+     - 3.975
+   * - lower
+     - 0.020
+     - -0.267
+     - 0.287
+     - not run
+     - 4.125
+
+The probe column is where SUMP - SUMN before the strobe crosses zero, interpolated from VPK 2 mV above and below the
+trip point on the whole extracted window as built before commit 06f919d, which differs from commit e15aa6e only in
+the length of the top pins' tracks and the left pins' lanes. On the schematic
+the same gives 0.43 mV against the overdrive bench's 0.425 mV, which the model puts at 0.000 mV, so about 0.4 mV is
+charge injection that the model leaves out. The offset bench holds the StrongARM's offset as well.
+``tests/test_azmodel.py`` holds the model within 5 mV of the offset bench on the extracted window, which the
+nearest wrong answer (upper and lower exchanged, 79 mV) fails by far.
+
+RC view
+~~~~~~~
+
+``make views`` (part of ``make``) runs ``abelock/views/rc.tcl`` in Magic on build/gds/window.gds: it flattens the
+window, extracts it with resistance on every net but VDDA, VCCD and VSS (``extresist``, tolerance 10) and writes
+build/views/window_rc.spice with the schematic's port order, in 6 s to 8 s. The netlist holds 5,466 resistors, none
+above 1.37 kOhm, against the 10,603 of the pair's earlier RC netlist with its supply meshes, and passes signoff's lvs
+and pex as the window's extracted netlist (``extracted = "build/views/window_rc.spice"`` in a scratch
+configuration). Magic's ``extresist`` turns the coupling capacitance of every resisted net into capacitance to the
+substrate, so the view holds 527 fF between nets where the C netlist holds 1,959 fF.
+
+One overdrive run at tt compares the views (``signoff sim`` of that scratch configuration with ``minutes = 240``,
+against ``signoff sim signoff/window.toml overdrive --corner tt``, both on the window as built before commit
+06f919d, which differs from commit e15aa6e only in the length of the top pins' tracks and the left pins' lanes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - C netlist
+     - RC view
+   * - upper trip point (mV)
+     - 3.975
+     - 3.525
+   * - lower trip point (mV)
+     - 4.125
+     - 3.425
+   * - window ratio (dB)
+     - 1.5658
+     - 1.5729
+   * - decision at 5 mV (ns)
+     - 14.80
+     - 17.33
+   * - decision at 50 mV (ns)
+     - 13.69
+     - 16.34
+   * - hysteresis (mV)
+     - 0
+     - 0
+   * - shortest auto-zero (ns)
+     - 485.6
+     - 484.2
+   * - CPU (s)
+     - not timed
+     - 2,746
+
+The wires' resistance slows the decision by 2.5 ns and moves the trip points by 0.45 mV and 0.70 mV, but these
+differences also hold the coupling that the RC view has turned into capacitance to the substrate, so they bound the
+resistance's effect rather than measure it (abelock:study:rc_coupling).
+
+
 Results on the schematic
 ------------------------
 
-The overdrive bench runs at every corner on the schematic in CI. The figures below are from the CI run of commit
-f55d7f2 (``bash .ci/run`` on a clean clone, ``signoff run signoff/window.toml``, trtol 7). Its search approaches each
+Until the window was laid out (commit 06f919d), the overdrive bench ran at every corner on the schematic in CI.
+The figures below are from the CI run of commit f55d7f2 (``bash .ci/run`` on a clean clone, ``signoff run signoff/window.toml``, trtol 7). Its search approaches each
 trip point from below and from above, each time after two reads 20 mV on the other side, and reports the centre
 against VREF (1 + k) of the drawn units and the difference as the hysteresis.
 
@@ -918,8 +1254,9 @@ rail, so these two shares are bounds. Coupling added from one of them to SUMN al
 8 mV per femtofarad.
 
 The extracted comparator of commit 645a313, simulated inside the window (Layout, above), moved both trip points up
-by about 0.9 mV with only its summing nodes' capacitors kept. The model gives 0.03 mV on the present layout, and no
-simulation of the present layout has been run to settle the difference.
+by about 0.9 mV with only its summing nodes' capacitors kept. The model gives 0.03 mV on the layout of commit e521efb. On the extracted window the
+summing nodes hold within 0.4 mV of the schematic's and the offset comes from the StrongARM (Results on the extracted
+window).
 
 Corner crossings and the preamplifier's offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1178,6 +1515,25 @@ are not built; by the period counts of the search they would bring an offset sam
 36, some 200 s, which still leaves 40 samples at 8,000 s beside the 11,244 s. The thresholds and offset benches are
 configured in ``signoff/design.toml``, which includes ``signoff/window.toml`` and adds them, for ``signoff sim
 signoff/design.toml BENCH`` while designing.
+
+Extracted window
+~~~~~~~~~~~~~~~~
+
+The CI run of commit d21109e, the first on the extracted window, took 49 min 21 s and 18,301 s of user CPU, of which
+``signoff run`` spent 2,469 s in spec, 164 s in the faults and 8 s to 22 s in each of drc, lvs and pex, and pytest
+124 s. signoff ran eight simulations at once on the eight cores, and each took about as long as its CPU: overdrive
+1,192 s to 1,480 s, startup 843 s to 1,079 s, supply 193 s to 234 s and powerdown 104 s to 122 s. Against the tt
+figures of the schematic above, the extracted window costs about 1.9 times as much in the overdrive bench and 1.5
+times in startup. The same ratio, 1.56, came out of two 12-period decks of ``tests/cases/window_probe.py`` run side
+by side (84 s on the schematic, 131 s on the extracted window). The offset bench without mismatch took 951 s at tt
+and a thresholds run 2,000 s to 2,100 s, both while several runs shared the machine. 40 offset samples and the
+thresholds bench at five corners and two clocks would add about 60,000 s of CPU at these figures, so they stay
+outside CI until their short forms are built (issue 25). The overdrive and startup benches may run 60 minutes in CI,
+because with more runs than cores a run of the extracted window could pass the default 30.
+
+On the CI machine the same commit took 3,695 s, of which 3,100 s in spec, over the 60 minutes. The startup bench, ten
+of the 25 runs and about half of the CPU, now runs at reltol 1e-3 (doc/benches.rst, section Supply benches), which
+halves its CPU and gives the same flags in every period in which the block is powered.
 
 Shorter runs
 ~~~~~~~~~~~~

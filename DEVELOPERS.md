@@ -49,6 +49,13 @@ support cell needs a lane in ``TOP_LANES``, ``BOTTOM_LANES`` or ``BIAS_LANES``, 
 without one. ``python doc/floorplan.py --gds build/gds/window.gds --cell window --out doc/window.svg`` redraws the
 floorplan.
 
+## Views
+
+`make views` (part of `make`) runs ``abelock/views/rc.tcl`` in Magic, which flattens build/gds/window.gds and writes
+build/views/window_rc.spice with resistance on every net but VDDA, VCCD and VSS. The script exits non-zero on any
+error line of Magic's, and the Makefile removes the netlist first because Magic exits 0 on a script it cannot
+parse. Note that ``extresist`` turns the coupling capacitance of a resisted net into capacitance to the substrate.
+
 ## Benches
 
 A bench is an ngspice deck in benches/ with a post script, listed as a `[[bench]]` in signoff/window.toml. The
@@ -63,9 +70,14 @@ stand-in, copy signoff/window.toml outside signoff/ (for example to build/scratc
 
 `python -m abelock.sizing.window` (`make netlists`) writes the window netlist, the threshold ratios the benches read
 and the sizing record with its equations, all from `SIZES`. A fault of the window is a patch to `SIZES`, so that the
-netlist, and later the layout, follow it. Every simulation of the block runs with `reltol=1e-4` and gear integration
-from `[spice] options`, because the summing nodes float through the compare phase.
+netlist and the layout follow it. Every simulation of the block runs with `reltol=1e-4` and gear integration
+from `[spice] options`, because the summing nodes float through the compare phase, except the startup bench, whose
+own `.options reltol=1e-3` line overrides it (doc/benches.rst gives the comparison).
 
-CI runs the overdrive bench through signoff/window.toml. The thresholds and offset benches do not fit the CI budget
-yet and are run while designing with `signoff sim signoff/design.toml BENCH --schematic`, which includes the CI
-configuration and adds them.
+``tests/cases/window_probe.py`` writes decks of the window with chosen cells taken from ``signoff extract`` (or the
+whole extracted window), to find which cell moves a figure.
+
+CI runs the overdrive, startup, supply and powerdown benches on the extracted window through signoff/window.toml.
+The thresholds and offset benches do not fit the CI budget yet and are run while designing with `signoff sim
+signoff/design.toml BENCH` (add `--schematic` for the schematic), which includes the CI configuration, adds them, and
+lists the faults that rerun them.
