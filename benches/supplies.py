@@ -1,6 +1,6 @@
 """Figures of the startup, supply and powerdown benches from $SIGNOFF_DIR/BENCH.raw.
 
-Usage: python3 benches/supplies.py startup|supply|powerdown
+Usage: python3 benches/supplies.py startup|supply|powerdown|pdhold
 """
 
 import math
@@ -18,7 +18,11 @@ BENCHES = {
                 "powerdown", "count_reset", "count_edges"),
     "supply": ("clock", "logic_rail", "analog_current", "logic_current", "window_start"),
     "powerdown": ("clock", "logic_rail", "powerdown", "down_flag", "analog_current", "logic_current", "window_start"),
+    "pdhold": ("clock", "analog_rail", "logic_rail", "logic_supply", "powerdown", "running", "inner_clock"),
 }
+
+# the share of its final level that VDDA must hold through the PD-hold run, and VCCD must reach by its end
+RAIL_HELD = 0.9
 
 # the supplies below which no flag may be high, with a microvolt for the rounding of the sources' plateaus
 ANALOG_LEAST = 3.0
@@ -160,9 +164,35 @@ def powerdown(time, vectors):
     return {"current_na": mean_current(time, vectors) * 1e9}
 
 
+def pdhold(time, vectors):
+    """run_ns: time with RUN or the block's inner clock CK above half of VDDA, while PD is tied to a rising VCCD."""
+    analog = vectors["analog_rail"]
+    logic = vectors["logic_supply"]
+    ramp = [moment for moment, value in zip(time, logic) if value > 1e-3]
+    if not ramp:
+        raise BadInput("VCCD never rises")
+    ramp_start = ramp[0]
+    final = max(analog)
+    if min(value for moment, value in zip(time, analog) if moment >= ramp_start) < RAIL_HELD * final:
+        raise BadInput("VDDA is not up while VCCD rises")
+    if logic[-1] < RAIL_HELD * max(logic):
+        raise BadInput("VCCD does not reach its level by the end of the run")
+    released = where(time, [0.5 * supply - value for value, supply in zip(vectors["powerdown"], logic)])
+    if released:
+        raise BadInput(f"PD is below half of VCCD from {released[0][0] * 1e6:.4g} us")
+    # judged from the moment VDDA is up, because below that half of VDDA is no logic level
+    up = next(moment for moment, value in zip(time, analog) if value >= RAIL_HELD * final)
+    judged = [(up, time[-1])]
+    running = where(time, [value - 0.5 * rail for value, rail in zip(vectors["running"], analog)])
+    ticking = where(time, [value - 0.5 * rail for value, rail in zip(vectors["inner_clock"], analog)])
+    edges = [moment for moment, direction in crossings(time, vectors["inner_clock"], analog)
+             if direction > 0 and moment >= up]
+    return {"run_ns": length(intersect(union(running, ticking), judged)) * 1e9 + 0.0, "ck_edges": float(len(edges))}
+
+
 def measure(bench, folder):
     time, vectors = read_raw(pathlib.Path(folder) / f"{bench}.raw", BENCHES[bench])
-    return {"startup": startup, "supply": supply, "powerdown": powerdown}[bench](time, vectors)
+    return {"startup": startup, "supply": supply, "powerdown": powerdown, "pdhold": pdhold}[bench](time, vectors)
 
 
 def main(argv):

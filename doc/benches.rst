@@ -406,6 +406,13 @@ The powerdown bench holds VPK 20 mV above the upper threshold, so that DOWN is h
 into the period ``wake_count`` + 2 after the ramp. ``current_na`` is the mean current of both sources over the sixth
 period with PD high; the run fails if PD is not high or DOWN is high during that period.
 
+The pdhold bench is the case of W9 in the design review. VDDA ramps up in 1 us, and one period later VCCD ramps from
+0 V to the corner's level in 100 us and stands for five periods. PD is tied to the board's VCCD, so it is asserted
+from the first moment that VCCD has any level, and CLK runs from the start, swinging to the same VCCD. VPK stands
+20 mV above the upper threshold. ``run_ns`` is the time, from the moment VDDA on the die reaches 90 % of its level,
+in which the window's net ``run`` or its inner clock ``ck`` is above half of VDDA. ``ck_edges`` counts the rising
+edges of ``ck`` in that time. The project's row pd_obeyed holds ``run_ns`` at 0 at every corner.
+
 .. list-table::
    :header-rows: 1
 
@@ -421,6 +428,9 @@ period with PD high; the run fails if PD is not high or DOWN is high during that
      - 1
    * - PD is not high or DOWN is high in the averaging window (powerdown)
      - 1
+   * - VCCD never rises, VDDA is not up while it rises, VCCD ends below 90 % of its level, or PD falls below half
+       of VCCD (pdhold)
+     - 2
 
 The stand-in tests of ``tests/test_supplies.py``:
 
@@ -446,6 +456,11 @@ The stand-in tests of ``tests/test_supplies.py``:
        flags high gives 1,000 ns with either rising first; a flag high through 1 us of VDDA at 2.9 V that overlaps
        the other flag for 1 us gives 1,500 ns, each instant once; a flag that never rises, a count of 0 or 2.5
        edges, PD low in the powerdown window and a window outside the run are refused
+   * - PD hold
+     - on the stand-in, PD obeyed gives 0 ns and 0 edges, and the stand-in's run and ck let through while VCCD is
+       between 0.846 V and 0.903 V (W9 at tt) give 3,167 ns within 25 ns; on made-up waveforms, RUN up for 1 ns
+       gives 1 ns, RUN and CK up over overlapping intervals give their union in either order, and a run in which
+       VCCD never rises, VDDA comes up late or PD is released is refused
    * - input
      - missing and garbled raw files fail for every bench
 
@@ -489,6 +504,10 @@ the stand-in tests at trtol 1.
    * - ``ungated``
      - 0
      - 1 lets the flags through before the wake-up register has counted four edges
+   * - ``blind_low``, ``blind_high``
+     - 0
+     - VCCD range, in V, in which the inner nets ``run`` and ``ck`` run whatever PD reads; elsewhere both stop while
+       the register's reset holds, and ``ck`` follows CLK otherwise
    * - ``reset_below``
      - 2.5
      - VDDA, in V, below which the wake-up register is held

@@ -373,6 +373,62 @@ the design as built (W1 to W7). The table gives the project's answer to each and
        reports the difference as ``hysteresis_mv`` and the centre as the trip point.
      - project row hysteresis at every corner
 
+Review of the window at commit 93294c8
+--------------------------------------
+
+A review of the design at commit 93294c8 found three faults by simulation on copies of the built netlists (W8, W9
+and W3 again). The table gives the project's answer to each. The figures named "before" are of commit 52a5014, and
+"after" of the tree that carries the fix; the commands are in doc/window.rst, sections Block and Support cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W8
+     - The timers' mirror devices sat on BP with their drains switched off, so each drain swung about 3 V on every
+       clock edge and kicked BP. With the extracted bias and clock cells in the window schematic at 1 MHz
+       (``tests/cases/tail_probe.py``), each tail's mean over the 20 ns before SAZ falls was 9.5 % above its mean
+       over the 20 ns before the strobe at tt, 13.3 % at sf_cold_low and 19.7 % at ff, -40 C, 3.6 V, R and C high.
+     - high
+     - The timers take their currents from a PMOS diode of their own in the clock cell, fed through an NMOS diode
+       TN from one copy of the reference in the bias cell, so BP no longer enters the clock cell and no switched
+       drain sits on it. The same probe gives +0.08 %, +0.07 % and +0.18 % after the change. A 10 mV source in
+       series with each preamplifier's positive input (``tests/cases/preamp_offset_probe.py`` on the offset bench
+       with the same extracted cells) moves the trip points by 0.05 mV and 0.05 mV at tt, 0.05 mV and 0.05 mV at
+       sf_cold_low, and 0.35 mV and 0.35 mV at the crossing, against -0.05 mV and -0.10 mV, 0.05 mV and 0 mV, and
+       0.20 mV and 0.15 mV before, all within the 0.5 mV asked. The crossing's residual grew, because its tail
+       during storage fell from 2.08 uA to 2.00 uA.
+     - the two probes, run outside CI; the offset Monte Carlo on the extracted window (outside CI until issue 25)
+   * - W9
+     - With VDDA up and VCCD ramped from 0 V in 100 us while PD is tied to it, the PD up-shifter held its
+       power-up state, ``vccd_lost`` released before the up-shifter read PD, and RUN was high for 3,684 ns at tt on
+       the extracted window of commit 52a5014 (the pdhold bench).
+     - high
+     - An NMOS on ``vccd_lost`` sets the PD up-shifter's latch to asserted while VCCD is lost, and the latch keeps
+       that state until its input reads PD low. The pdhold bench gives 0 ns at tt after the change.
+     - the pdhold bench and the project row pd_obeyed at every corner in CI
+   * - W3 (again)
+     - On a 1 ms VDDA ramp at fs_hot_high and ss_hot_low (support cells with the comparators' latches held, in the
+       review), WAKE_RN was released at VDDA 0.39 V to 0.40 V and the count completed at 0.63 V to 0.72 V; only
+       the bias starting at 0.69 V to 0.78 V reset it. The bias cell alone on a 200 us ramp up and down
+       (``tests/cases/bias_probe.py --fall``) shows VDDA_OK high from 0.61 V to 0.96 V at ss_hot_low and from
+       0.62 V to 0.89 V at fs_hot_high, with BIAS_GOOD and RUN, so WAKE_RN is released there.
+     - high
+     - Not fixed. A read path that sinks only through a copy of the reference, with a weak pull-up on the
+       detector's output node, was tried (the third such change; doc/window.rst, Block): VDDA_OK then never rose
+       below 2 V at tt, ff_cold_high and sf_cold_low, but still did from 0.73 V to 0.89 V at ss_hot_low and from
+       0.45 V to 0.79 V at fs_hot_high, and the levels rose by about 0.1 V, so it was not kept. At the hot
+       corners every device of the detector is below threshold there, and a detector that compares copies of the
+       reference cannot tell a low supply from a small reference; a level taken against a fixed voltage (a
+       divider against a threshold, or a band gap) is the next step. The 1 ms ramps of the whole window and the
+       CI case that fails on today's design are not built.
+     - open: abelock:study:low_supply_release
+
 Found while probing the preamplifier's offset
 ---------------------------------------------
 

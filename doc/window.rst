@@ -106,7 +106,11 @@ preamplifier tail, with its cascode bias from a long diode-connected NMOS. Its s
 of 0.42/20 in series, 0.44 uA by the record) on a node ``starve`` against a copy of the reference of four times its
 current. While the loop carries no current, ``starve`` stays high and pulls the PMOS gates down; once the loop runs,
 its own current pulls ``starve`` low and cuts the start-up off, so the start-up acts whenever the loop is off, not
-only after a reset. An inverter on ``starve`` gives BIAS_GOOD.
+only after a reset. An inverter on ``starve`` gives BIAS_GOOD. A further copy of the reference flows into an NMOS
+diode TN, the only bias net that the clock cell receives. The clock cell's timers take their charging currents from
+a PMOS diode ``bt`` of their own, fed by a copy of TN: each timer switches its source's drain off between uses, so
+that drain swings by about 3 V on every clock edge, and on BP, which the tails follow, such drains moved the tails
+by 9.5 % to 19.7 % between the strobe and the end of auto-zero (W8 of the design review; figures below).
 
 A VDDA level detector in the same cell gives VDDA_OK: a PMOS diode and an NMOS gate in series must carry copies of the
 reference current, which they can only once VDDA is above the sum of their gate voltages (3.05 V by the record's
@@ -115,7 +119,10 @@ that drops it again, for hysteresis. The wake-up count stays in reset while PD i
 or VDDA_OK is low, so it restarts after any of them, at any supply ramp rate. This replaces the RC power-on detector
 of the first version, which reset the count only after a fast ramp.
 
-The clock generator shifts CLK up and gates it with ``run``, so that inside the block the clock stops low while PD
+The clock generator shifts CLK and PD up to VDDA. While VCCD is lost (``vccd_lost``, which releases near 0.85 V
+at tt), an NMOS sets the PD up-shifter's latch to asserted, and the latch keeps that state until its input reads PD
+low, so a PD tied high holds the block from the first moment that VCCD rises (W9 of the design review; the pdhold
+bench and the row pd_obeyed). The clock is gated with ``run``, so that inside the block it stops low while PD
 is high or VCCD is lost: SAZ then stays low, the bottom plates on VREF and the StrongARM in reset, and nothing
 switches but the up-shifter itself. Without that gate the block drew 1,727 nA from VDDA and VCCD at tt and 1 MHz with
 PD high, nearly all of it on the clock's edges, and with it 136 nA (``signoff sim signoff/window.toml powerdown
@@ -178,6 +185,57 @@ short pulses at tt, ff_cold_high and sf_cold_low and raised the level to 2.62 V 
 corners at 1.04 V to 1.27 V and 0.77 V to 1.15 V; a read path that also needs the reference's gate voltage left them
 at 1.12 V to 1.20 V and 0.71 V to 1.11 V and raised the level to 2.87 V at the hot corners, too near the 3.0 V of
 the lowest supply. W3 of the design review stays open.
+
+With ``--fall`` the probe ramps VDDA up in the given time, holds it for a tenth of that and ramps it back down in
+the same time, and writes WAKE_RN beside VDDA_OK and BIAS_GOOD. Run with a 200 us ramp on the bias cell of the
+tree that carries W8 and W9 (``python tests/cases/bias_probe.py RUN build/scratch/empty.spiceinit
+build/netlist/window.spice OUT --ramp 200e-6 --fall``, RUN the startup run folder at 1 MHz of each corner from the
+CI run of commit 52a5014, and an empty .spiceinit), it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDDA_OK up for good at (V)
+     - VDDA_OK falls at (V)
+     - VDDA_OK high below 2 V
+     - WAKE_RN released below 2 V
+   * - tt
+     - 2.572
+     - 2.479
+     - 1.059 V to 1.064 V
+     - below 0.223 V only
+   * - ss_hot_low
+     - 2.673
+     - 2.549
+     - 0.609 V to 0.962 V
+     - 0.615 V to 0.934 V
+   * - ff_cold_high
+     - 2.502
+     - 2.428
+     - at 1.132 V
+     - below 0.474 V only
+   * - sf_cold_low
+     - 2.505
+     - 2.435
+     - 1.215 V to 1.217 V
+     - below 0.341 V only
+   * - fs_hot_high
+     - 2.666
+     - 2.542
+     - 0.615 V to 0.886 V
+     - below 0.847 V
+
+Below about 0.5 V the gates' outputs carry no level worth reading, and "released" there only means that WAKE_RN
+stood above half of VDDA. A third change was tried on the same probe and not kept: the read devices sank through a
+copy of the reference of four times its current, with a weak pull-up of four PMOS of 0.42/20 in series (the
+start-up's) on the detector's output node, so that the node reads high wherever the detector carries no current.
+VDDA_OK then never rose below 2 V at tt, ff_cold_high and sf_cold_low, but still did from 0.732 V to 0.885 V at
+ss_hot_low and from 0.453 V to 0.794 V at fs_hot_high, WAKE_RN was released from 0.711 V to 0.888 V at ss_hot_low,
+and the levels rose to 2.640 V to 2.814 V (up) and 2.537 V to 2.656 V (down). At the hot corners every device of
+the detector is below threshold there, and a detector that compares copies of the reference cannot tell a low
+supply from a small reference. A level taken against a fixed voltage is the next step. The 1 ms ramps of the whole
+window that the issue of W3 asks for were not run, because the fix is not built.
 
 Start-up, supply and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -453,17 +511,18 @@ its LVS schematic. The window's schematic is those three cells and ``comparator_
      - area (um2)
      - devices
    * - bias
-     - beta multiplier with its resistor and start-up, cascode bias, tail mirror, VDDA level detector, bias-good,
-       and the wake-up count's reset (WAKE_RN)
-     - 101.0 by 81.7
-     - 8,256.6
-     - 162
+     - beta multiplier with its resistor and start-up, cascode bias, tail mirror, the copy into TN for the timers,
+       VDDA level detector, bias-good, and the wake-up count's reset (WAKE_RN)
+     - 101.0 by 79.8
+     - 8,062.6
+     - 164
    * - clock
-     - up-shifters of CLK and PD, the loss-of-VCCD detector, the clock gate, the latch phase with its time-out,
-       the strobe's delay chain, the auto-zero and bottom-plate phases, and the preamplifier reset
-     - 83.8 by 73.2
-     - 6,136.6
-     - 135
+     - up-shifters of CLK and PD with the PD hold while VCCD is lost, the loss-of-VCCD detector, the clock gate,
+       the timers' own mirror, the latch phase with its time-out, the strobe's delay chain, the auto-zero and
+       bottom-plate phases, and the preamplifier reset
+     - 83.8 by 73.6
+     - 6,166.8
+     - 138
    * - flags
      - the wake-up count (three ``hv_dffr``), the flag gating and the down-shifters to VCCD
      - 92.6 by 43.5
@@ -471,8 +530,8 @@ its LVS schematic. The window's schematic is those three cells and ``comparator_
      - 150
 
 The device counts are those of the extracted netlists, dummies included. The areas are signoff's
-``CELL.area_um2`` in ``signoff run signoff/window.toml --only drc,lvs,pex`` on the tree of commit 11ac6a8, where
-all three passed drc (Magic's full rules and the KLayout deck), lvs and pex with ``parasitics = "c"``. ``make
+``CELL.area_um2`` in ``signoff run signoff/window.toml --only drc,lvs,pex``, on the tree of commit 11ac6a8 for
+flags and on the tree that carries W8 and W9 for bias and clock, where all three passed drc (Magic's full rules and the KLayout deck), lvs and pex with ``parasitics = "c"``. ``make
 check-layout`` passes on them: their guard rings, the dummy fingers of the multiplier pair, the timer capacitors'
 shield and the kit deck's front-end rules.
 
@@ -582,6 +641,60 @@ carry 8 fF to 12 fF each, which adds 0.8 ns to a path whose budget is the decisi
 
 The VDDA_OK thresholds are below the plan's release near 2.7 V, and are listed under W3 in signoff/pending.
 
+Timer currents and the tails
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The tails follow BP. Until the timers took their own mirror, both timers' sources were PMOS on BP whose drains a
+series switch cut off between uses, so each drain swung by about 3 V on every clock edge and kicked BP through its
+gate-drain capacitance and the clock cell's wiring. ``tests/cases/tail_probe.py`` measures the effect. It runs the
+window schematic with the extracted bias and clock cells (``signoff extract signoff/window.toml bias clock``) for
+eight periods at 1 MHz, with a 0 V source in each tail net, and gives each tail's mean over the 20 ns before the last
+strobe and over the 20 ns before SAZ falls after it::
+
+    python tests/cases/tail_probe.py deck RUN OUT --extracted bias clock
+    (cd OUT && ngspice -b run.sp)
+    python tests/cases/tail_probe.py measure OUT
+
+RUN is an overdrive run folder of the corner (``signoff sim signoff/window.toml overdrive --corner tt`` or
+``sf_cold_low``, and ``signoff sim signoff/crossings.toml overdrive --corner ff_cold_high_res_high``, each stopped
+once it had written the folder). The residual of a preamplifier offset came from offset run folders of the same
+corners (``signoff sim signoff/design.toml offset --schematic --samples 0 --corner CORNER``, and for the crossing a
+copy of signoff/crossings.toml with the offset bench added, each stopped once written), whose cells.spice was
+replaced by ``python tests/cases/window_probe.py netlist OUT/cells.spice --extracted bias clock``. Each folder and a
+copy from ``python tests/cases/preamp_offset_probe.py RUN SPICEINIT OUT`` (10 mV in series with each preamplifier's
+positive input, an empty .spiceinit) ran with ngspice alone, and ``benches/measure.py offset`` read both. Before is
+commit 52a5014 and after is the tree that carries W8 and W9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - upper tail at the strobe, before SAZ falls (uA), before
+     - the same, after
+     - trip shift by 10 mV of preamplifier offset, upper and lower (mV), before
+     - the same, after
+   * - tt
+     - 2.677, 2.932 (+9.53 %)
+     - 2.959, 2.961 (+0.08 %)
+     - -0.05, -0.10
+     - +0.05, +0.05
+   * - sf_cold_low
+     - 1.964, 2.225 (+13.29 %)
+     - 2.228, 2.230 (+0.07 %)
+     - +0.05, 0
+     - +0.05, +0.05
+   * - ff, -40 C, 3.6 V, R and C high
+     - 1.734, 2.076 (+19.68 %)
+     - 1.992, 1.996 (+0.18 %)
+     - +0.20, +0.15
+     - +0.35, +0.35
+
+The lower tail agreed with the upper within 0.15 % in every run. The offset runs move in 0.05 mV steps, the
+search's ramp. The trip points without the source were 0.225 mV and 0.275 mV above VREF (1 + k) at tt before and
+0.325 mV and 0.375 mV after. At the crossing the residual grew, although it stays within the 0.5 mV asked, because the
+tail during storage fell from 2.08 uA to 2.00 uA, which slows the preamplifier's settling. Each offset run took 530 s
+to 590 s of CPU, twelve at once on eight cores.
+
 Window layout
 ~~~~~~~~~~~~~
 
@@ -639,10 +752,11 @@ the spine.
      - top, beside the pair
      - metal 4
 
-The window spans 242.9 by 231.9 um (56,328 um2 of bounding box, signoff's ``window.area_um2``), of which the four
-cells take 38,145 um2. The column of support cells is 231.9 um tall against the pair's 153.5 um, so the space
-below the pair is empty. The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules pass
-on the window in ``make check-layout``, and ``signoff run`` passes it in drc, lvs (818 devices, 9 ports) and pex.
+The window spans 242.9 by 230.3 um (55,949 um2 of bounding box, signoff's ``window.area_um2``), of which the four
+cells take 37,980 um2, on the tree that carries W8 and W9 (242.9 by 231.9 um and 56,328 um2 at commit d21109e). The column of support cells is 230.3 um tall against the pair's 153.5 um, so the space below the pair is
+empty. The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules pass on the window in
+``make check-layout``, and ``signoff run`` passes it in drc, lvs (9 ports; signoff's flat extracted netlist holds
+830 device lines, five more than at commit d21109e) and pex.
 
 Nesting the latch tracks, tried
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

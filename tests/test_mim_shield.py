@@ -22,7 +22,7 @@ def run(capsys, *paths):
     return status, capsys.readouterr().out.splitlines()
 
 
-@pytest.mark.parametrize("name", ["shield_ok", "hole_outside", "left_via4_off"])
+@pytest.mark.parametrize("name", ["shield_ok", "hole_outside", "left_via4_off", "stray_box"])
 def test_whole_shield_passes(cases, capsys, name):
     status, lines = run(capsys, cases[name])
     assert status == 0, lines
@@ -37,6 +37,7 @@ def test_whole_shield_passes(cases, capsys, name):
     ("no_via4", "shield has no via4"),
     ("ring_via4_off", "shield has no via4 down to the metal-4 ring"),
     ("no_ring", "no metal-4 ring around the units"),
+    ("cut_from_ring", "shield has no via4 down to the metal-4 ring"),
 ])
 def test_broken_shield_fails(cases, capsys, name, words):
     status, lines = run(capsys, cases[name])
@@ -60,6 +61,11 @@ def test_one_side_case_lost_only_some_via4(cases):
         layout.read(str(cases[name]))
         counts[name] = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*rules.VIA4))).count()
     assert counts["ring_via4_off"] < counts["left_via4_off"] < counts["shield_ok"]
+
+
+def test_frame_cut_from_the_ring_is_not_a_second_piece(cases, capsys):
+    _, lines = run(capsys, cases["cut_from_ring"])
+    assert "pieces" not in lines[0] and "opening" not in lines[0]
 
 
 def test_slot_between_rows_opens_no_unit(cases, capsys):

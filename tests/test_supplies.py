@@ -66,6 +66,20 @@ def test_powerdown_current_is_taken_with_pd_high(tmp_path):
     assert status == 0 and figures["current_na"] == pytest.approx(200, abs=0.5), (figures, messages)
 
 
+def test_pd_obeyed_as_vccd_rises_gives_no_run_time(tmp_path):
+    figures, status, messages = run_bench(tmp_path, "pdhold", 1e6, post=POST, **APART)
+    assert status == 0 and figures == {"run_ns": 0, "ck_edges": 0}, (figures, messages)
+
+
+def test_pd_read_late_as_vccd_rises_gives_the_blind_time(tmp_path):
+    # VCCD ramps to 1.8 V in 100 us, so the 0.846 V to 0.903 V of W9 last 3.17 us, with three CK edges in it
+    figures, status, messages = run_bench(tmp_path, "pdhold", 1e6, post=POST, blind_low=0.846, blind_high=0.903,
+                                          **APART)
+    assert status == 0, messages
+    assert figures["run_ns"] == pytest.approx(3166.7, abs=25), figures
+    assert figures["ck_edges"] in (3, 4), figures
+
+
 # the measurement on made-up waveforms
 
 def grid(periods=20, step=10e-9, period=1e-6):
@@ -146,7 +160,50 @@ def test_averaging_window_outside_the_run_is_refused():
         supplies.mean_current(time, vectors)
 
 
-@pytest.mark.parametrize("bench", ["startup", "supply", "powerdown"])
+def held(time, running=(), ticking=(), vccd_end=1.8, pd_from=0.0, vdda_from=0.0):
+    """Vectors of the PD-hold bench: VDDA up from vdda_from, VCCD rising to vccd_end, RUN and CK high over the given
+    intervals, PD tied to VCCD from pd_from."""
+    def inside(moment, intervals):
+        return any(low <= moment < high for low, high in intervals)
+    logic = [vccd_end * min(1.0, max(0.0, (moment - 1e-6) / 10e-6)) for moment in time]
+    analog = [3.3 if moment >= vdda_from else 0.0 for moment in time]
+    return {
+        "clock": [0.0] * len(time),
+        "analog_rail": analog,
+        "logic_rail": logic,
+        "logic_supply": logic,
+        "powerdown": [value if moment >= pd_from else 0.0 for moment, value in zip(time, logic)],
+        "running": [3.3 if inside(moment, running) else 0.0 for moment in time],
+        "inner_clock": [3.3 if inside(moment, ticking) else 0.0 for moment in time],
+    }
+
+
+def test_run_for_one_nanosecond_is_counted():
+    time = [index * 0.1e-9 for index in range(200001)]
+    figures = supplies.pdhold(time, held(time, running=[(5e-6, 5e-6 + 1e-9)]))
+    assert figures["run_ns"] == pytest.approx(1.0, abs=0.15) and figures["run_ns"] > 0
+
+
+@pytest.mark.parametrize("running, ticking", [([(4e-6, 6e-6)], [(5e-6, 8e-6)]), ([(5e-6, 8e-6)], [(4e-6, 6e-6)])])
+def test_run_and_inner_clock_add_up_once_in_either_order(running, ticking):
+    time = grid(periods=20)
+    figures = supplies.pdhold(time, held(time, running=running, ticking=ticking))
+    assert figures["run_ns"] == pytest.approx(4000, abs=25)
+    assert figures["ck_edges"] == 1
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"vccd_end": 0.0}, "VCCD never rises"),
+    ({"vdda_from": 5e-6}, "VDDA is not up"),
+    ({"pd_from": 8e-6}, "PD is below half of VCCD"),
+])
+def test_a_pd_hold_run_that_does_not_hold_its_conditions_is_refused(change, words):
+    time = grid(periods=20)
+    with pytest.raises(supplies.BadInput, match=words):
+        supplies.pdhold(time, held(time, **change))
+
+
+@pytest.mark.parametrize("bench", ["startup", "supply", "powerdown", "pdhold"])
 def test_missing_and_garbled_raw_files_fail(tmp_path, monkeypatch, capsys, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert supplies.main([bench]) == 2

@@ -26,7 +26,9 @@ def side_ring(metal4, units):
 def check_array(layout, cell):
     """Reasons the array's shield fails, empty when it passes."""
     units = region(layout, cell, rules.CAPM)
-    shield = region(layout, cell, rules.MET5)
+    # the shield is the metal 5 over the units; a piece that covers no unit is another net's or a stray shape, and
+    # a shield cut off from the piece that holds the ring's via4 fails the via4 test below
+    shield = region(layout, cell, rules.MET5).interacting(units)
     if units.is_empty():
         return ["array holds no unit (no capm)"]
     if shield.is_empty():

@@ -14,12 +14,12 @@ from .rings import RING_PREFIX, guard_ring, tap_width
 
 PITCH = EXIT_PITCH
 # central channel, in lane indices above and below the pair's exit lanes: clock-only nets on top, the rest below
-TOP_LANES = ("VSS", "bp", "run", "stop", "VCCD", "PD", "CLK")
+TOP_LANES = ("VSS", "tn", "run", "stop", "VCCD", "PD", "CLK")
 BOTTOM_LANES = ("ck", "wake_rn", "UP", "DOWN")
 # bias channel, from the flags cell down to the bias cell; the mirror gate runs between ground and supply
-BIAS_LANES = ("VSS", "bp", "VDDA", "run", "stop", "wake_rn", "tail_lower", "tail_upper")
+BIAS_LANES = ("VSS", "tn", "VDDA", "run", "stop", "wake_rn", "tail_lower", "tail_upper")
 # spine tracks from the ring to the pair; the mirror gate lies between a ground and a supply track
-SPINE = ("VSS", "bp", "VDDA", "run", "stop", "wake_rn", "tail_lower", "tail_upper", "VREF", "VPK")
+SPINE = ("VSS", "tn", "VDDA", "run", "stop", "wake_rn", "tail_lower", "tail_upper", "VREF", "VPK")
 WIDE = {"VDDA": 1.5}
 LEFT_PINS = ("CLK", "PD", "UP", "DOWN", "VCCD", "VSS")
 TOP_PINS = ("VPK", "VREF", "VDDA")

@@ -209,8 +209,9 @@ def record(sizes):
         f" = {diode:.2f} V + {read:.2f} V = {diode + read:.2f} V")
 
     # every branch that carries a copy of the reference while the block runs: the multiplier's two, the mirror's input
-    # and cascode bias, both tails, the level detector's two, and the start-up pull-up against its sink
-    branches = 2 + 2 + 2 * s["tail_ratio"] + 2
+    # and cascode bias, both tails, the level detector's two, the timers' mirror (TN and bt), and the start-up pull-up
+    # against its sink
+    branches = 2 + 2 + 2 * s["tail_ratio"] + 2 + 2
     static = branches * s["bias_current"] + pull_up
     say("supply")
     say(f"  static VDDA current = ({branches} x {s['bias_current'] * 1e6:g} uA) + the start-up pull-up"
@@ -392,10 +393,11 @@ def timer_array(s):
 
 
 def timer(w, s, node, enable_b):
-    """A node charged by a copy of the bias current while enable_b is low, emptied while it is high, and read."""
+    """A node charged by a copy of the bias current while enable_b is low, emptied while it is high, and read. The
+    copy's drain is switched and swings with each clock edge, so its gate is the timers' own mirror bt and not BP."""
     l = d.LOGIC["l"]
     w.pfet(node, enable_b, f"{node}_src", 1.0, l)
-    w.pfet(f"{node}_src", "BP", "VDDA", s["bias_p_w"], s["bias_p_l"])
+    w.pfet(f"{node}_src", "bt", "VDDA", s["bias_p_w"], s["bias_p_l"])
     w.nfet(node, enable_b, "VSS", 1.0, l)
     w.instance("hv_inv", node, f"{node}_b", "VDDA", "VSS")
     w.instance("hv_inv", f"{node}_b", f"{node}_done", "VDDA", "VSS")
@@ -420,7 +422,7 @@ def multiplier_pair(s):
                         name="ccpair_bias_multiplier", prefix="MBETA_")
 
 
-BIAS_PORTS = "RUN STOP BP TAIL_UPPER TAIL_LOWER BIAS_GOOD VDDA_OK WAKE_RN VDDA VSS"
+BIAS_PORTS = "RUN STOP TN TAIL_UPPER TAIL_LOWER BIAS_GOOD VDDA_OK WAKE_RN VDDA VSS"
 
 
 def bias(s, resistance):
@@ -437,6 +439,11 @@ def bias(s, resistance):
     b.pfet("BP", "BP", "VDDA", p_w, p_l)
     b.pfet("BP", "RUN", "VDDA", 1.0, l)
     b.nfet("bn", "STOP", "VSS", 1.0, l)
+
+    b.comment("a copy of the reference into the diode TN, from which the clock cell's timers take their own mirror:")
+    b.comment("the timers switch their sources' drains, and no such drain may sit on BP, which the tails follow (W8)")
+    b.pfet("TN", "BP", "VDDA", p_w, p_l)
+    b.nfet("TN", "TN", "VSS", s["bias_n_w"], s["bias_n_l"])
 
     b.comment("reference into the tail mirror, and the cascode bias")
     b.pfet("tail_in", "BP", "VDDA", p_w, p_l)
@@ -474,7 +481,7 @@ def bias(s, resistance):
     return b
 
 
-CLOCK_PORTS = ("CLK PD RUN STOP CK BP SET_UPPER RESET_UPPER SET_LOWER RESET_LOWER LATCH LATCHB PHASE SAZ SAZB BAZ"
+CLOCK_PORTS = ("CLK PD RUN STOP CK TN SET_UPPER RESET_UPPER SET_LOWER RESET_LOWER LATCH LATCHB PHASE SAZ SAZB BAZ"
                " BAZB BCM BCMB PRST PRSTB VDDA VCCD VSS")
 
 
@@ -494,6 +501,9 @@ def clock(s):
     w.pfet("vccd_lost", "VCCD", "vccd_lost_m", 0.42, 20.0)
     w.pfet("vccd_lost_m", "VCCD", "VDDA", 0.42, 20.0)
     w.nfet("vccd_lost", "VCCD", "VSS", 1.0, 1.0)
+    w.comment("while VCCD is lost the PD up-shifter is set to asserted, and it keeps that state until its input")
+    w.comment("reads PD low, so that a PD tied high holds the block from the first moment that VCCD rises (W9)")
+    w.nfet("PD_hb", "vccd_lost", "VSS", 1.0, l)
     w.instance("hv_nor2", "PD_h", "vccd_lost", "RUN", "VDDA", "VSS")
     w.instance("hv_inv", "RUN", "STOP", "VDDA", "VSS")
 
@@ -546,6 +556,10 @@ def clock(s):
     w.instance("hv_nor2", "SAZB", "prs_done", "PRST", "VDDA", "VSS")
     w.instance("hv_inv", "PRST", "PRSTB", "VDDA", "VSS")
 
+    w.comment("the timers' mirror: a copy of TN into the pmos diode bt, whose gate the timers' sources share")
+    w.nfet("bt", "TN", "VSS", s["bias_n_w"], s["bias_n_l"])
+    w.pfet("bt", "bt", "VDDA", s["bias_p_w"], s["bias_p_l"])
+
     w.comment("timing capacitors")
     w.lines += timer_array(s).netlist
     return w
@@ -581,9 +595,9 @@ def flags(s):
 
 def window(s):
     w = Netlist("window", "VPK VREF CLK PD UP DOWN VDDA VCCD VSS")
-    w.instance("bias", "run", "stop", "bp", "tail_upper", "tail_lower", "bias_good", "vdda_ok", "wake_rn", "VDDA",
+    w.instance("bias", "run", "stop", "tn", "tail_upper", "tail_lower", "bias_good", "vdda_ok", "wake_rn", "VDDA",
                "VSS")
-    w.instance("clock", "CLK", "PD", "run", "stop", "ck", "bp", "set_upper", "reset_upper", "set_lower",
+    w.instance("clock", "CLK", "PD", "run", "stop", "ck", "tn", "set_upper", "reset_upper", "set_lower",
                "reset_lower", "LATCH", "LATCHB", "phase", "SAZ", "SAZB", "BAZ", "BAZB", "BCM", "BCMB", "PRST", "PRSTB",
                "VDDA", "VCCD", "VSS")
     w.instance("comparator_pair", "VPK", "VREF", "q_upper", "qb_upper", "q_lower", "qb_lower", "set_upper",

@@ -116,6 +116,37 @@ def no_ring():
     return cell
 
 
+def stray_box():
+    """A metal-5 box 5 um above the shield, outside the array and touching nothing, as a random mutation of the built
+    comparator_upper once placed one beyond its summing array."""
+    cell = array()
+    (left, _), (_, top) = cell.bounding_box()
+    rect(cell, rules.MET5, left, top + 5.0, left + 5.0, top + 6.6)
+    return cell
+
+
+def cut_from_ring():
+    """A slot all round the units, between them and the metal-4 ring, so the shield over the units keeps no via4 to
+    the ring while the frame outside the slot keeps them all."""
+    cell = array()
+    boxes = units(cell)
+    left, bottom = min(box[0][0] for box in boxes), min(box[0][1] for box in boxes)
+    right, top = max(box[1][0] for box in boxes), max(box[1][1] for box in boxes)
+    ring = [polygon.bounding_box() for polygon in on_layer(cell, rules.MET4)]
+    inner_left = min(box[0][0] for box in ring) + RING
+    inner_bottom = min(box[0][1] for box in ring) + RING
+    inner_right = max(box[1][0] for box in ring) - RING
+    inner_top = max(box[1][1] for box in ring) - RING
+    x0, y0 = (left + inner_left) / 2, (bottom + inner_bottom) / 2
+    x1, y1 = (right + inner_right) / 2, (top + inner_top) / 2
+    slot = HOLE / 2
+    cut(cell, x0 - slot, y0 - slot, x1 + slot, y0 + slot)
+    cut(cell, x0 - slot, y1 - slot, x1 + slot, y1 + slot)
+    cut(cell, x0 - slot, y0 - slot, x0 + slot, y1 + slot)
+    cut(cell, x1 - slot, y0 - slot, x1 + slot, y1 + slot)
+    return cell
+
+
 def no_array():
     cell = gdstk.Cell("shield_only")
     rect(cell, rules.MET5, 0, 0, 10, 10)
@@ -132,6 +163,8 @@ CASES = {
     "ring_via4_off": ring_via4_off,
     "left_via4_off": left_via4_off,
     "no_ring": no_ring,
+    "stray_box": stray_box,
+    "cut_from_ring": cut_from_ring,
     "no_array": no_array,
 }
 

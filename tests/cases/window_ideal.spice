@@ -4,7 +4,7 @@
 .subckt window VPK VREF CLK PD UP DOWN VDDA VCCD VSS
 + params: offset_upper=0 offset_lower=0 hysteresis_upper=0 hysteresis_lower=0 delay_upper_rise=50n
 + delay_upper_fall=50n delay_lower_rise=50n delay_lower_fall=50n latch_phase=20n frozen=0 run_current=0
-+ stop_current=0 ungated=0 reset_below=2.5
++ stop_current=0 ungated=0 reset_below=2.5 blind_low=0 blind_high=0
 
 * inputs as logic levels
 Bclock clock_level 0 V = v(CLK, VSS)/max(v(VCCD, VSS), 0.1)
@@ -42,6 +42,12 @@ Bload VDDA VSS I = v(reset_level) > 0.5 ? {stop_current} : {run_current}
 * the count's reset, released high like the window's net wake_rn
 Awake_rn [not_reset] [wake_rn_level] flag
 Bwake_rn wake_rn VSS V = v(wake_rn_level)*v(VDDA, VSS)
+
+* the block's run signal and its inner clock, as the window's nets run and ck: both stop while the reset holds,
+* except that VCCD between blind_low and blind_high lets them run whatever PD reads
+Brun run VSS V = (v(reset_level) < 0.5 || (v(VCCD, VSS) > {blind_low} && v(VCCD, VSS) < {blind_high}))
++ ? v(VDDA, VSS) : 0
+Bck ck VSS V = v(run, VSS) > 0.5*v(VDDA, VSS) && v(clock_level) > 0.5 ? v(VDDA, VSS) : 0
 
 * each flag gated by the other's complement, then delayed
 * ungated at 1 lets the flags through before the count has ended

@@ -11,6 +11,7 @@ differences that each comparator holds just before it, and the last two decision
     python tests/cases/window_probe.py deck RUN OUT --whole --above 2
     (cd OUT && ngspice -b run.sp)
     python tests/cases/window_probe.py measure OUT
+    python tests/cases/window_probe.py netlist CELLS.spice --extracted bias clock
 """
 
 import argparse
@@ -160,9 +161,14 @@ def main(argv=None):
     make.add_argument("--above", type=float, default=0.0, help="mV above the upper trip point")
     read = commands.add_parser("measure")
     read.add_argument("out", type=pathlib.Path)
+    cells = commands.add_parser("netlist", help="write the window schematic with the named cells extracted")
+    cells.add_argument("out", type=pathlib.Path)
+    cells.add_argument("--extracted", nargs="*", default=[])
     args = parser.parse_args(argv)
     if args.command == "deck":
         deck(args.run, args.out, args.extracted, args.whole, args.above)
+    elif args.command == "netlist":
+        args.out.write_text(netlist(args.extracted))
     else:
         print(measure_run(args.out))
 

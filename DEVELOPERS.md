@@ -77,7 +77,7 @@ own `.options reltol=1e-3` line overrides it (doc/benches.rst gives the comparis
 ``tests/cases/window_probe.py`` writes decks of the window with chosen cells taken from ``signoff extract`` (or the
 whole extracted window), to find which cell moves a figure.
 
-CI runs the overdrive, startup, supply and powerdown benches on the extracted window through signoff/window.toml.
-The thresholds and offset benches do not fit the CI budget yet and are run while designing with `signoff sim
-signoff/design.toml BENCH` (add `--schematic` for the schematic), which includes the CI configuration, adds them, and
-lists the faults that rerun them.
+CI runs the overdrive, startup, pdhold, supply and powerdown benches on the extracted window through
+signoff/window.toml. The thresholds and offset benches do not fit the CI budget yet and are run while designing with
+`signoff sim signoff/design.toml BENCH` (add `--schematic` for the schematic), which includes the CI configuration,
+adds them, and lists the faults that rerun them.

@@ -9,7 +9,7 @@ its cell, its port positions and its netlist lines, and each is signed off throu
 The window block is written as a schematic by the sizing script ``abelock.sizing.window`` (doc/window.rst) and
 laid out by ``abelock.layout.window`` from comparator_pair and the support cells bias, clock and flags, which are
 drawn from the same size record. The benches (doc/benches.rst) run on the window's extracted netlist. CI runs the
-overdrive, startup, supply and powerdown benches, and the thresholds and offset benches run through
+overdrive, startup, pdhold, supply and powerdown benches, and the thresholds and offset benches run through
 signoff/design.toml while designing, because they do not fit the CI budget yet. signoff/crossings.toml adds the
 corner crossings that CI leaves out, for `signoff sim signoff/crossings.toml BENCH --corner NAME` while designing.
 signoff/pending lists everything that is still open.
