@@ -397,12 +397,12 @@ and W3 again). The table gives the project's answer to each. The figures named "
      - high
      - The timers take their currents from a PMOS diode of their own in the clock cell, fed through an NMOS diode
        TN from one copy of the reference in the bias cell, so BP no longer enters the clock cell and no switched
-       drain sits on it. The same probe gives +0.08 %, +0.07 % and +0.18 % after the change. A 10 mV source in
+       drain sits on it. A PMOS capacitor of 4/4 um on that diode keeps the timers' kicks from slowing them. The
+       same probe gives +0.07 %, +0.07 % and +0.16 % after the change. A 10 mV source in
        series with each preamplifier's positive input (``tests/cases/preamp_offset_probe.py`` on the offset bench
-       with the same extracted cells) moves the trip points by 0.05 mV and 0.05 mV at tt, 0.05 mV and 0.05 mV at
-       sf_cold_low, and 0.35 mV and 0.35 mV at the crossing, against -0.05 mV and -0.10 mV, 0.05 mV and 0 mV, and
-       0.20 mV and 0.15 mV before, all within the 0.5 mV asked. The crossing's residual grew, because its tail
-       during storage fell from 2.08 uA to 2.00 uA.
+       with the same extracted cells) moves the trip points by 0.05 mV and 0.05 mV at tt, 0.05 mV and 0 mV at
+       sf_cold_low, and 0.15 mV and 0.15 mV at the crossing, against -0.05 mV and -0.10 mV, 0.05 mV and 0 mV, and
+       0.20 mV and 0.15 mV before, all within the 0.5 mV asked.
      - the two probes, run outside CI; the offset Monte Carlo on the extracted window (outside CI until issue 25)
    * - W9
      - With VDDA up and VCCD ramped from 0 V in 100 us while PD is tied to it, the PD up-shifter held its

@@ -110,7 +110,12 @@ only after a reset. An inverter on ``starve`` gives BIAS_GOOD. A further copy of
 diode TN, the only bias net that the clock cell receives. The clock cell's timers take their charging currents from
 a PMOS diode ``bt`` of their own, fed by a copy of TN: each timer switches its source's drain off between uses, so
 that drain swings by about 3 V on every clock edge, and on BP, which the tails follow, such drains moved the tails
-by 9.5 % to 19.7 % between the strobe and the end of auto-zero (W8 of the design review; figures below).
+by 9.5 % to 19.7 % between the strobe and the end of auto-zero (W8 of the design review; figures below). The kicks
+now land on ``bt``, which carries a PMOS capacitor of 4/4 um to VDDA. Without it the extracted clock cell's
+preamplifier reset took 179.2 ns at tt against 58.7 ns on the schematic, and with it 121.7 ns, against 119.2 ns with
+the timers on BP (``tests/cases/support_figures.py`` at tt). Steering each timer's current to VSS between uses, in
+place of switching it off, was tried and not kept: it took the extracted time-out to 227.0 ns and auto-zero down to
+271.3 ns, because the switched drain's charge no longer gives the timer capacitor its first step.
 
 A VDDA level detector in the same cell gives VDDA_OK: a PMOS diode and an NMOS gate in series must carry copies of the
 reference current, which they can only once VDDA is above the sum of their gate voltages (3.05 V by the record's
@@ -520,9 +525,9 @@ its LVS schematic. The window's schematic is those three cells and ``comparator_
      - up-shifters of CLK and PD with the PD hold while VCCD is lost, the loss-of-VCCD detector, the clock gate,
        the timers' own mirror, the latch phase with its time-out, the strobe's delay chain, the auto-zero and
        bottom-plate phases, and the preamplifier reset
-     - 83.8 by 73.6
-     - 6,166.8
-     - 138
+     - 83.8 by 73.0
+     - 6,114.0
+     - 140
    * - flags
      - the wake-up count (three ``hv_dffr``), the flag gating and the down-shifters to VCCD
      - 92.6 by 43.5
@@ -627,8 +632,11 @@ tree of commit dc270db; 13 s of wall time, 27 s of CPU for six runs):
      - +163 %
 
 The tails' hand figure is the record's 12 times 0.4 uA. The timers' is the record's (C + 8 fF) (VDDA / 2) / I with
-the simulated reference of 0.247 uA, which also drives the clock cell's bench through a PMOS diode of the timers'
-size. The timers and the flag path differ by more than 5 %, all from wiring. In an earlier run of the same benches
+the simulated reference of 0.247 uA, which also drives the clock cell's bench, since W8 into an NMOS diode of the
+multiplier's size on TN (before, through a PMOS diode of the timers' size on BP). With the timers on their own
+mirror and the capacitor on ``bt``, the same script (the tt header of an overdrive run folder, the tree that
+carries W8 and W9) gave a time-out of 62.91 ns and 112.69 ns, a preamplifier reset of 59.68 ns and 121.69 ns and
+auto-zero of 436.55 ns and 385.66 ns, schematic and extracted, with the tails and levels as above within 0.4 %. The timers and the flag path differ by more than 5 %, all from wiring. In an earlier run of the same benches
 with a 0.30 uA reference, removing the extracted netlist's wiring capacitors brought the time-out from 89.5 ns to
 49.5 ns (51.2 ns on the schematic) and the UP delay from 1.33 ns to 0.62 ns. The time-out node carries 14.0 fF of
 wiring (5.39 fF to VSS, most of it the capacitor's top-plate strap under the shield, 1.79 fF to the reset timer's
@@ -663,7 +671,7 @@ copy of signoff/crossings.toml with the offset bench added, each stopped once wr
 replaced by ``python tests/cases/window_probe.py netlist OUT/cells.spice --extracted bias clock``. Each folder and a
 copy from ``python tests/cases/preamp_offset_probe.py RUN SPICEINIT OUT`` (10 mV in series with each preamplifier's
 positive input, an empty .spiceinit) ran with ngspice alone, and ``benches/measure.py offset`` read both. Before is
-commit 52a5014 and after is the tree that carries W8 and W9.
+commit 52a5014 and after is the tree that carries W8 and W9 with the capacitor on ``bt``.
 
 .. list-table::
    :header-rows: 1
@@ -675,25 +683,25 @@ commit 52a5014 and after is the tree that carries W8 and W9.
      - the same, after
    * - tt
      - 2.677, 2.932 (+9.53 %)
-     - 2.959, 2.961 (+0.08 %)
+     - 2.959, 2.961 (+0.07 %)
      - -0.05, -0.10
      - +0.05, +0.05
    * - sf_cold_low
      - 1.964, 2.225 (+13.29 %)
      - 2.228, 2.230 (+0.07 %)
      - +0.05, 0
-     - +0.05, +0.05
+     - +0.05, 0
    * - ff, -40 C, 3.6 V, R and C high
      - 1.734, 2.076 (+19.68 %)
-     - 1.992, 1.996 (+0.18 %)
+     - 1.992, 1.995 (+0.16 %)
      - +0.20, +0.15
-     - +0.35, +0.35
+     - +0.15, +0.15
 
 The lower tail agreed with the upper within 0.15 % in every run. The offset runs move in 0.05 mV steps, the
 search's ramp. The trip points without the source were 0.225 mV and 0.275 mV above VREF (1 + k) at tt before and
-0.325 mV and 0.375 mV after. At the crossing the residual grew, although it stays within the 0.5 mV asked, because the
-tail during storage fell from 2.08 uA to 2.00 uA, which slows the preamplifier's settling. Each offset run took 530 s
-to 590 s of CPU, twelve at once on eight cores.
+0.375 mV and 0.425 mV after. Without the capacitor on ``bt`` the residual at the crossing was 0.35 mV for both
+comparators, because the longer preamplifier reset left less of auto-zero for storage, and the tails moved by
++0.08 %, +0.07 % and +0.18 %. Each offset run took 520 s to 590 s of CPU, six to twelve at once on eight cores.
 
 Window layout
 ~~~~~~~~~~~~~
@@ -752,11 +760,11 @@ the spine.
      - top, beside the pair
      - metal 4
 
-The window spans 242.9 by 230.3 um (55,949 um2 of bounding box, signoff's ``window.area_um2``), of which the four
-cells take 37,980 um2, on the tree that carries W8 and W9 (242.9 by 231.9 um and 56,328 um2 at commit d21109e). The column of support cells is 230.3 um tall against the pair's 153.5 um, so the space below the pair is
+The window spans 242.9 by 229.7 um (55,796 um2 of bounding box, signoff's ``window.area_um2``), of which the four
+cells take 37,928 um2, on the tree that carries W8 and W9 (242.9 by 231.9 um and 56,328 um2 at commit d21109e). The column of support cells is 229.7 um tall against the pair's 153.5 um, so the space below the pair is
 empty. The guard-ring, dummy-finger and MIM-shield checks and the kit deck's front-end rules pass on the window in
 ``make check-layout``, and ``signoff run`` passes it in drc, lvs (9 ports; signoff's flat extracted netlist holds
-830 device lines, five more than at commit d21109e) and pex.
+832 device lines, seven more than at commit d21109e) and pex.
 
 Nesting the latch tracks, tried
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

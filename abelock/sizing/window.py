@@ -559,6 +559,7 @@ def clock(s):
     w.comment("the timers' mirror: a copy of TN into the pmos diode bt, whose gate the timers' sources share")
     w.nfet("bt", "TN", "VSS", s["bias_n_w"], s["bias_n_l"])
     w.pfet("bt", "bt", "VDDA", s["bias_p_w"], s["bias_p_l"])
+    w.pfet("VDDA", "bt", "VDDA", 4.0, 4.0)
 
     w.comment("timing capacitors")
     w.lines += timer_array(s).netlist

@@ -39,9 +39,9 @@ Vvdda vdda 0 {vdda}
 Vvccd vccd 0 {vccd}
 Vclk clk 0 PULSE(0 {vccd} {half} 1n 1n {high} {period})
 Vpd pd 0 0
-Iref bp 0 {reference}
-Xref bp bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={reference_w} L={reference_l}
-Xdut clk pd run stop ck bp 0 0 0 0 latch latchb phase saz sazb baz bazb bcm bcmb prst prstb vdda vccd 0 clock
+Iref vdda tn {reference}
+Xref tn tn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={reference_w} L={reference_l}
+Xdut clk pd run stop ck tn 0 0 0 0 latch latchb phase saz sazb baz bazb bcm bcmb prst prstb vdda vccd 0 clock
 .tran 0.1n {stop} 0 1n
 .control
 set num_threads=1
@@ -90,7 +90,7 @@ Vtail tail 0 1.0
 Vupper tail tail_upper 0
 Vlower tail tail_lower 0
 Bhalf half 0 V=v(vdda)/2
-Xdut run stop bp tail_upper tail_lower bias_good vdda_ok wake_rn vdda 0 bias
+Xdut run stop tn tail_upper tail_lower bias_good vdda_ok wake_rn vdda 0 bias
 .tran 10n {stop} 0 {step}
 .control
 set num_threads=1
@@ -135,8 +135,8 @@ def clock_deck(header, netlist):
     s = window.SIZES
     return CLOCK.format(header=header, netlist=netlist, **numbers(
         vdda=VDDA, vccd=VCCD, mid=VDDA / 2, period=PERIOD, half=PERIOD / 2, high=PERIOD / 2 - 1e-9,
-        start=1.25 * PERIOD, stop=2.5 * PERIOD, reference=window.SIMULATED_REFERENCE, reference_w=s["bias_p_w"],
-        reference_l=s["bias_p_l"]))
+        start=1.25 * PERIOD, stop=2.5 * PERIOD, reference=window.SIMULATED_REFERENCE, reference_w=s["bias_n_w"],
+        reference_l=s["bias_n_l"]))
 
 
 def flags_deck(header, netlist):
