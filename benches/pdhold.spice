@@ -32,6 +32,10 @@ Xdut vpk vref clk pd up down vdda vccd vss window
 Cup up vss {cflag}
 Cdown down vss {cflag}
 
+* this bench runs at reltol 1e-3, the simulator's default, in place of the 1e-4 that [spice] options sets for the
+* summing nodes, because it times logic levels with the block held (doc/benches.rst gives the comparison)
+.options reltol=1e-3
+
 .tran 1n {tstop} 0 {min(0.02/fclk, 20n)}
 .control
 set num_threads=1

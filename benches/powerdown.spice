@@ -34,6 +34,10 @@ Cup up vss {cflag}
 Cdown down vss {cflag}
 Bwindow window 0 V = {start/fclk}
 
+* this bench runs at reltol 1e-3, the simulator's default, in place of the 1e-4 that [spice] options sets for the
+* summing nodes, because it takes a mean current with the block stopped (doc/benches.rst gives the comparison)
+.options reltol=1e-3
+
 .tran 1n {tstop} 0 {0.02/fclk}
 .control
 set num_threads=1

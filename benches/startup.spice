@@ -54,7 +54,7 @@ Cup up vss {cflag}
 Cdown down vss {cflag}
 Bedges edges 0 V = {wake_count}
 
-* this bench alone runs at reltol 1e-3, the simulator's default, in place of the 1e-4 that [spice] options sets for
+* this bench runs at reltol 1e-3, the simulator's default, in place of the 1e-4 that [spice] options sets for
 * the summing nodes, because VPK stays 20 mV or more from each threshold; on the extracted window at tt (both clocks)
 * and ff_cold_high (100 kHz) the two tolerances gave the same flags at the end of every period but two, both on the
 * 20 us ramp at tt and 1 MHz with VDDA at 1.48 V and 1.64 V, in 0.46 to 0.57 times the CPU (doc/benches.rst); the

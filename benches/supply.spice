@@ -38,6 +38,10 @@ Cup up vss {cflag}
 Cdown down vss {cflag}
 Bwindow window 0 V = {start/fclk}
 
+* this bench runs at reltol 1e-3, the simulator's default, in place of the 1e-4 that [spice] options sets for the
+* summing nodes, because it takes a mean current over four periods (doc/benches.rst gives the comparison)
+.options reltol=1e-3
+
 * the step never exceeds the 20 ns of a 1 MHz run: with 200 ns steps at 100 kHz a wake-up flip-flop toggled within
 * one step as the next CLK edge began, at ff_cold_high in the startup bench, and did not with 20 ns steps or trtol 1
 .tran 1n {tstop} 0 {min(0.02/fclk, 20n)}

@@ -356,7 +356,7 @@ A flag is high above half of VCCD on the die and never below 0.1 V. A block whos
 sum, so each stretch with both supplies up and PD low that outlasts the wake-up count by four periods must see UP
 and DOWN each rise after the count has ended; otherwise the script prints no figure and fails.
 
-The startup bench alone runs at reltol 1e-3, the simulator's default, by an ``.options`` line of its own that
+The startup bench runs at reltol 1e-3, the simulator's default, by an ``.options`` line of its own that
 overrides the 1e-4 of ``[spice] options``. The tighter tolerance holds the charge of the floating summing nodes to a
 fraction of a millivolt, which the trip-point benches need: at 1e-3 the charge drifted by about a millivolt over a 5
 us phase and flipped decisions 3 mV from the trip point at 100 kHz (the design review, section Found while bringing up
@@ -397,6 +397,36 @@ period with the block powered gave the same flags. The two that differ lie where
 at a supply the block must not work at (W3 again, ``abelock:study:low_supply_release``), and there the figure
 differs by one period of a flag at 1 MHz. Both figures miss the row. The flags were compared at 0.95 of each period
 by a script run from the session (not committed), on the raw files that ``signoff sim`` left.
+
+The pdhold, supply and powerdown benches run at reltol 1e-3 in the same way, because they time logic levels with
+the block held or take mean currents over whole periods. Against the CI run of commit 34e52f3 at 1e-4, ``signoff
+sim`` on a copy of the configuration at 1e-3 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - at 1e-4
+     - at 1e-3
+     - wall time at 1e-4 and 1e-3, eight runs at once (s)
+   * - supply, tt
+     - 9.7747 uA
+     - 9.8021 uA
+     - 330, 114
+   * - supply, fs_hot_high
+     - 12.5052 uA
+     - 12.5147 uA
+     - 280, 93
+   * - powerdown, tt, ss_hot_low, ff_cold_high, sf_cold_low, fs_hot_high
+     - 436.4, 401.1, 526.3, 370.9, 545.1 nA
+     - 436.1, 404.1, 525.5, 365.7, 543.9 nA
+     - 107 to 138, 50 to 62
+   * - pdhold, ff_cold_high
+     - 0 ns
+     - 0 ns
+     - 195, 116
+
+The currents agree within 1.4 %, against a margin of 37 % to the supply row and 45 % to the powerdown stretch row.
 
 The supply bench runs at 3.3 V and 100 kHz (the row's ``at``). After the 1 us ramp, the wake-up count and two more
 periods, ``mean_ua`` is the mean of the currents that the VDDA and VCCD sources deliver, together, over the next four

@@ -1655,7 +1655,13 @@ because with more runs than cores a run of the extracted window could pass the d
 
 On the CI machine the same commit took 3,695 s, of which 3,100 s in spec, over the 60 minutes. The startup bench, ten
 of the 25 runs and about half of the CPU, now runs at reltol 1e-3 (doc/benches.rst, section Supply benches), which
-halves its CPU and gives the same flags in every period in which the block is powered.
+halves its CPU and gives the same flags in every period in which the block is powered. The CI run of commit 34e52f3
+on a clean clone with an empty HOME, alone on the development machine, took 2,899 s and 18,111 s of user CPU, of
+which 2,275 s in spec: overdrive 1,589 s to 1,748 s a run, startup 518 s to 818 s, supply 280 s to 337 s,
+powerdown 107 s to 138 s and the pdhold bench 162 s to 195 s, eight at once. Every run took longer than the same
+bench in the run of commit d21109e, by a quarter to a half, and the cause was not found. At the CI machine's ratio
+of d21109e (1.25) that run would take about 60 minutes, so the pdhold, supply and powerdown benches run at reltol
+1e-3 too, which cuts their runs to about a third (doc/benches.rst).
 
 Shorter runs
 ~~~~~~~~~~~~

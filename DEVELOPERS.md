@@ -71,8 +71,9 @@ stand-in, copy signoff/window.toml outside signoff/ (for example to build/scratc
 `python -m abelock.sizing.window` (`make netlists`) writes the window netlist, the threshold ratios the benches read
 and the sizing record with its equations, all from `SIZES`. A fault of the window is a patch to `SIZES`, so that the
 netlist and the layout follow it. Every simulation of the block runs with `reltol=1e-4` and gear integration
-from `[spice] options`, because the summing nodes float through the compare phase, except the startup bench, whose
-own `.options reltol=1e-3` line overrides it (doc/benches.rst gives the comparison).
+from `[spice] options`, because the summing nodes float through the compare phase, except the startup, pdhold,
+supply and powerdown benches, whose own `.options reltol=1e-3` lines override it (doc/benches.rst gives the
+comparison).
 
 ``tests/cases/window_probe.py`` writes decks of the window with chosen cells taken from ``signoff extract`` (or the
 whole extracted window), to find which cell moves a figure.
