@@ -54,6 +54,7 @@ SIZES = {
     "level_diode_w": 0.42, "level_diode_l": 10.0, "level_read_w": 0.42, "level_read_l": 4.0,
     # clock generator
     "timeout_cap": 2.0,           # side of the latch phase's time-out MIM capacitor
+    "timer_mirror_cap": 4.0,      # w and l of the pmos capacitor on the timers' mirror gate bt
     "reset_cap": 2.0,             # side of the preamplifier reset timer's MIM capacitor
     "latch_hold_stages": 4,       # inverters between closing the sr latch's inputs and resetting the strongarm
     "wake_count": 4,
@@ -559,7 +560,7 @@ def clock(s):
     w.comment("the timers' mirror: a copy of TN into the pmos diode bt, whose gate the timers' sources share")
     w.nfet("bt", "TN", "VSS", s["bias_n_w"], s["bias_n_l"])
     w.pfet("bt", "bt", "VDDA", s["bias_p_w"], s["bias_p_l"])
-    w.pfet("VDDA", "bt", "VDDA", 4.0, 4.0)
+    w.pfet("VDDA", "bt", "VDDA", s["timer_mirror_cap"], s["timer_mirror_cap"])
 
     w.comment("timing capacitors")
     w.lines += timer_array(s).netlist
