@@ -15,7 +15,10 @@ beside the value it gives and writes it to ``build/netlist/window_sizing.txt``. 
      - function
    * - VPK, VREF
      - VDDA
-     - peak-detector output and the 1.65 V reference
+     - peak-detector output and the 1.65 V reference. The thresholds and offsets on this page hold for VPK and VREF
+       driven from ideal sources, as every bench drives them. The bottom plates of C_in and C_th switch between
+       VPK, VREF and VSS, so both pins deliver charge at each sampling instant and a source impedance moves both
+       trip points
    * - CLK, PD
      - VCCD
      - clock and power-down, shifted up to VDDA inside. PD forces both flags low at once, so it may rise only while
@@ -126,8 +129,13 @@ of the first version, which reset the count only after a fast ramp.
 
 The clock generator shifts CLK and PD up to VDDA. While VCCD is lost (``vccd_lost``, which releases near 0.85 V
 at tt), an NMOS sets the PD up-shifter's latch to asserted, and the latch keeps that state until its input reads PD
-low, so a PD tied high holds the block from the first moment that VCCD rises (W9 of the design review; the pdhold
-bench and the row pd_obeyed). The clock is gated with ``run``, so that inside the block it stops low while PD
+low. A PD tied high therefore holds the block from the first moment that VCCD rises once VDDA is up (W9 of the design
+review; the pdhold bench and the row pd_obeyed). It does not hold the block while VDDA is still rising. With both
+supplies ramped together from 0 V in 1 us and PD tied to VCCD, RUN rose for a short time at sf_cold_low and
+fs_hot_high, and at sf_cold_low a clock edge passed and UP rose, as it does with PD low (flag_integrity). At every
+corner RUN fell once the up-shifter read PD, and from the end of the ramp the block stayed held with both flags low.
+This case was run on the extracted window with a deck that is not committed, and no bench of the project repeats it.
+The clock is gated with ``run``, so that inside the block it stops low while PD
 is high or VCCD is lost: SAZ then stays low, the bottom plates on VREF and the StrongARM in reset, and nothing
 switches but the up-shifter itself. Without that gate the block drew 1,727 nA from VDDA and VCCD at tt and 1 MHz with
 PD high, nearly all of it on the clock's edges, and with it 136 nA (``signoff sim signoff/window.toml powerdown
