@@ -16,9 +16,9 @@ beside the value it gives and writes it to ``build/netlist/window_sizing.txt``. 
    * - VPK, VREF
      - VDDA
      - peak-detector output and the 1.65 V reference. The thresholds and offsets on this page hold for VPK and VREF
-       driven from ideal sources, as every bench drives them. The bottom plates of C_in and C_th switch between
-       VPK, VREF and VSS, so both pins deliver charge at each sampling instant and a source impedance moves both
-       trip points
+       driven from ideal sources, as every bench drives them. VPK charges the bottom plate of C_in as auto-zero
+       begins, and VREF takes the bottom plates of C_in and C_th at the compare step, so a source impedance on
+       either pin moves both trip points
    * - CLK, PD
      - VCCD
      - clock and power-down, shifted up to VDDA inside. PD forces both flags low at once, so it may rise only while
@@ -135,9 +135,9 @@ supplies ramped together from 0 V in 1 us and PD tied to VCCD, RUN rose for a sh
 fs_hot_high, and at sf_cold_low a clock edge passed and UP rose, as it does with PD low (flag_integrity). At every
 corner RUN fell once the up-shifter read PD, and from the end of the ramp the block stayed held with both flags low.
 This case was run on the extracted window with a deck that is not committed, and no bench of the project repeats it.
-The clock is gated with ``run``, so that inside the block it stops low while PD
-is high or VCCD is lost: SAZ then stays low, the bottom plates on VREF and the StrongARM in reset, and nothing
-switches but the up-shifter itself. Without that gate the block drew 1,727 nA from VDDA and VCCD at tt and 1 MHz with
+The clock is gated with ``run``, so that inside the block it stops low while PD is high or VCCD is lost: SAZ then
+stays low, the bottom plates on VREF and the StrongARM in reset, and nothing switches but the up-shifter itself.
+Without that gate the block drew 1,727 nA from VDDA and VCCD at tt and 1 MHz with
 PD high, nearly all of it on the clock's edges, and with it 136 nA (``signoff sim signoff/window.toml powerdown
 --corner tt --schematic``, before and after the gate). The clock generator ends the latch phase once both
 comparators' SR latches hold a decision (SET or RESET high in each), about 3.3 ns after the edge at 50 mV by the
